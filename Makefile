@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile    husgen flow steps, checks and sign-off
+# ==============================================================================
+
+HUSGEN  = bin/husgen
+SIGNOFF = signoff run signoff/shaper.toml
+
+LEAF_CELLS  = pfet_unit mim_unit
+GUARD_CELLS = pfet_unit
+
+LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
+
+.PHONY: all cells gds check-guard test signoff check clean
+
+all: gds
+
+# ------------------------------------------------------------------------------
+# Leaf cells
+# ------------------------------------------------------------------------------
+
+# Redraws the leaf cells into build/cells; the tests hold them equal to cells/.
+cells:
+	$(HUSGEN) cells build/cells
+
+gds: $(LEAF_GDS)
+
+build/gds/%.gds: cells/%.mag tools/mag_to_gds.tcl
+	$(HUSGEN) gds $< $@ cells
+
+# The GDS is always rewritten, so a patched .mag can never pass on an old one.
+check-guard:
+	@for cell in $(GUARD_CELLS); do \
+	    $(HUSGEN) gds cells/$$cell.mag build/gds/$$cell.gds cells > /dev/null || exit 1; \
+	    $(HUSGEN) guard build/gds/$$cell.gds || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	$(SIGNOFF)
+
+check: test cells gds check-guard signoff
+
+clean:
+	rm -rf build

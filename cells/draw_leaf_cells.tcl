@@ -1,0 +1,185 @@
+# ==============================================================================
+# draw_leaf_cells.tcl    Magic script that draws the husgen leaf cells
+# ==============================================================================
+#
+# Run in the folder that is to receive pfet_unit.mag and mim_unit.mag:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       PATH/draw_leaf_cells.tcl
+
+# ------------------------------------------------------------------------------
+# Unit pfet dimensions (um)
+# ------------------------------------------------------------------------------
+
+set unit_w          1.00    ;# channel width
+set unit_l          1.00    ;# channel length, dummies too
+set contact_region  0.29    ;# diffusion between gates, licon 0.17 plus 0.06 each side
+set licon           0.17
+set licon_margin    0.06
+set li_end          0.08    ;# li past a licon on one side
+set gate_contact_y  0.24    ;# poly licon to p diffusion, 0.235 minimum
+set poly_surround   0.08
+set ring_clearance  0.30    ;# poly, li and diffusion to the n-tap ring
+set ring_width      0.17
+set ring_inset      0.31    ;# first tap licon from the ring's inner corner
+set well_surround   0.18
+set mcon_m1_side    0.03
+set mcon_m1_end     0.06
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc finish {cell} {
+    select top cell
+    property GENERATOR "cells/draw_leaf_cells.tcl, do not edit by hand"
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    if {$errors != 0} {
+        puts stderr "draw_leaf_cells: $cell has $errors Magic DRC errors"
+        exit 1
+    }
+    save $cell
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name center $layer
+    port make $index
+    port $name class inout
+}
+
+# ------------------------------------------------------------------------------
+# Unit pfet_01v8_lvt with a dummy finger each side and an n-tap ring
+# ------------------------------------------------------------------------------
+
+load pfet_unit
+select top cell
+erase *
+
+set w   $unit_w
+set l   $unit_l
+set c   $contact_region
+set lic $licon
+set m   $licon_margin
+
+# diffusion: outer contact, dummy, source, gate, drain, dummy, outer contact
+set x_dummy_left  $c
+set x_source      [expr {$x_dummy_left + $l}]
+set x_gate        [expr {$x_source + $c}]
+set x_drain       [expr {$x_gate + $l}]
+set x_dummy_right [expr {$x_drain + $c}]
+set x_outer_right [expr {$x_dummy_right + $l}]
+set x_end         [expr {$x_outer_right + $c}]
+
+rect pdiff 0 0 $x_end $w
+foreach x [list 0 $x_source $x_drain $x_outer_right] {
+    rect pdiffc [expr {$x + $m}] $m [expr {$x + $m + $lic}] [expr {$w - $m}]
+    rect li [expr {$x + $m}] [expr {$w - $m}] [expr {$x + $m + $lic}] [expr {$w - $m + $li_end}]
+}
+
+# gates
+set y_pad_low  [expr {-$gate_contact_y - $lic}]
+set y_pad_high [expr {$w + $gate_contact_y + $lic}]
+set y_poly_low  [expr {$y_pad_low - $poly_surround}]
+set y_poly_high [expr {$y_pad_high + $poly_surround}]
+set endcap 0.13
+
+foreach x [list $x_dummy_left $x_dummy_right] {
+    rect poly $x $y_poly_low [expr {$x + $l}] [expr {$w + $endcap}]
+    rect pmoslvt $x 0 [expr {$x + $l}] $w
+    rect polycont [expr {$x + $poly_surround}] $y_pad_low \
+        [expr {$x + $l - $poly_surround}] [expr {-$gate_contact_y}]
+}
+rect poly $x_gate -$endcap [expr {$x_gate + $l}] $y_poly_high
+rect pmoslvt $x_gate 0 [expr {$x_gate + $l}] $w
+rect polycont [expr {$x_gate + $poly_surround}] [expr {$w + $gate_contact_y}] \
+    [expr {$x_gate + $l - $poly_surround}] $y_pad_high
+rect li $x_gate [expr {$w + $gate_contact_y}] [expr {$x_gate + $l}] $y_pad_high
+
+# dummies tied to their neighbour, so each is shorted
+foreach {x_outer x_inner} [list 0 $x_source $x_outer_right $x_drain] {
+    set a [expr {min($x_outer, $x_inner)}]
+    set b [expr {max($x_outer, $x_inner)}]
+    rect li [expr {$a + $m}] $y_pad_low [expr {$a + $m + $lic}] $m
+    rect li [expr {$b + $m}] $y_pad_low [expr {$b + $m + $lic}] $m
+    rect li [expr {$a + $m}] $y_pad_low [expr {$b + $m + $lic}] [expr {-$gate_contact_y}]
+}
+
+# source, drain and gate on metal1
+foreach {name x} [list S $x_source D $x_drain] {
+    set x1 [expr {$x + $m}]
+    set x2 [expr {$x1 + $lic}]
+    rect viali $x1 $m $x2 [expr {$w - $m}]
+    rect m1 [expr {$x1 - $mcon_m1_side}] [expr {$m - $mcon_m1_end}] \
+        [expr {$x2 + $mcon_m1_side}] [expr {$w - $m + $mcon_m1_end}]
+}
+set gx1 [expr {$x_gate + $poly_surround}]
+set gx2 [expr {$x_gate + $l - $poly_surround}]
+set gy1 [expr {$w + $gate_contact_y}]
+rect viali $gx1 $gy1 $gx2 $y_pad_high
+rect m1 [expr {$gx1 - $mcon_m1_end}] [expr {$gy1 - $mcon_m1_side}] \
+    [expr {$gx2 + $mcon_m1_end}] [expr {$y_pad_high + $mcon_m1_side}]
+
+# n-tap ring, contacts on every side
+set rx1 [expr {-$ring_clearance}]
+set rx2 [expr {$x_end + $ring_clearance}]
+set ry1 [expr {$y_poly_low - $ring_clearance}]
+set ry2 [expr {$y_poly_high + $ring_clearance}]
+set t   $ring_width
+set i   $ring_inset
+
+foreach {x1 y1 x2 y2} [list \
+        [expr {$rx1 - $t}] [expr {$ry1 - $t}] [expr {$rx2 + $t}] $ry1 \
+        [expr {$rx1 - $t}] $ry2 [expr {$rx2 + $t}] [expr {$ry2 + $t}] \
+        [expr {$rx1 - $t}] $ry1 $rx1 $ry2 \
+        $rx2 $ry1 [expr {$rx2 + $t}] $ry2] {
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+}
+rect nsubdiffcont [expr {$rx1 + $i}] [expr {$ry1 - $t}] [expr {$rx2 - $i}] $ry1
+rect nsubdiffcont [expr {$rx1 + $i}] $ry2 [expr {$rx2 - $i}] [expr {$ry2 + $t}]
+rect nsubdiffcont [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
+rect nsubdiffcont $rx2 [expr {$ry1 + $i}] [expr {$rx2 + $t}] [expr {$ry2 - $i}]
+
+# well port on the left side of the ring
+rect viali [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
+rect m1 [expr {$rx1 - $t - $mcon_m1_side}] [expr {$ry1 + $i - $mcon_m1_end}] \
+    [expr {$rx1 + $mcon_m1_side}] [expr {$ry2 - $i + $mcon_m1_end}]
+
+set s $well_surround
+rect nwell [expr {$rx1 - $t - $s}] [expr {$ry1 - $t - $s}] \
+    [expr {$rx2 + $t + $s}] [expr {$ry2 + $t + $s}]
+
+# ports
+set sx [expr {$x_source + $m}]
+set dx [expr {$x_drain + $m}]
+port_label D metal1 $dx $m [expr {$dx + $lic}] [expr {$w - $m}] 1
+port_label G metal1 $gx1 $gy1 $gx2 $y_pad_high 2
+port_label S metal1 $sx $m [expr {$sx + $lic}] [expr {$w - $m}] 3
+port_label W metal1 [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}] 4
+
+finish pfet_unit
+
+# ------------------------------------------------------------------------------
+# Unit cap_mim_m3_1, 10 x 10 um
+# ------------------------------------------------------------------------------
+
+load mim_unit
+select top cell
+erase *
+set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+dict set p w 10
+dict set p l 10
+box 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+
+# top plate on metal4 over the capacitor, bottom plate on the metal4 strip
+# that the generator ties to metal3 through via3
+port_label TOP metal4 -1.00 -1.00 1.00 1.00 1
+port_label BOT metal4 5.46 -1.00 5.88 1.00 2
+
+finish mim_unit
+
+quit -noprompt

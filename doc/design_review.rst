@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The shaper plan was read for failures of ordinary operation, of limits and mode
+changes, and of budgets. This table keeps each finding with its severity, the
+fix taken, and the test or run that covers it. A finding whose cover is "not
+built yet" also stands in signoff/pending.
+
+1 Findings of the first review
+------------------------------
+
+The findings below are numbered as in the first review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With both plates at 0 V the start-up takes about 0.1 ms with or without
+       precharge, so the fault "precharge gates tied off" cannot fail.
+     - high
+     - The startup bench adds a case with charge left on every floating
+       capacitor. A fault that still passes stays in as a listed miss.
+     - not built yet (startup bench, precharge fault)
+   * - R2
+     - A circuit fault planted in the netlist writer alone fails LVS and leaves
+       the extracted figures unchanged.
+     - high
+     - Circuit faults go into the per-section sizing values or wiring that the
+       netlist writer and the layout tiler both read, with build = "make".
+     - not built yet (circuit faults)
+   * - R3
+     - Halving C1 of section 2 moves the cascade fc by 1.22, inside the
+       centre-frequency row at tt.
+     - medium
+     - The ac bench prints f0_ratio and the own binding row section_match holds
+       it between 0.9 and 1.1.
+     - not built yet (ac bench, section_match, C1 fault)
+   * - R4
+     - Eq. 8 as printed lies 6 U_T below Eq. 6 and never binds.
+     - medium
+     - Eq. 8 is taken as 2 V_SG + V_SDsat, as the paper's Section 2.2 states.
+     - not built yet (equations and the crossing test)
+   * - R5
+     - dr_db needs noise that a THD deck with only .tran cannot print, and a
+       fixed tuning sweep misses the tuning rows by construction.
+     - medium
+     - The thd deck also runs .ac and .noise, and the tune bench searches IREF
+       in a fixed number of steps.
+     - not built yet (thd and tune benches)
+   * - R6
+     - At the C2 of the study, meeting the noise row draws 8.4 to 9.0 nA.
+     - high
+     - Mirror reference and VCM replica at I_B/4, so the shaper draws about
+       4.9 I_B, with C2 and I_B sized together at tt 85 C.
+     - not built yet (sizing, supply_current and input_noise at tt_hot)
+   * - R7
+     - With remedy 2, M1 of section 1 keeps only about 1.85 U_T of V_SD at
+       tt 85 C.
+     - high
+     - Three levels from a replica V_SG, each at least 4 U_T - V_SG above the
+       next at 85 C.
+     - not built yet (own operating-point check)
+   * - R8
+     - A deck that defaults ptat to 1 runs tt_hot at the 27 C current and
+       passes a failing supply row.
+     - high
+     - Every deck applies IREF as {ptat} times nominal with no default.
+     - not built yet (bench writer test)
+   * - R9
+     - MB at 2/4 spreads fc with a sigma near 11 %, and 30 samples pass with a
+       chance of about 0.4.
+     - high
+     - MB and the mirror reference get at least 32 um2 of gate each. The unit
+       pfet of 1/1 builds MB at 2/16 and the reference at 1/32 from 32 units
+       each.
+     - not built yet (centre_frequency_mc, make mc)
+   * - R10
+     - Pair offsets decay through two high-pass poles and need about four time
+       constants, up to 2.8 ms at C1/C2 = 15.
+     - high
+     - The sizing bounds C1/C2 near 14 at 1 kHz and counts M1 and M2 area in
+       the start-up time.
+     - not built yet (start_up_mc)
+   * - R11
+     - Inside 8 nA the dynamic range comes to about 43 to 44 dB, under the
+       45 dB stretch row.
+     - low
+     - The stretch row is measured and printed, and no attempt is spent on it.
+     - not built yet (thd.dr_db at every corner)

@@ -1,0 +1,52 @@
+# ==============================================================================
+# main.tcl    husgen command line
+# ==============================================================================
+
+namespace eval husgen {
+    variable usage {usage: husgen COMMAND ...
+  cells FOLDER              draw the leaf cells into FOLDER
+  gds MAG GDS ?FOLDER...?   write the GDS of a Magic cell, subcells in FOLDERs
+  guard GDS...              check that every pfet sits in a contacted n-tap ring
+  help                      this text}
+    variable unbuilt {model size netlist benches layout views}
+}
+
+proc husgen::main {arguments} {
+    variable usage
+    variable unbuilt
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    if {[catch {
+        switch -- $command {
+            cells {
+                if {[llength $rest] != 1} {error $usage}
+                foreach mag [cells::draw [lindex $rest 0]] {
+                    puts "husgen: wrote $mag"
+                }
+            }
+            gds {
+                if {[llength $rest] < 2} {error $usage}
+                puts "husgen: wrote [cells::gds [lindex $rest 0] [lindex $rest 1] [lrange $rest 2 end]]"
+            }
+            guard {
+                if {[llength $rest] < 1} {error $usage}
+                foreach gds $rest {
+                    puts [cells::guard $gds]
+                }
+            }
+            help - "" {
+                puts $usage
+            }
+            default {
+                if {$command in $unbuilt} {
+                    error "husgen: the $command step is not built yet"
+                }
+                error "husgen: unknown command '$command'\n$usage"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+    return 0
+}

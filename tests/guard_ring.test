@@ -1,0 +1,65 @@
+# ==============================================================================
+# guard_ring.test    The guard-ring check on good and broken rings
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+set work  [scratch guard_ring]
+set cases [file join $root tests cases guard_ring]
+
+proc guard {mag} {
+    set gds [file join $::work [file rootname [file tail $mag]].gds]
+    husgen::cells::gds $mag $gds [list [file join $::root cells]]
+    husgen::cells::guard $gds
+}
+
+test guard-unit "the unit pfet passes" -body {
+    guard [file join $root cells pfet_unit.mag]
+} -result "guard_ring: PASS pfet_unit: 1 pfet in closed, contacted n-tap rings"
+
+test guard-deleted "a deleted ring fails" -body {
+    guard [file join $cases no_ring.mag]
+} -returnCodes error -match glob -result "*FAIL no_ring: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+
+test guard-gap "a ring with a 0.2 um gap in its tap fails" -body {
+    guard [file join $cases ring_gap.mag]
+} -returnCodes error -match glob -result "*FAIL ring_gap: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+
+# Licons 0.92 um apart leave the middle 0.46 um from both, 0.02 um of edge
+# past the 0.45 um limit; 0.88 um apart stays 0.01 um inside it.
+test guard-contact-gap-over "tap licons 0.92 um apart fail" -body {
+    guard [file join $cases contact_gap_092.mag]
+} -returnCodes error -match glob -result "*FAIL contact_gap_092: * has 0.020 um of ring farther than 0.45 um from a tap contact*"
+
+test guard-contact-gap-under "tap licons 0.88 um apart pass" -body {
+    guard [file join $cases contact_gap_088.mag]
+} -match glob -result "guard_ring: PASS contact_gap_088: 1 pfet*"
+
+test guard-bare-right "a bare unit right of a ringed one fails" -body {
+    guard [file join $cases two_units_bare_right.mag]
+} -returnCodes error -match glob -result "*FAIL two_units_bare_right: pfet at (7.000, 0.000) um has no closed n-tap ring*"
+
+test guard-bare-left "a bare unit left of a ringed one fails" -body {
+    guard [file join $cases two_units_bare_left.mag]
+} -returnCodes error -match glob -result "*FAIL two_units_bare_left: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+
+test guard-no-pfet "a layout with no pfet fails" -body {
+    guard [file join $root cells mim_unit.mag]
+} -returnCodes error -match glob -result "*FAIL mim_unit: no pfet found*"
+
+test guard-missing "a missing GDS fails" -body {
+    husgen::cells::guard [file join $work nothere.gds]
+} -returnCodes error -match glob -result "*guard_ring: FAIL cannot read*nothere.gds*"
+
+test guard-garbled "a garbled GDS fails" -setup {
+    set garbled [file join $work garbled.gds]
+    set handle [open $garbled w]
+    puts $handle "not a stream file"
+    close $handle
+} -body {
+    husgen::cells::guard $garbled
+} -returnCodes error -match glob -result "*guard_ring: FAIL cannot read*garbled.gds*"
+
+cleanupTests

@@ -1,0 +1,93 @@
+# ==============================================================================
+# guard_ring.py    Every pfet in a closed, contacted n-tap ring
+# ==============================================================================
+#
+# KLayout script, run as
+#   klayout -b -r tools/guard_ring.py -rd gds=build/gds/pfet_unit.gds
+
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# sky130 GDS layers and the contact rule
+# ------------------------------------------------------------------------------
+
+NWELL  = (64, 20)
+DIFF   = (65, 20)
+TAP    = (65, 44)
+POLY   = (66, 20)
+LICON  = (66, 44)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+
+MAX_CONTACT_DISTANCE_UM = 0.45   # ring inner edge to the nearest tap licon
+
+
+def give_up(message):
+    print(f"guard_ring: FAIL {message}")
+    sys.exit(1)
+
+
+def read_top(path):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        give_up(f"cannot read {path}: {error}")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        give_up(f"{path} has {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def check(path):
+    layout, top = read_top(path)
+    dbu = layout.dbu
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    nwell = region(NWELL)
+    pdiff = region(DIFF) & region(PSDM) & nwell
+    gates = region(POLY) & pdiff
+    devices = pdiff.interacting(gates)
+    if devices.is_empty():
+        give_up(f"{top.name}: no pfet found in {path}")
+
+    # The kit's own ring generator leaves its corners 0.425 um from the
+    # nearest licon, which sets the distance allowed.
+    ntap = (region(TAP) & region(NSDM) & nwell).merged()
+    interiors = ntap.holes()
+    reach = int(round(MAX_CONTACT_DISTANCE_UM / dbu))
+    covered = region(LICON).inside(ntap).sized(reach)
+
+    failures = []
+    for polygon in devices.each():
+        box = polygon.bbox()
+        where = f"pfet at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
+        enclosing = [hole for hole in interiors.each()
+                     if not db.Region(polygon).inside(db.Region(hole)).is_empty()]
+        if not enclosing:
+            failures.append(f"{where} has no closed n-tap ring")
+            continue
+        inner_edge = db.Edges(min(enclosing, key=lambda hole: hole.area()))
+        bare = inner_edge.outside_part(covered).length() * dbu
+        if bare > 0:
+            failures.append(f"{where} has {bare:.3f} um of ring farther than "
+                            f"{MAX_CONTACT_DISTANCE_UM:.2f} um from a tap contact")
+
+    for line in failures:
+        print(f"guard_ring: FAIL {top.name}: {line}")
+    if failures:
+        sys.exit(1)
+    print(f"guard_ring: PASS {top.name}: {devices.count()} pfet in closed, "
+          f"contacted n-tap rings")
+
+
+if "gds" not in globals():
+    give_up("no layout given (klayout -b -r guard_ring.py -rd gds=FILE)")
+check(gds)

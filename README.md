@@ -1,0 +1,75 @@
+# husgen
+
+husgen sizes and draws the fourth-order single-branch Gm-C bandpass shaper of
+a vibration-logger wake-up channel on SKY130 and carries it through sign-off.
+The shaper follows "A 0.5-V, 2-nW, 55-dB DR, fourth-order bandpass filter
+using single branch biquads" (Sawigun, Ngamkham and Serdijn, 2014). It runs
+from 0.6 V on a few nanoamps, with its centre frequency set by a PTAT
+reference current. husgen is a Tcl package with a command-line entry,
+bin/husgen.
+
+## 1 Status
+
+The unit pfet and the unit MiM capacitor are drawn and pass drc, lvs and pex
+in sign-off, guarded by three planted layout faults and the project's own
+guard-ring check. The section, the shaper top, the benches and the sizing are
+not built yet. signoff/pending lists every row, cell, bench, view and fault of
+the specification that is not built or not met, and CI prints it.
+
+## 2 Set-up
+
+On a fresh machine with the tools below, two commands are needed.
+
+| command | what it does |
+|---|---|
+| `make` | writes the GDS of the leaf cells under build/gds |
+| `make check` | runs the unit tests, redraws every cell and layout from source, runs the guard-ring check and `signoff run signoff/shaper.toml` |
+
+`make check` is the test command, and `.ci/run` calls it after installing what
+is missing. Other targets are `make cells` (redraw the leaf cells into
+build/cells), `make check-guard`, `make test` and `make signoff`.
+
+## 3 Tools
+
+husgen needs the following tools on PATH, with PDK_ROOT set to a folder that
+holds sky130A.
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcltest | husgen and its tests |
+| make | the flow steps |
+| magic | drawing the cells and writing GDS |
+| klayout | the guard-ring check |
+| ngspice | the benches |
+| netgen | LVS inside signoff |
+| openvaf | the Verilog-A model (not built yet) |
+| signoff | the project's sign-off |
+
+`signoff` is a required tool. It judges DRC, LVS, extraction, the
+specification rows over corners and mismatch, and the planted faults. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## 4 Repository
+
+The repository is laid out as follows.
+
+| path | contents |
+|---|---|
+| bin/husgen | command-line entry |
+| lib/husgen/ | the Tcl package |
+| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet) |
+| cells/ | leaf cells (.mag), their SPICE and their drawing script |
+| signoff/ | shaper.toml, the copied limits, pending |
+| tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
+| tools/ | GDS writer and guard-ring check |
+| doc/ | leaf cells, design review table, study reports |
+| build/ | everything generated, ignored by git |
+
+signoff/shaper.limits.toml is an exact copy of the locked specification table
+and is never edited. `signoff run` compares it with the lock.
+
+## 5 CI time
+
+CI is `bash .ci/run`. On this machine (8 cores) a whole run from a clean
+clone took TBD.
