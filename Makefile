@@ -11,8 +11,17 @@ GUARD_CELLS = pfet_unit
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
 .PHONY: all cells gds check-guard test signoff check clean
+.PHONY: model size netlist benches layout views
 
 all: gds
+
+# ------------------------------------------------------------------------------
+# Flow steps
+# ------------------------------------------------------------------------------
+
+# Steps not built yet stop here with one line from husgen.
+model size netlist benches layout views:
+	$(HUSGEN) $@
 
 # ------------------------------------------------------------------------------
 # Leaf cells

@@ -93,3 +93,51 @@ The findings below are numbered as in the first review of the plan.
      - low
      - The stretch row is measured and printed, and no attempt is spent on it.
      - not built yet (thd.dr_db at every corner)
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan raised three start-up cases. Each was run as a
+short study on two plain sections at tt 27 C (tt 85 C for VCM) with ideal
+sources and, for case 2, ideal precharge switches. The figures and commands
+are in the start-up case study, doc/studies/startup_cases.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A residual of 15 mV on every floating capacitor settles in 1.99 ms
+       with no precharge, so the fault "precharge gates tied off" passes
+       start_up. The case holds: a 100 Hz overload of 300 mV peak leaves
+       260, 91, 84 and 27 mV and settles in 3.92 ms, and 150 mV on every
+       capacitor in 3.40 ms.
+     - high
+     - The residual case of the startup bench uses the largest overload
+       residual found by simulation, at least 150 mV on every capacitor in
+       the slowest sign, and the 3 ms limit stays.
+     - not built yet (startup bench, precharge fault)
+   * - S2
+     - PRE has no timing, and the pair offsets start to decay only at its
+       release. The case holds in part: with 18 mV per section a 1 ms PRE
+       settles in 2.89 ms at C1/C2 near 10 and in 3.61 ms near 14.
+     - high
+     - The port table gives PRE's rise at enable and its latest release,
+       about 1.0 ms at C1/C2 near 10 and 0.3 ms near 14, and the startup
+       bench runs at the earliest and the latest release.
+     - not built yet (port table, startup bench)
+   * - S3
+     - VCM is charged by a quarter-current replica with no stated load. The
+       case holds for 3 pF at 27 C, where VCM needs 3.5 to 4.6 ms, and not
+       for 1 pF (1.3 to 1.6 ms). The raised VCM of remedy 2 was not
+       modelled. A quarter-width MB (0.5/16) drew 0.222 nA where 0.150 nA was
+       meant, so the replica is built from strings of the unit pfet.
+     - medium
+     - The port table limits the VCM load to 1 pF, and the startup bench
+       loads VCM with it and measures VCM settling within the 3 ms.
+     - not built yet (VCM replica, startup bench)

@@ -22,6 +22,31 @@ foreach mag $drawn {
     } -result 1
 }
 
+# 2.00 fF/um2 and 0.19 fF/um from the kit's MiM generator give 207.6 fF for
+# 10 x 10 um by hand; a factor of two or a wrong unit misses by far.
+test cells-mim-capacitance "the unit MiM simulates within 2 % of its hand value" -body {
+    set deck [file join $work mim.sp]
+    set handle [open $deck w]
+    puts $handle "* unit MiM capacitance
+.lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt
+.include [file join $root cells mim_unit.spice]
+V1 top 0 dc 0 ac 1
+X1 top 0 mim_unit
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let farad = imag(-i(V1)) / (2 * pi * 1k)
+echo \"farad = \$&farad\"
+.endc
+.end"
+    close $handle
+    set log [husgen::run $work {} [list ngspice -b $deck]]
+    if {![regexp {farad = ([-0-9.eE+]+)} $log -> farad]} {
+        error "no capacitance in the ngspice log"
+    }
+    expr {abs($farad / 207.6e-15 - 1) < 0.02}
+} -result 1
+
 test cells-gds-written "a leaf cell is written as GDS" -body {
     set gds [husgen::cells::gds [file join $root cells pfet_unit.mag] [file join $work pfet_unit.gds]]
     expr {[file size $gds] > 0}

@@ -21,22 +21,13 @@ set nodes {s1p s1n m1p m1n s2p s2n outp outn}
 # Deck writers
 # ------------------------------------------------------------------------------
 proc top_lines {c1 scale ramped offset1 offset2} {
-    global c2 vdd iref input_cm pfet
-    set text "[section_subckt $c1 $c2]\n"
-    if {$ramped} {
-        append text [enable_sources $scale]
-    } else {
-        append text "Vdd vdd 0 $vdd
-Iref vb 0 [expr {$iref * $scale}]
-XM vb vb vdd vdd $pfet w=2 l=16
-Vcm cm 0 $input_cm"
-    }
-    append text "
+    global c2
+    return "[section_subckt $c1 $c2]
+[supply_sources $scale $ramped]
 Vip inp cm dc 0 ac 0.5
 Vin inn cm dc 0 ac -0.5
 Xs1 inp inn m1p m1n s1p s1n vdd vb sec os=$offset1
 Xs2 m1p m1n outp outn s2p s2n vdd vb sec os=$offset2"
-    return $text
 }
 
 # Offset-free operating point, which the precharge replica would copy, and the
@@ -90,40 +81,10 @@ proc start_deck {name c1 targets offset1 offset2 width} {
 Vpre pre 0 dc 0 pwl(0 1.8 $width 1.8 [expr {$width + 1e-9}] 0)
 [join $switches \n]
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let vd_final = v(outp) - v(outn)
-let vc_final = (v(outp) + v(outn)) / 2
-echo \"vd_final = \$&vd_final\"
-echo \"vc_final = \$&vc_final\"
-tran 1u $stop_time 0 5u uic
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn)) / 2
-wrdata [file join $work $name.txt] vd vc
-echo \"deck done\"
-.endc
+[settle_control $name]
 .end"
     close $out
     return $deck
-}
-
-proc settling {deck} {
-    set table [read_table [file rootname $deck].txt]
-    set times [dict get $table time]
-    set vd [dict get $table vd]
-    set vc [dict get $table vc]
-    set vd_final [log_value $deck vd_final]
-    set vc_final [log_value $deck vc_final]
-    if {abs([lindex $vd end] - $vd_final) > 0.1e-3 ||
-        abs([lindex $vc end] - $vc_final) > 0.5e-3} {
-        error "$deck ends away from its operating point"
-    }
-    set t_diff [settle_time $times $vd $vd_final 1e-3]
-    set t_cm   [settle_time $times $vc $vc_final 5e-3]
-    return [list [expr {max($t_diff, $t_cm)}] $t_diff $t_cm]
 }
 
 # ------------------------------------------------------------------------------
@@ -167,5 +128,5 @@ foreach case $cases {
     puts [format "C1 %2d um  offset %4.1f mV %-5s  PRE %4.1f ms  settle %6.3f ms  (diff %6.3f, cm %6.3f)  after release %6.3f ms" \
         $c1 [expr {$offset * 1e3}] [string map {-1 - 1 +} $pattern] [expr {$width * 1e3}] \
         [expr {$total * 1e3}] [expr {$diff * 1e3}] [expr {$cm * 1e3}] \
-        [expr {($total - $width) * 1e3}]]
+        [expr {max(0.0, $total - $width) * 1e3}]]
 }

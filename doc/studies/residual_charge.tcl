@@ -28,20 +28,11 @@ foreach a {+ -} { foreach b {+ -} { foreach c {+ -} { foreach d {+ -} {
 # Deck writers
 # ------------------------------------------------------------------------------
 proc top_lines {scale ramped} {
-    global c1 c2 vdd iref input_cm pfet
-    set text "[section_subckt $c1 $c2]\n"
-    if {$ramped} {
-        append text [enable_sources $scale]
-    } else {
-        append text "Vdd vdd 0 $vdd
-Iref vb 0 [expr {$iref * $scale}]
-XM vb vb vdd vdd $pfet w=2 l=16
-Vcm cm 0 $input_cm"
-    }
-    append text "
+    global c1 c2
+    return "[section_subckt $c1 $c2]
+[supply_sources $scale $ramped]
 Xs1 inp inn m1p m1n s1p s1n vdd vb sec
 Xs2 m1p m1n outp outn s2p s2n vdd vb sec"
-    return $text
 }
 
 # Each capacitor starts with its residual on the plate that its sign names and
@@ -69,21 +60,7 @@ Vip inp cm 0
 Vin inn cm 0
 .ic [join $conditions]
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let vd_final = v(outp) - v(outn)
-let vc_final = (v(outp) + v(outn)) / 2
-echo \"vd_final = \$&vd_final\"
-echo \"vc_final = \$&vc_final\"
-tran 1u $stop_time 0 5u uic
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn)) / 2
-wrdata [file join $work $name.txt] vd vc
-echo \"deck done\"
-.endc
+[settle_control $name]
 .end"
     close $out
     return $deck
@@ -120,27 +97,8 @@ echo \"deck done\"
 }
 
 # ------------------------------------------------------------------------------
-# Settling of one start deck
+# Sign sweep
 # ------------------------------------------------------------------------------
-proc settling {deck} {
-    set table [read_table [file rootname $deck].txt]
-    set times [dict get $table time]
-    set vd [dict get $table vd]
-    set vc [dict get $table vc]
-    set vd_final [log_value $deck vd_final]
-    set vc_final [log_value $deck vc_final]
-
-    # The operating point is the final value only if the run agrees with it.
-    if {abs([lindex $vd end] - $vd_final) > 0.1e-3 ||
-        abs([lindex $vc end] - $vc_final) > 0.5e-3} {
-        error "$deck ends away from its operating point"
-    }
-
-    set t_diff [settle_time $times $vd $vd_final 1e-3]
-    set t_cm   [settle_time $times $vc $vc_final 5e-3]
-    return [list [expr {max($t_diff, $t_cm)}] $t_diff $t_cm]
-}
-
 proc sweep_signs {label residuals} {
     global signs
     set decks {}

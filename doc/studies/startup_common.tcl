@@ -39,14 +39,42 @@ XC2 outp outn sky130_fd_pr__cap_mim_m3_1 w=$c2 l=$c2
 .ends"
 }
 
-# Supply, reference and input common mode rise together from zero at enable.
-proc enable_sources {scale} {
+# With RAMPED the supply, reference and input common mode rise together from
+# zero at enable. Without it they are plain DC sources for a run from the
+# operating point.
+proc supply_sources {scale ramped} {
     global vdd iref input_cm pfet ramp
     set current [expr {$iref * $scale}]
-    return "Vdd vdd 0 dc $vdd pwl(0 0 $ramp $vdd)
-Iref vb 0 dc $current pwl(0 0 $ramp $current)
-XM vb vb vdd vdd $pfet w=2 l=16
-Vcm cm 0 dc $input_cm pwl(0 0 $ramp $input_cm)"
+    if {$ramped} {
+        set lines [list "Vdd vdd 0 dc $vdd pwl(0 0 $ramp $vdd)" \
+            "Iref vb 0 dc $current pwl(0 0 $ramp $current)" \
+            "Vcm cm 0 dc $input_cm pwl(0 0 $ramp $input_cm)"]
+    } else {
+        set lines [list "Vdd vdd 0 $vdd" "Iref vb 0 $current" "Vcm cm 0 $input_cm"]
+    }
+    lappend lines "XM vb vb vdd vdd $pfet w=2 l=16"
+    return [join $lines \n]
+}
+
+# Operating point first for the final values, then the transient from enable
+# with every node at its .ic or at 0 V.
+proc settle_control {name} {
+    global work stop_time
+    return ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vd_final = v(outp) - v(outn)
+let vc_final = (v(outp) + v(outn)) / 2
+echo \"vd_final = \$&vd_final\"
+echo \"vc_final = \$&vc_final\"
+tran 1u $stop_time 0 5u uic
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn)) / 2
+wrdata [file join $work $name.txt] vd vc
+echo \"deck done\"
+.endc"
 }
 
 # ------------------------------------------------------------------------------
@@ -138,4 +166,25 @@ proc peak_magnitude {values} {
         if {abs($value) > $peak} { set peak [expr {abs($value)}] }
     }
     return $peak
+}
+
+# Settling of a start deck that printed vd_final and vc_final from its
+# operating point and wrote vd and vc. The operating point counts as the final
+# value only if the run ends on it.
+proc settling {deck} {
+    set table [read_table [file rootname $deck].txt]
+    set times [dict get $table time]
+    set vd [dict get $table vd]
+    set vc [dict get $table vc]
+    set vd_final [log_value $deck vd_final]
+    set vc_final [log_value $deck vc_final]
+
+    if {abs([lindex $vd end] - $vd_final) > 0.1e-3 ||
+        abs([lindex $vc end] - $vc_final) > 0.5e-3} {
+        error "$deck ends away from its operating point"
+    }
+
+    set t_diff [settle_time $times $vd $vd_final 1e-3]
+    set t_cm   [settle_time $times $vc $vc_final 5e-3]
+    return [list [expr {max($t_diff, $t_cm)}] $t_diff $t_cm]
 }

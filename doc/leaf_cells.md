@@ -34,10 +34,9 @@ well, and signoff reports a layout area of 17.909 um2 (run of 2026-12-22,
 ### 1.1 Sizes built from the unit
 
 Every size named for the shaper is a whole number of units, with units in
-series for length and strings in parallel for width. Units in series share one
-gate, and each well is tied to the source of the whole string, which makes a
-string of N units the same device as one of length N in weak inversion. The
-following table gives the sizes named so far.
+series for length and strings in parallel for width. Each unit's well is tied
+to the source of its string (M1, M2) or to VDD (MB). The following table gives
+the sizes named so far.
 
 | device | W/L (um) | units in series | strings in parallel | units |
 |---|---|---|---|---|
@@ -47,8 +46,37 @@ following table gives the sizes named so far.
 | MB | 2/16 | 16 | 2 | 32 |
 | mirror reference for MB at 2/16 | 1/32 | 32 | 1 | 32 |
 
-A unit of 1/2 would need fewer instances for M1 and M2 at 1/2 but could not
-build 5/1, which the window study of the architecture uses.
+The kit's pfet_01v8_lvt has no model bin past L = 20 um, so the 1/32
+reference can only be built as a string. A unit of 1/2 would need fewer
+instances for M1 and M2 at 1/2 but could not build 5/1, which the window
+study of the architecture uses.
+
+### 1.2 Strings are not single devices
+
+In the kit's models a string of units is not the device of the same W/L drawn
+as one. A 1/1 unit behaves as a lower threshold device than a long or wide
+one, so every string of units needs less V_SG at the same current. The cause
+within the model was not traced. The following table gives V_SG of diode-connected
+devices at 1 nA, tt, 27 C (`tclsh doc/studies/unit_strings.tcl`, run of
+2026-12-22).
+
+| device | V_SG (V) |
+|---|---|
+| 1/2 as one device | 0.2339 |
+| 1/2 as 2 units in series | 0.2097 |
+| 2/16 as one device | 0.3308 |
+| 2/16 as 2 strings of 16 units | 0.2807 |
+| 1/32 as 32 units in series | 0.3551 |
+| 5/1 as one device | 0.1636 |
+| 5/1 as 5 units in parallel | 0.1119 |
+
+The V_SG of the single 1/2 device agrees with the window table of the
+architecture (0.234 V at tt, 27 C). The strings sit 24 to 52 mV lower, which is
+a large part of the 0.14 V operating window, so the device model step must
+sweep strings of the unit as they are built and not single devices. Ratios
+between strings of the same unit hold: a 2/16 of two 16-unit strings held at
+V_SD = 0.2 V mirrors a 1/32 reference of 32 units at 0.25 nA with a ratio of
+4.000.
 
 ## 2 Unit MiM capacitor
 
