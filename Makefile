@@ -10,7 +10,7 @@ GUARD_CELLS = pfet_unit
 
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells gds check-guard test signoff check clean
+.PHONY: all cells gds check-guard png test signoff check clean
 .PHONY: model size netlist benches layout views
 
 all: gds
@@ -41,6 +41,14 @@ check-guard:
 	@for cell in $(GUARD_CELLS); do \
 	    $(HUSGEN) gds cells/$$cell.mag build/gds/$$cell.gds cells > /dev/null || exit 1; \
 	    $(HUSGEN) guard build/gds/$$cell.gds || exit 1; \
+	done
+
+# Pictures of the leaf cells for doc/, committed with this target as their
+# generator.
+png: $(LEAF_GDS)
+	@for cell in $(LEAF_CELLS); do \
+	    klayout -zz -r tools/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png \
+	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

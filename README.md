@@ -27,7 +27,8 @@ On a fresh machine with the tools below, two commands are needed.
 
 `make check` is the test command, and `.ci/run` calls it after installing what
 is missing. Other targets are `make cells` (redraw the leaf cells into
-build/cells), `make check-guard`, `make test` and `make signoff`.
+build/cells), `make check-guard`, `make png` (pictures of the leaf cells for
+doc/), `make test` and `make signoff`.
 
 ## 3 Tools
 
@@ -62,7 +63,7 @@ The repository is laid out as follows.
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
-| tools/ | GDS writer and guard-ring check |
+| tools/ | GDS writer, guard-ring check and layout pictures |
 | doc/ | leaf cells, design review table, study reports |
 | build/ | everything generated, ignored by git |
 
@@ -72,4 +73,5 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine (8 cores) a whole run from a clean
-clone took TBD.
+clone with an empty HOME took 70 s (run of 2026-12-22), of which `make check`
+took 70 s. The sign-off run with its three fault runs is about 20 s of that.

@@ -17,6 +17,10 @@ and LVS drops it. The gate contact is placed above the channel and the dummy
 gate contacts below it. The ring carries tap licons on all four sides, and no
 point of its inner edge is farther than 0.425 um from one.
 
+The layout is shown below (doc/pfet_unit.png, written by `make png`).
+
+![unit pfet](pfet_unit.png)
+
 The ports are labelled on metal1 and are listed in the following table.
 
 | port | net | note |
@@ -82,7 +86,10 @@ V_SD = 0.2 V mirrors a 1/32 reference of 32 units at 0.25 nA with a ratio of
 
 The unit is one cap_mim_m3_1 of 10 x 10 um drawn by the kit's Magic generator,
 with the top plate on metal4 and the bottom plate on metal3, tied by via3 to a
-metal4 strip beside the capacitor. Both plates are ports on metal4.
+metal4 strip beside the capacitor. Both plates are ports on metal4. The
+layout is shown below (doc/mim_unit.png, written by `make png`).
+
+![unit MiM](mim_unit.png)
 
 | port | plate |
 |---|---|
