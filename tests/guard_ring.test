@@ -11,7 +11,7 @@ set cases [file join $root tests cases guard_ring]
 
 proc guard {mag} {
     set gds [file join $::work [file rootname [file tail $mag]].gds]
-    husgen::cells::gds $mag $gds [list [file join $::root cells]]
+    husgen::cells::gds $mag $gds [list [file join $::root cells] $::cases]
     husgen::cells::guard $gds
 }
 
@@ -21,11 +21,15 @@ test guard-unit "the unit pfet passes" -body {
 
 test guard-deleted "a deleted ring fails" -body {
     guard [file join $cases no_ring.mag]
-} -returnCodes error -match glob -result "*FAIL no_ring: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+} -returnCodes error -match glob -result "*FAIL no_ring: pfet at (0.000, 0.000) um has no closed n-tap ring in its own n-well*"
 
 test guard-gap "a ring with a 0.2 um gap in its tap fails" -body {
     guard [file join $cases ring_gap.mag]
-} -returnCodes error -match glob -result "*FAIL ring_gap: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+} -returnCodes error -match glob -result "*FAIL ring_gap: pfet at (0.000, 0.000) um has no closed n-tap ring in its own n-well*"
+
+test guard-separate-well "a ring in a well apart from the pfet's own fails" -body {
+    guard [file join $cases separate_well.mag]
+} -returnCodes error -match glob -result "*FAIL separate_well: pfet at (0.000, 0.000) um has no closed n-tap ring in its own n-well*"
 
 # Licons 0.92 um apart leave the middle 0.46 um from both, 0.02 um of edge
 # past the 0.45 um limit; 0.88 um apart stays 0.01 um inside it.
@@ -39,11 +43,21 @@ test guard-contact-gap-under "tap licons 0.88 um apart pass" -body {
 
 test guard-bare-right "a bare unit right of a ringed one fails" -body {
     guard [file join $cases two_units_bare_right.mag]
-} -returnCodes error -match glob -result "*FAIL two_units_bare_right: pfet at (7.000, 0.000) um has no closed n-tap ring*"
+} -returnCodes error -match glob -result "*FAIL two_units_bare_right: pfet at (7.000, 0.000) um has no closed n-tap ring in its own n-well*"
 
 test guard-bare-left "a bare unit left of a ringed one fails" -body {
     guard [file join $cases two_units_bare_left.mag]
-} -returnCodes error -match glob -result "*FAIL two_units_bare_left: pfet at (0.000, 0.000) um has no closed n-tap ring*"
+} -returnCodes error -match glob -result "*FAIL two_units_bare_left: pfet at (0.000, 0.000) um has no closed n-tap ring in its own n-well*"
+
+# Nested rings: the ring nearest the pfet is judged, whichever of the two is
+# the bare one.
+test guard-nested-outer-bare "a good unit ring inside a poorly contacted ring passes" -body {
+    guard [file join $cases nested_outer_bare.mag]
+} -match glob -result "guard_ring: PASS nested_outer_bare: 1 pfet*"
+
+test guard-nested-inner-bare "a poorly contacted unit ring inside a good ring fails" -body {
+    guard [file join $cases nested_inner_bare.mag]
+} -returnCodes error -match glob -result "*FAIL nested_inner_bare: * has 0.020 um of ring farther than 0.45 um*"
 
 test guard-no-pfet "a layout with no pfet fails" -body {
     guard [file join $root cells mim_unit.mag]

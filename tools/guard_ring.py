@@ -61,19 +61,24 @@ def check(path):
     # The kit's own ring generator leaves its corners 0.425 um from the
     # nearest licon, which sets the distance allowed.
     ntap = (region(TAP) & region(NSDM) & nwell).merged()
-    interiors = ntap.holes()
     reach = int(round(MAX_CONTACT_DISTANCE_UM / dbu))
     covered = region(LICON).inside(ntap).sized(reach)
 
     failures = []
     for polygon in devices.each():
+        device = db.Region(polygon)
         box = polygon.bbox()
         where = f"pfet at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
+
+        # only a ring in the device's own well ties that well
+        well = nwell.interacting(device)
+        interiors = (ntap & well).merged().holes()
         enclosing = [hole for hole in interiors.each()
-                     if not db.Region(polygon).inside(db.Region(hole)).is_empty()]
+                     if not device.inside(db.Region(hole)).is_empty()]
         if not enclosing:
-            failures.append(f"{where} has no closed n-tap ring")
+            failures.append(f"{where} has no closed n-tap ring in its own n-well")
             continue
+
         inner_edge = db.Edges(min(enclosing, key=lambda hole: hole.area()))
         bare = inner_edge.outside_part(covered).length() * dbu
         if bare > 0:

@@ -108,8 +108,10 @@ is twenty units. signoff reports a layout area of 123.34 um2 for the unit.
 
 `make check-guard` writes the GDS of every cell that holds unit pfets and runs
 tools/guard_ring.py in KLayout on it. The check fails unless every pfet
-diffusion with a gate lies inside a closed ring of n-tap within n-well, and
-every point of that ring's inner edge lies within 0.45 um of a tap licon. The
+diffusion with a gate lies inside a closed ring of n-tap in its own n-well,
+and every point of the inner edge of the nearest such ring lies within 0.45 um
+of a tap licon. The
 limit is set by the corners of the kit generator's own ring, which sit
 0.425 um from the nearest licon. A missing, unreadable or empty layout, or one
-with no pfet, also fails. The test cases are in tests/cases/guard_ring.
+with no pfet, also fails. The check does not look at what the ring is wired
+to. The test cases are in tests/cases/guard_ring.
