@@ -72,6 +72,7 @@ and is never edited. `signoff run` compares it with the lock.
 
 ## 5 CI time
 
-CI is `bash .ci/run`. On this machine (8 cores) a whole run from a clean
-clone with an empty HOME took 70 s (run of 2026-12-22), of which `make check`
-took 70 s. The sign-off run with its three fault runs is about 20 s of that.
+CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
+empty HOME took 69 s on 8 cores and 73 s when held to 2 cores with taskset
+(runs of 2026-12-22). The sign-off run with its three fault runs is about 20 s
+of that.
