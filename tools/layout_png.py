@@ -8,7 +8,6 @@
 
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 800
@@ -28,14 +27,16 @@ try:
     view.load_layout(gds, True)
 except Exception as error:
     give_up(f"cannot read {gds}: {error}")
-if not view.load_layer_props(lyp):
-    give_up(f"cannot read layer properties {lyp}")
+try:
+    view.load_layer_props(lyp)
+except Exception as error:
+    give_up(f"cannot read layer properties {lyp}: {error}")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-box = view.box()
+box = view.cellview(0).cell.dbbox()
 height = int(WIDTH_PX * box.height() / box.width())
 view.save_image(png, WIDTH_PX, max(height, 1))
 print(f"layout_png: wrote {png}")
