@@ -5,6 +5,9 @@
 HUSGEN  = bin/husgen
 SIGNOFF = signoff run signoff/shaper.toml
 
+SIZES    = specs/section_plain.tcl
+SECTIONS = 1
+
 LEAF_CELLS  = pfet_unit mim_unit
 GUARD_CELLS = pfet_unit
 
@@ -13,15 +16,25 @@ LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 .PHONY: all cells gds check-guard png test signoff check clean
 .PHONY: model size netlist benches layout views
 
-all: gds
+all: gds netlist layout
 
 # ------------------------------------------------------------------------------
 # Flow steps
 # ------------------------------------------------------------------------------
 
 # Steps not built yet stop here with one line from husgen.
-model size netlist benches layout views:
+model size views:
 	$(HUSGEN) $@
+
+netlist:
+	$(HUSGEN) netlist $(SIZES) build/netlist $(SECTIONS)
+
+# Writes the Magic script of each section, runs it, and leaves .mag and GDS.
+layout:
+	$(HUSGEN) layout $(SIZES) build/layout $(SECTIONS)
+
+benches:
+	$(HUSGEN) benches $(SIZES) build/benches $(SECTIONS)
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -37,17 +50,25 @@ build/gds/%.gds: cells/%.mag tools/mag_to_gds.tcl
 	$(HUSGEN) gds $< $@ cells
 
 # The GDS is always rewritten, so a patched .mag can never pass on an old one.
-check-guard:
+check-guard: layout
 	@for cell in $(GUARD_CELLS); do \
 	    $(HUSGEN) gds cells/$$cell.mag build/gds/$$cell.gds cells > /dev/null || exit 1; \
 	    $(HUSGEN) guard build/gds/$$cell.gds || exit 1; \
 	done
+	@for section in $(SECTIONS); do \
+	    $(HUSGEN) guard build/layout/section$$section.gds || exit 1; \
+	done
 
-# Pictures of the leaf cells for doc/, committed with this target as their
-# generator.
-png: $(LEAF_GDS)
+# Pictures of the leaf cells and sections for doc/, committed with this target
+# as their generator.
+png: $(LEAF_GDS) layout
 	@for cell in $(LEAF_CELLS); do \
 	    klayout -zz -r tools/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png \
+	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done
+	@for section in $(SECTIONS); do \
+	    klayout -zz -r tools/layout_png.py -rd gds=build/layout/section$$section.gds \
+	        -rd png=doc/section$$section.png \
 	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done
 
@@ -61,7 +82,7 @@ test:
 signoff:
 	$(SIGNOFF)
 
-check: test cells gds check-guard signoff
+check: test cells gds netlist layout benches check-guard signoff
 
 clean:
 	rm -rf build

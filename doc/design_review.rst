@@ -33,7 +33,9 @@ The findings below are numbered as in the first review of the plan.
      - high
      - Circuit faults go into the per-section sizing values or wiring that the
        netlist writer and the layout tiler both read, with build = "make".
-     - not built yet (circuit faults)
+     - in part: the sizing file holds its values per section and the
+       netlist writer and the layout tiler both read them; the circuit
+       faults are not built yet
    * - R3
      - Halving C1 of section 2 moves the cascade fc by 1.22, inside the
        centre-frequency row at tt.
@@ -71,7 +73,8 @@ The findings below are numbered as in the first review of the plan.
        passes a failing supply row.
      - high
      - Every deck applies IREF as {ptat} times nominal with no default.
-     - not built yet (bench writer test)
+     - in part: the section ac bench, whose tests benches-ptat and
+       benches-no-ptat hold the rule; the shaper benches are not built yet
    * - R9
      - MB at 2/4 spreads fc with a sigma near 11 %, and 30 samples pass with a
        chance of about 0.4.

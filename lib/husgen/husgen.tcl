@@ -87,6 +87,10 @@ proc husgen::klayout {folder script {variables {}}} {
 }
 
 source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] sizes.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] layout.tcl]
+source [file join [file dirname [info script]] benches.tcl]
 source [file join [file dirname [info script]] main.tcl]
 
 package provide husgen 0.1

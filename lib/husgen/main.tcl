@@ -7,8 +7,11 @@ namespace eval husgen {
   cells FOLDER              draw the leaf cells into FOLDER
   gds MAG GDS ?FOLDER...?   write the GDS of a Magic cell, subcells in FOLDERs
   guard GDS...              check that every pfet sits in a contacted n-tap ring
+  netlist SIZES FOLDER ?N...?   write the SPICE of sections N (default all)
+  layout SIZES FOLDER ?N...?    tile sections N in Magic, .mag and GDS
+  benches SIZES FOLDER ?N...?   write the ngspice decks of sections N
   help                      this text}
-    variable unbuilt {model size netlist benches layout views}
+    variable unbuilt {model size views}
 }
 
 proc husgen::main {arguments} {
@@ -32,6 +35,23 @@ proc husgen::main {arguments} {
                 if {[llength $rest] < 1} {error $usage}
                 foreach gds $rest {
                     puts [cells::guard $gds]
+                }
+            }
+            netlist - layout - benches {
+                if {[llength $rest] < 2} {error $usage}
+                lassign $rest path folder
+                set sizes [sizes::load $path]
+                set indices [lrange $rest 2 end]
+                if {![llength $indices]} {
+                    set indices [dict get $sizes sections]
+                }
+                foreach index $indices {
+                    sizes::section $sizes $index
+                }
+                foreach index $indices {
+                    foreach written [${command}::write $sizes $index $folder] {
+                        puts "husgen: wrote $written"
+                    }
                 }
             }
             help - "" {

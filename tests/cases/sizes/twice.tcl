@@ -1,0 +1,19 @@
+# ==============================================================================
+# twice.tcl    Sizing that gives i_bias twice
+# ==============================================================================
+
+i_bias          0.6e-9
+ref_series      32
+ref_parallel    1
+i_bias          0.9e-9
+
+section1 {
+    m1_series       2
+    m1_parallel     1
+    m2_series       2
+    m2_parallel     1
+    mb_series       16
+    mb_parallel     2
+    c1_units        20
+    c2_units        2
+}

@@ -1,0 +1,139 @@
+# ==============================================================================
+# layout.test    Section placement, Magic tiling and bad sizes
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+set work  [scratch layout]
+set cases [file join $root tests cases sizes]
+set plain [husgen::sizes::load [file join $root specs section_plain.tcl]]
+testConstraint knownMiss 0
+
+# Centroid of each device half as {device half} -> {x y}, in um.
+proc centroids {values} {
+    set points [dict create]
+    foreach row [dict get [husgen::layout::plan $values] rows] {
+        foreach unit [dict get $row units] {
+            dict lappend points [list [dict get $unit device] [dict get $unit half]] \
+                [list [dict get $unit x] [dict get $row y]]
+        }
+    }
+    set result [dict create]
+    dict for {key list} $points {
+        set x 0.0
+        set y 0.0
+        foreach point $list {
+            set x [expr {$x + [lindex $point 0]}]
+            set y [expr {$y + [lindex $point 1]}]
+        }
+        dict set result $key [list [expr {$x / [llength $list]}] [expr {$y / [llength $list]}]]
+    }
+    return $result
+}
+
+proc apart {a b} {
+    return [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+test layout-common-centroid "both halves of MB, M1, M2 and C1 share a centroid" -body {
+    set points [centroids [husgen::sizes::section $plain 1]]
+    lmap device {mb m1 m2 c1} {
+        expr {[apart [dict get $points [list $device A]] [dict get $points [list $device B]]] < 1e-6}
+    }
+} -result {1 1 1 1}
+
+# One unit per half cannot share a centroid, so the two C2 units mirror
+# through the centre of the capacitor grid, which is C1's centroid.
+test layout-c2-mirrored "the C2 halves mirror through the C1 centroid" -body {
+    set points [centroids [husgen::sizes::section $plain 1]]
+    set a [dict get $points {c2 A}]
+    set b [dict get $points {c2 B}]
+    set middle [list [expr {([lindex $a 0] + [lindex $b 0]) / 2}] [expr {([lindex $a 1] + [lindex $b 1]) / 2}]]
+    list [expr {[apart $middle [dict get $points {c1 A}]] < 1e-6}] [expr {[apart $a $b] > 1}]
+} -result {1 1}
+
+test layout-centroid-other-counts "other even counts still share centroids" -body {
+    set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
+    set points [centroids [husgen::sizes::section $sizes 2]]
+    lmap device {mb m1 m2 c2} {
+        expr {[apart [dict get $points [list $device A]] [dict get $points [list $device B]]] < 1e-6}
+    }
+} -result {1 1 1 1}
+
+# Five C1 units per half leave one pair of slots with one unit of each half,
+# so the halves only mirror through the centre of the grid. Listed miss.
+test layout-centroid-odd-halves "odd halves of C1 share a centroid" -constraints knownMiss -body {
+    set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
+    set points [centroids [husgen::sizes::section $sizes 2]]
+    expr {[apart [dict get $points {c1 A}] [dict get $points {c1 B}]] < 1e-6}
+} -result 1
+
+# 22 MiM units under MB rows 87.4 um wide fit 6.69 columns: 6 leave 2 slots
+# empty and 7 leave 6. Under rows 65.5 um wide (5.02 columns) 5 leave 3 and
+# 6 leave 2, so the fewest empty slots pick the lower count in one case and
+# the higher in the other.
+test layout-columns-lower "the grid takes the lower column count when it leaves fewer slots empty" -body {
+    lindex [husgen::layout::mim_rows [husgen::sizes::section $plain 1] [expr {16 * 5.46}]] 1
+} -result 6
+
+test layout-columns-higher "the grid takes the higher column count when it leaves fewer slots empty" -body {
+    lindex [husgen::layout::mim_rows [husgen::sizes::section $plain 1] [expr {12 * 5.46}]] 1
+} -result 6
+
+test layout-columns-fewer-empty "5.02 columns of 22 units take 6, not 5" -body {
+    set rows [lindex [husgen::layout::mim_rows [husgen::sizes::section $plain 1] [expr {12 * 5.46}]] 0]
+    list [llength $rows] [tcl::mathop::+ {*}[lmap row $rows {llength [dict get $row units]}]]
+} -result {4 22}
+
+test layout-odd-strings "an odd number of MB strings per half is refused" -body {
+    husgen::layout::plan [husgen::sizes::section [husgen::sizes::load [file join $cases odd_mb_strings.tcl]] 1]
+} -returnCodes error -result "husgen: layout: MB strings needs an even count per half for a common centroid, not 3"
+
+test layout-odd-units "an odd number of M1 units per half is refused" -body {
+    set values [husgen::sizes::section $plain 1]
+    dict set values m1_series 3
+    husgen::layout::plan $values
+} -returnCodes error -result "husgen: layout: M1 units needs an even count per half for a common centroid, not 3"
+
+# ------------------------------------------------------------------------------
+# Magic
+# ------------------------------------------------------------------------------
+
+test layout-written "the plain section is tiled clean of Magic DRC errors" -body {
+    set written [husgen::layout::write $plain 1 [file join $work plain]]
+    lmap file $written {file tail $file}
+} -result {section1.tcl section1.mag section1.gds}
+
+test layout-units-placed "the tiled section uses 72 unit pfets and 22 MiM units" -body {
+    set handle [open [file join $work plain section1.mag]]
+    set text [read $handle]
+    close $handle
+    list [regexp -all -line {^use pfet_unit } $text] [regexp -all -line {^use mim_unit } $text] \
+        [string match "*string GENERATOR lib/husgen/layout.tcl*" $text]
+} -result {72 22 1}
+
+test layout-other-counts "a section of other counts is tiled clean of Magic DRC errors" -body {
+    set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
+    set written [husgen::layout::write $sizes 2 [file join $work other]]
+    lmap file $written {file tail $file}
+} -result {section2.tcl section2.mag section2.gds}
+
+test layout-guard "every pfet of the tiled section sits in its ring" -body {
+    husgen::cells::guard [file join $work plain section1.gds]
+} -result "guard_ring: PASS section1: 72 pfet in closed, contacted n-tap rings"
+
+test layout-bad-sizing "a garbled sizing file fails with one line and writes nothing" -body {
+    set folder [file join $work garbled]
+    set code [catch {exec tclsh [file join $root bin husgen] layout \
+        [file join $cases garbled.tcl] $folder 1 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [llength [split $output \n]] [file exists $folder]
+} -result {1 1 0}
+
+cleanupTests

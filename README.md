@@ -12,9 +12,13 @@ bin/husgen.
 
 The unit pfet and the unit MiM capacitor are drawn and pass drc, lvs and pex
 in sign-off, guarded by three planted layout faults and the project's own
-guard-ring check. The section, the shaper top, the benches and the sizing are
-not built yet. signoff/pending lists every row, cell, bench, view and fault of
-the specification that is not built or not met, and CI prints it.
+guard-ring check. Section 1 is written from a per-section sizing file by the
+netlist writer and tiled by husgen in Magic, passes drc, lvs and pex, and its
+ac bench runs on the extracted netlist at the five corners. A planted short
+of M1's source to its gate guards its layout. The sizing step, the shaper top
+and its benches are not built yet. signoff/pending lists every row, cell,
+bench, view and fault of the specification that is not built or not met, and
+CI prints it.
 
 ## 2 Set-up
 
@@ -22,13 +26,15 @@ On a fresh machine with the tools below, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes the GDS of the leaf cells under build/gds |
-| `make check` | runs the unit tests, redraws every cell and layout from source, runs the guard-ring check and `signoff run signoff/shaper.toml` |
+| `make` | writes the GDS of the leaf cells under build/gds, and the netlist and layout of section 1 under build/netlist and build/layout |
+| `make check` | runs the unit tests, redraws every cell and layout from source, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what
 is missing. Other targets are `make cells` (redraw the leaf cells into
-build/cells), `make check-guard`, `make png` (pictures of the leaf cells for
-doc/), `make test` and `make signoff`.
+build/cells), `make netlist`, `make layout`, `make benches`, `make
+check-guard`, `make png` (pictures of the leaf cells and sections for doc/),
+`make test` and `make signoff`. The sizing file is specs/section_plain.tcl
+and the sections built are set by SECTIONS in the Makefile.
 
 ## 3 Tools
 
@@ -59,12 +65,12 @@ The repository is laid out as follows.
 |---|---|
 | bin/husgen | command-line entry |
 | lib/husgen/ | the Tcl package |
-| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet) |
+| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet), and the per-section sizes of the plain study |
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
 | tools/ | GDS writer, guard-ring check and layout pictures |
-| doc/ | leaf cells, design review table, study reports |
+| doc/ | leaf cells, section, design review table, study reports |
 | build/ | everything generated, ignored by git |
 
 signoff/shaper.limits.toml is an exact copy of the locked specification table
