@@ -72,10 +72,5 @@ proc husgen::benches::section {sizes index} {
 # Writes folder/sectionN.sp for section index and returns its path in a list.
 proc husgen::benches::write {sizes index folder} {
     set text [section $sizes $index]
-    file mkdir $folder
-    set path [file join $folder section$index.sp]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return [list $path]
+    return [list [husgen::write_text [file join $folder section$index.sp] $text]]
 }

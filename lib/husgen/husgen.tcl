@@ -73,6 +73,15 @@ proc husgen::run {folder environment command} {
     return $output
 }
 
+# Writes text to path, making its folder, and returns path.
+proc husgen::write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 proc husgen::magic {folder script {environment {}}} {
     return [run $folder $environment \
         [list magic -dnull -noconsole -rcfile [magicrc] [file normalize $script]]]

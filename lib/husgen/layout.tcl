@@ -575,10 +575,8 @@ proc husgen::layout::script {sizes index cells} {
 proc husgen::layout::write {sizes index folder} {
     set name section$index
     file mkdir $folder
-    set path [file join $folder $name.tcl]
-    set handle [open $path w]
-    puts -nonewline $handle [script $sizes $index [file join $husgen::root cells]]
-    close $handle
+    set path [husgen::write_text [file join $folder $name.tcl] \
+        [script $sizes $index [file join $husgen::root cells]]]
     foreach old [list $name.mag $name.gds] {
         file delete [file join $folder $old]
     }

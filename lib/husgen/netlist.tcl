@@ -61,10 +61,5 @@ proc husgen::netlist::section {sizes index} {
 # Writes folder/sectionN.spice for section index and returns its path.
 proc husgen::netlist::write {sizes index folder} {
     set text [section $sizes $index]
-    file mkdir $folder
-    set path [file join $folder section$index.spice]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    return [husgen::write_text [file join $folder section$index.spice] $text]
 }

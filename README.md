@@ -79,6 +79,6 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME took 69 s on 8 cores and 73 s when held to 2 cores with taskset
-(runs of 2026-12-22). The sign-off run with its three fault runs is about 20 s
-of that.
+empty HOME, held to 2 cores with taskset, took 89 s (run of 2026-12-22, with
+section 1 and its bench at five corners). The leaf cells alone had taken 69 s
+on 8 cores and 73 s on 2.
