@@ -105,7 +105,8 @@ the geometric mean of the two -3 dB edges.
 
 The figures below were printed on the extracted netlist by
 `signoff sim signoff/shaper.toml section --corner CORNER` (run of 2026-12-22,
-I_B of 0.79 nA). The rows section_f0, section_gain and section_current are the
+I_B of 0.79 nA), and `signoff run signoff/shaper.toml` in `.ci/run` on a clean
+clone printed the same values for its stretch rows the same day. The rows section_f0, section_gain and section_current are the
 project's own stretch rows and gate nothing.
 
 | corner | f0_hz | k_db | idd_na |
