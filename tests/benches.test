@@ -23,13 +23,6 @@ proc read_text {path} {
     return $text
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # Model, cell and corner lines that signoff would otherwise supply.
 proc header {args} {
     return [list ".lib $::models tt" \
@@ -42,7 +35,7 @@ proc simulate {name deck header} {
     set folder [file join $::work runs $name]
     file mkdir $folder
     set lines [split [read_text $deck] \n]
-    write_text [file join $folder run.sp] \
+    husgen::write_text [file join $folder run.sp] \
         [join [list [lindex $lines 0] {*}$header {*}[lrange $lines 1 end]] \n]
     return [husgen::run $folder {} {ngspice -b run.sp}]
 }
@@ -70,7 +63,7 @@ proc stand_in {name f0 quality gain} {
     set inductance [expr {1.0 / (pow(2 * acos(-1) * $f0, 2) * $capacitance)}]
     set resistance [expr {$quality * sqrt($inductance / $capacitance)}]
     set path [file join $::work stand_in_$name.spice]
-    write_text $path [join [list \
+    husgen::write_text $path [join [list \
         ".subckt section1 INP INN OUTP OUTN VB VDD VSS" \
         "Edrive drive VSS INP INN $gain" \
         "Rband drive band [format %.10g $resistance]" \
@@ -160,19 +153,19 @@ test benches-missing "a missing sizing file is refused with one line" -body {
 } -result [list exit 1 lines 1 message "husgen: [file join $work none.tcl]: no such file" decks 0]
 
 test benches-garbled "a garbled sizing file is refused with one line" -body {
-    set path [write_text [file join $work garbled.tcl] "$plain_text\nsection3 \{ m1_series 2\n"]
+    set path [husgen::write_text [file join $work garbled.tcl] "$plain_text\nsection3 \{ m1_series 2\n"]
     refuse $path [file join $work refused_garbled]
 } -result [list exit 1 lines 1 \
     message "husgen: [file join $work garbled.tcl]: not a dict of names and values" decks 0]
 
 test benches-no-current "a sizing file without i_bias is refused with one line" -body {
     regsub -line {^i_bias .*$} $plain_text "" text
-    refuse [write_text [file join $work no_current.tcl] $text] [file join $work refused_current]
+    refuse [husgen::write_text [file join $work no_current.tcl] $text] [file join $work refused_current]
 } -result [list exit 1 lines 1 message "husgen: [file join $work no_current.tcl]: no i_bias" decks 0]
 
 test benches-no-leg "a section without mb_parallel is refused with one line" -body {
     regsub -line {^\s*mb_parallel .*$} $plain_text "" text
-    refuse [write_text [file join $work no_leg.tcl] $text] [file join $work refused_leg]
+    refuse [husgen::write_text [file join $work no_leg.tcl] $text] [file join $work refused_leg]
 } -result [list exit 1 lines 1 \
     message "husgen: [file join $work no_leg.tcl]: section1 has no mb_parallel" decks 0]
 
