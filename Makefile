@@ -7,14 +7,15 @@ SIGNOFF = signoff run signoff/shaper.toml
 
 SIZES    = specs/section_plain.tcl
 SECTIONS = 1
+JOBS    ?= $(shell nproc)
 
 LEAF_CELLS  = pfet_unit mim_unit
 GUARD_CELLS = pfet_unit
 
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells gds check-guard png test signoff check clean
-.PHONY: model size netlist benches layout views
+.PHONY: all cells gds check-guard png test signoff check clean doc
+.PHONY: model window size netlist benches layout views
 
 all: gds netlist layout
 
@@ -23,8 +24,21 @@ all: gds netlist layout
 # ------------------------------------------------------------------------------
 
 # Steps not built yet stop here with one line from husgen.
-model size views:
+size views:
 	$(HUSGEN) $@
+
+# Sweeps pfet_01v8_lvt at every corner, one ngspice run per worker at a time.
+model:
+	$(HUSGEN) model build/model -jobs $(JOBS)
+
+window: model
+	tclsh tools/window_report.tcl build/model/model.tcl $(SIZES) build/model/operating_window.md
+
+# Copies the model table and window report into doc/, where signoff's rebuilt
+# check holds them equal to the ones CI builds.
+doc: window
+	cp build/model/model_table.txt doc/model_table.txt
+	cp build/model/operating_window.md doc/operating_window.md
 
 netlist:
 	$(HUSGEN) netlist $(SIZES) build/netlist $(SECTIONS)
@@ -82,7 +96,7 @@ test:
 signoff:
 	$(SIGNOFF)
 
-check: test cells gds netlist layout benches check-guard signoff
+check: test cells gds window netlist layout benches check-guard signoff
 
 clean:
 	rm -rf build

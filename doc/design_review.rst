@@ -67,7 +67,10 @@ The findings below are numbered as in the first review of the plan.
      - high
      - Three levels from a replica V_SG, each at least 4 U_T - V_SG above the
        next at 85 C.
-     - not built yet (own operating-point check)
+     - in part: `husgen model window` gives V_SG of M1 and M2 and V_SD of MB
+       against 4 U_T at every corner from the device model
+       (doc/operating_window.md); the own operating-point check on the benches
+       is not built yet
    * - R8
      - A deck that defaults ptat to 1 runs tt_hot at the 27 C current and
        passes a failing supply row.
@@ -144,3 +147,47 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - The port table limits the VCM load to 1 pF, and the startup bench
        loads VCM with it and measures VCM settling within the 3 ms.
      - not built yet (VCM replica, startup bench)
+
+3 Findings of the device model step
+-----------------------------------
+
+The device sweeps of `husgen model` and the window report raised the cases
+below. The figures are in the device model report (doc/device_model.md) and
+the operating window report (doc/operating_window.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - No plain sizing opens the window. The best pair of M1 and M2 found
+       (4/5 each, I_B of 0.79 nA) falls 66 mV short over the five corners
+       and 200 mV short with the crossings ss_cold and ff_hot, because V_SG
+       of a string spreads by about 0.23 V from tt_cold to tt_hot where the
+       limits leave 0.13 V.
+     - high
+     - The sizing step takes remedy 2, a gate bias for M2 per section.
+     - the window report, held equal to the built one by signoff's rebuilt
+       check; the sizing step is not built yet
+   * - D2
+     - A weak-inversion line from I_D0 reads V_SG too low at the operating
+       currents near 1 nA, where the slope of a string is already shallower
+       than at the fitted decade.
+     - medium
+     - The window reads V_SG off each sweep, interpolated in ln I_D, and the
+       fit serves only the paper's equations.
+     - tests/model.test, V_SG at 1 nA within 6 mV of the architecture's
+       tables at 23 points
+   * - D3
+     - At ngspice's default gmin and abstol a sweep has a 0.2 pA floor and a
+       string's current at 5 pA moves by 0.5 % with the other devices of the
+       deck.
+     - low
+     - The model decks set gmin to 1 fS and abstol to 0.1 fA.
+     - tests/model.test, I_D at V_SG = 0 from an operating point of its own
+       against the fitted I_D0

@@ -100,6 +100,7 @@ source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] layout.tcl]
 source [file join [file dirname [info script]] benches.tcl]
+source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] main.tcl]
 
 package provide husgen 0.1

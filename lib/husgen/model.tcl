@@ -1,0 +1,700 @@
+# ==============================================================================
+# model.tcl    pfet_01v8_lvt sweeps, weak-inversion fits and window
+# ==============================================================================
+
+namespace eval husgen::model {
+    # name      process  temp  ptat
+    variable corners {
+        tt        {tt    27   1.0}
+        ss        {ss    27   1.0}
+        ff        {ff    27   1.0}
+        tt_cold   {tt   -20   0.843412}
+        tt_hot    {tt    85   1.193237}
+        ss_cold   {ss   -20   0.843412}
+        ff_hot    {ff    85   1.193237}
+    }
+
+    # Single devices (L in um, W/L) and strings of the 1/1 unit (units in series)
+    variable lengths {0.35 0.5 1 2 4 8}
+    variable ratios  {0.1 0.2 0.5 1 2 5 10 20}
+    variable series  {1 2 3 4 5 6 8 10 12 16 20 24 32}
+
+    variable rules [dict create]
+    dict set rules l_min         0.35     ;# shortest L of pfet_01v8_lvt (um)
+    dict set rules w_min         0.42     ;# narrowest W of pfet_01v8_lvt (um)
+    dict set rules vsd           0.2      ;# V_SD of every sweep (V)
+    dict set rules vsg_low      -0.6      ;# sweep start (V)
+    dict set rules vsg_high      0.6      ;# sweep end (V)
+    dict set rules vsg_step      0.005    ;# sweep step (V)
+    dict set rules density_low   1e-12    ;# fit range, I_D per unit W/L (A)
+    dict set rules density_high  1e-9
+    dict set rules fit_points    8        ;# fewest points in the fitted decade
+    dict set rules straight      0.05     ;# largest change of n across that decade
+    dict set rules curve_low     1e-12    ;# V_SG curve range (A)
+    dict set rules curve_high    1e-7
+    dict set rules curve_steps   10       ;# curve points per decade
+    dict set rules limit_ut      4        ;# V_SG and V_SD(MB) of at least this many U_T
+    dict set rules reference     1e-9     ;# current of the V_SG table at 27 C (A)
+    dict set rules margin_tie    0.001    ;# margins closer than this are a tie (V)
+
+    variable boltzmann 8.617333262e-5
+}
+
+proc husgen::model::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc husgen::model::thermal_voltage {temp} {
+    variable boltzmann
+    return [expr {$boltzmann * ($temp + 273.15)}]
+}
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
+proc husgen::model::check_corners {names} {
+    variable corners
+    foreach name $names {
+        if {![dict exists $corners $name]} {
+            error "husgen: unknown corner '$name' (known: [join [dict keys $corners]])"
+        }
+    }
+}
+
+# Devices of the sweep as a dict of name and {kind w l ratio ?series?}.
+# A W under the kit's minimum leaves that W/L out at that L.
+proc husgen::model::devices {lengths ratios series} {
+    set devices [dict create]
+    foreach l $lengths {
+        if {![string is double -strict $l] || $l < [rule l_min]} {
+            error "husgen: L of $l um is under the [rule l_min] um minimum of pfet_01v8_lvt"
+        }
+        foreach ratio $ratios {
+            if {![string is double -strict $ratio] || $ratio <= 0} {
+                error "husgen: W/L of $ratio is not a positive number"
+            }
+            set w [format %.4g [expr {$ratio * $l}]]
+            if {$w < [rule w_min]} {
+                continue
+            }
+            dict set devices "pfet $w/[format %g $l]" [list kind pfet w $w l $l ratio $ratio]
+        }
+    }
+    foreach count $series {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "husgen: a string of $count units is not a whole number of units"
+        }
+        dict set devices "string 1/$count" \
+            [list kind string w 1 l $count ratio [expr {1.0 / $count}] series $count]
+    }
+    if {![dict size $devices]} {
+        error "husgen: no device in the sweep grid"
+    }
+    return $devices
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# One deck a corner: the gate sweeps every device at once, each drain on a
+# source of its own so that each current can be read.
+proc husgen::model::deck {corner devices library unit raw} {
+    variable corners
+    set process [dict get $corners $corner]
+    lassign $process name temp
+    set lines [list "* model_$corner.sp    pfet_01v8_lvt sweeps at $name, $temp C" \
+        "* Written by husgen model, do not edit by hand." "" \
+        ".lib $library $name" ".include $unit" ".temp $temp" \
+        "* The default gmin puts a 0.2 pA floor under every drain, and the default" \
+        "* abstol leaves the inner nodes of a string loose at a few pA." \
+        ".option gmin=1e-15 abstol=1e-16" "" "Vgate g 0 0"]
+    set vectors {}
+    set index 0
+    dict for {device values} $devices {
+        incr index
+        lappend lines "* $device"
+        lappend lines [format "Vd%d d%d 0 %g" $index $index [expr {-[rule vsd]}]]
+        if {[dict get $values kind] eq "pfet"} {
+            lappend lines [format "X%d d%d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=%g l=%g" \
+                $index $index [dict get $values w] [dict get $values l]]
+        } else {
+            lappend lines {*}[husgen::netlist::strings x$index [dict get $values series] 1 g 0 d$index 0]
+        }
+        lappend vectors "i(vd$index)"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set filetype=ascii" \
+        [format "dc Vgate %g %g %g" [expr {-[rule vsg_low]}] [expr {-[rule vsg_high]}] \
+            [expr {-[rule vsg_step]}]] \
+        "write $raw $vectors" ".endc" "" ".end"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Runs each deck in runs (a dict of name and deck path) with ngspice, at most
+# jobs at a time. Worker k runs every jobs-th deck in its own folder.
+proc husgen::model::run_decks {runs jobs} {
+    variable state
+    if {[auto_execok ngspice] eq ""} {
+        error "husgen: ngspice is not on PATH"
+    }
+    array unset state
+    set state(finished) 0
+    set state(failed) {}
+    set names [dict keys $runs]
+    for {set worker 0} {$worker < $jobs} {incr worker} {
+        set state(queue,$worker) {}
+    }
+    set index 0
+    foreach name $names {
+        lappend state(queue,[expr {$index % $jobs}]) [list $name [dict get $runs $name]]
+        incr index
+    }
+    for {set worker 0} {$worker < $jobs} {incr worker} {
+        start_next $worker
+    }
+    while {$state(finished) < [llength $names]} {
+        vwait husgen::model::state(finished)
+    }
+    if {[llength $state(failed)]} {
+        error [lindex $state(failed) 0]
+    }
+}
+
+proc husgen::model::start_next {worker} {
+    variable state
+    if {![llength $state(queue,$worker)]} {
+        return
+    }
+    lassign [lindex $state(queue,$worker) 0] name deck
+    set state(queue,$worker) [lrange $state(queue,$worker) 1 end]
+    set folder [file dirname $deck]
+    set command [list sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file tail $deck]]
+    set handle [open |[concat $command [list 2>@1]] r]
+    fconfigure $handle -blocking 0
+    set state(output,$name) ""
+    fileevent $handle readable [list husgen::model::collect $worker $name $deck $handle]
+}
+
+proc husgen::model::collect {worker name deck handle} {
+    variable state
+    append state(output,$name) [read $handle]
+    if {![eof $handle]} {
+        return
+    }
+    fconfigure $handle -blocking 1
+    set status [catch {close $handle}]
+    set log [file rootname $deck].log
+    husgen::write_text $log $state(output,$name)
+    if {$status} {
+        set first [lsearch -inline -regexp [split $state(output,$name) \n] {(?i)error}]
+        lappend state(failed) "husgen: ngspice failed on [file tail $deck]: [string trim $first] (log in $log)"
+    }
+    start_next $worker
+    incr state(finished)
+}
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+# Reads an ngspice ascii raw file and returns a dict of vector name and values.
+proc husgen::model::read_raw {path} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        error "husgen: no ngspice output $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
+            || ![regexp {No\. Points:\s*(\d+)} $text -> points]
+            || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> header body]} {
+        error "husgen: $path is not an ngspice ascii raw file"
+    }
+    set names {}
+    foreach line [split [string trim $header] \n] {
+        if {[llength $line] != 3} {
+            error "husgen: $path: unreadable variable line '[string trim $line]'"
+        }
+        lappend names [string tolower [lindex $line 1]]
+    }
+    if {[llength $names] != $count} {
+        error "husgen: $path lists [llength $names] variables where its header says $count"
+    }
+    set values [regexp -all -inline {\S+} $body]
+    if {[llength $values] != $points * ($count + 1)} {
+        error "husgen: $path holds [llength $values] numbers where $points points of $count variables need [expr {$points * ($count + 1)}]"
+    }
+    set vectors [dict create]
+    foreach name $names {
+        dict set vectors $name {}
+    }
+    set position 0
+    for {set point 0} {$point < $points} {incr point} {
+        if {[lindex $values $position] ne $point} {
+            error "husgen: $path: point $point is out of order"
+        }
+        incr position
+        foreach name $names {
+            set value [lindex $values $position]
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "husgen: $path: '$value' at point $point is not a number"
+            }
+            dict lappend vectors $name $value
+            incr position
+        }
+    }
+    return $vectors
+}
+
+# ------------------------------------------------------------------------------
+# Weak-inversion fit
+# ------------------------------------------------------------------------------
+
+# Least-squares line through x and y, returned as {slope intercept}.
+proc husgen::model::line {xs ys} {
+    set count [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
+# Fits I_D = I_D0 exp(V_SG / (n U_T)) to the steepest decade of current inside
+# the density range, and returns {n id0 from to}. A sweep with no whole decade
+# in that range, or whose steepest decade bends by more than the straight rule,
+# never reaches weak inversion and is rejected.
+proc husgen::model::fit {vsg current ratio temp} {
+    set ut [thermal_voltage $temp]
+    set low [expr {[rule density_low] * $ratio}]
+    set high [expr {[rule density_high] * $ratio}]
+    set decade [expr {log(10.0)}]
+
+    set xs {}
+    set ys {}
+    foreach v $vsg i $current {
+        if {$i >= $low && $i <= $high} {
+            lappend xs $v
+            lappend ys [expr {log($i)}]
+        }
+    }
+    foreach y [lrange $ys 1 end] x [lrange $xs 1 end] y0 [lrange $ys 0 end-1] x0 [lrange $xs 0 end-1] {
+        if {$x <= $x0 || $y <= $y0} {
+            error [format "the drain current does not rise with V_SG at %.3f V" $x]
+        }
+    }
+
+    set best {}
+    set count [llength $ys]
+    for {set start 0} {$start < $count} {incr start} {
+        set top [expr {[lindex $ys $start] + $decade}]
+        set end $start
+        while {$end + 1 < $count && [lindex $ys [expr {$end + 1}]] <= $top} {
+            incr end
+        }
+        if {$end + 1 >= $count} {
+            break
+        }
+        if {$end - $start + 1 < [rule fit_points]} {
+            continue
+        }
+        lassign [line [lrange $xs $start $end] [lrange $ys $start $end]] slope intercept
+        if {![llength $best] || $slope > [lindex $best 0]} {
+            set best [list $slope $intercept $start $end]
+        }
+    }
+    if {![llength $best]} {
+        error [format "never reaches weak inversion: no decade of %d or more points between %.3g and %.3g A" \
+            [rule fit_points] $low $high]
+    }
+
+    lassign $best slope intercept start end
+    set n [expr {1.0 / ($slope * $ut)}]
+    set middle [expr {[lindex $ys $start] + $decade / 2}]
+    set lower {}
+    set upper {}
+    for {set point $start} {$point <= $end} {incr point} {
+        lappend [expr {[lindex $ys $point] <= $middle ? "lower" : "upper"}] $point
+    }
+    set halves {}
+    foreach half [list $lower $upper] {
+        set first [lindex $half 0]
+        set last [lindex $half end]
+        if {[llength $half] < 3} {
+            error "the fitted decade has fewer than 3 points in one half"
+        }
+        lassign [line [lrange $xs $first $last] [lrange $ys $first $last]] half_slope
+        lappend halves [expr {1.0 / ($half_slope * $ut)}]
+    }
+    set bend [expr {abs([lindex $halves 1] - [lindex $halves 0]) / $n}]
+    if {$bend > [rule straight]} {
+        error [format "never reaches weak inversion: n changes by %.1f %% across the steepest decade (%.3g to %.3g A)" \
+            [expr {100 * $bend}] [expr {exp([lindex $ys $start])}] [expr {exp([lindex $ys $end])}]]
+    }
+    return [list n $n id0 [expr {exp($intercept)}] \
+        from [expr {exp([lindex $ys $start])}] to [expr {exp([lindex $ys $end])}]]
+}
+
+# V_SG at log-spaced currents, read from the rising part of the sweep above
+# its leakage floor, as a list of current and V_SG.
+proc husgen::model::curve {vsg current} {
+    set top [expr {[llength $current] - 1}]
+    set bottom $top
+    while {$bottom > 0 && [lindex $current [expr {$bottom - 1}]] > 0
+            && [lindex $current [expr {$bottom - 1}]] < [lindex $current $bottom]} {
+        incr bottom -1
+    }
+    set steps [rule curve_steps]
+    set first [expr {int(round($steps * log10([rule curve_low])))}]
+    set last [expr {int(round($steps * log10([rule curve_high])))}]
+    set pairs {}
+    set point $bottom
+    for {set step $first} {$step <= $last} {incr step} {
+        set target [expr {pow(10.0, double($step) / $steps)}]
+        if {$target < [lindex $current $bottom] || $target > [lindex $current $top]} {
+            continue
+        }
+        while {$point < $top && [lindex $current [expr {$point + 1}]] < $target} {
+            incr point
+        }
+        set next [expr {min($point + 1, $top)}]
+        set i0 [lindex $current $point]
+        set i1 [lindex $current $next]
+        set v0 [lindex $vsg $point]
+        set v1 [lindex $vsg $next]
+        set v [expr {$next == $point ? $v0 : $v0 + ($v1 - $v0) * log($target / $i0) / log($i1 / $i0)}]
+        lappend pairs [format %.4g $target] [format %.5f $v]
+    }
+    return $pairs
+}
+
+# ------------------------------------------------------------------------------
+# Model step
+# ------------------------------------------------------------------------------
+
+# Sweeps the grid at each corner, fits every sweep, and writes folder/model.tcl
+# and folder/model_table.txt. Returns the paths written.
+proc husgen::model::build {folder options} {
+    variable corners
+    variable lengths
+    variable ratios
+    variable series
+    set settings [dict merge [dict create -kit $husgen::kit -jobs 2 -corners [dict keys $corners] \
+        -lengths $lengths -ratios $ratios -series $series] $options]
+
+    set saved $husgen::kit
+    set husgen::kit [dict get $settings -kit]
+    set status [catch {husgen::kit_file combined sky130.lib.spice} library]
+    set husgen::kit $saved
+    if {$status} {
+        error $library
+    }
+    set jobs [dict get $settings -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "husgen: -jobs $jobs is not a count of workers"
+    }
+    check_corners [dict get $settings -corners]
+    set devices [devices [dict get $settings -lengths] [dict get $settings -ratios] \
+        [dict get $settings -series]]
+    set unit [file join $husgen::root cells pfet_unit.spice]
+
+    # decks
+    set runs [dict create]
+    set index 0
+    foreach corner [dict get $settings -corners] {
+        set work [file normalize [file join $folder worker[expr {$index % $jobs + 1}]]]
+        file mkdir $work
+        set raw [file join $work model_$corner.raw]
+        file delete $raw
+        set path [husgen::write_text [file join $work model_$corner.sp] \
+            [deck $corner $devices $library $unit $raw]]
+        dict set runs $corner $path
+        incr index
+    }
+    run_decks $runs $jobs
+
+    # fits and curves
+    set fits [dict create]
+    set curves [dict create]
+    dict for {corner path} $runs {
+        set raw [file rootname $path].raw
+        set vectors [read_raw $raw]
+        set temp [lindex [dict get $corners $corner] 1]
+        set vsg [lmap value [dict get $vectors v(v-sweep)] {expr {-$value}}]
+        set order [lsort -real -indices $vsg]
+        set vsg [lmap position $order {lindex $vsg $position}]
+        set index 0
+        dict for {device values} $devices {
+            incr index
+            set name i(vd$index)
+            if {![dict exists $vectors $name]} {
+                error "husgen: $raw has no vector $name"
+            }
+            set column [dict get $vectors $name]
+            set current [lmap position $order {lindex $column $position}]
+            if {[catch {fit $vsg $current [dict get $values ratio] $temp} result]} {
+                error "husgen: $device at $corner: $result"
+            }
+            dict set fits $corner $device $result
+            dict set curves $corner $device [curve $vsg $current]
+        }
+    }
+
+    set model [dict create kit [dict get $settings -kit] vsd [rule vsd] \
+        density [list [rule density_low] [rule density_high]] \
+        corners [dict filter $corners script {name process} \
+            {expr {$name in [dict get $settings -corners]}}] \
+        devices $devices fits $fits curves $curves]
+    set written {}
+    lappend written [write_model [file join $folder model.tcl] $model]
+    lappend written [husgen::write_text [file join $folder model_table.txt] [table $model]]
+    return $written
+}
+
+proc husgen::model::write_model {path model} {
+    set lines [list "# model.tcl    pfet_01v8_lvt sweeps and fits" \
+        "# Written by husgen model, do not edit by hand."]
+    dict for {key value} $model {
+        if {$key in {fits curves}} {
+            lappend lines "$key \{"
+            dict for {corner entries} $value {
+                lappend lines "    $corner \{"
+                dict for {device entry} $entries {
+                    lappend lines "        [list $device $entry]"
+                }
+                lappend lines "    \}"
+            }
+            lappend lines "\}"
+        } else {
+            lappend lines [list $key $value]
+        }
+    }
+    return [husgen::write_text $path [join $lines \n]\n]
+}
+
+# Reads a model file written by build and checks that it holds each part.
+proc husgen::model::load {path} {
+    set model [husgen::sizes::read_dict $path]
+    foreach key {kit vsd corners devices fits curves} {
+        if {![dict exists $model $key]} {
+            error "husgen: $path: no $key, not a model written by husgen model"
+        }
+    }
+    return $model
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+# V_SG of device at current from the curve of corner, interpolated in ln I.
+proc husgen::model::vsg_at {model corner device current} {
+    if {![dict exists $model curves $corner $device]} {
+        error "husgen: the model has no $device at $corner"
+    }
+    set pairs [dict get $model curves $corner $device]
+    set previous {}
+    foreach {i v} $pairs {
+        if {$i >= $current} {
+            if {![llength $previous]} {
+                if {$i == $current} {
+                    return $v
+                }
+                break
+            }
+            lassign $previous i0 v0
+            return [expr {$v0 + ($v - $v0) * log($current / $i0) / log($i / $i0)}]
+        }
+        set previous [list $i $v]
+    }
+    error [format "husgen: %.3g A is outside the curve of %s at %s (%.3g to %.3g A)" \
+        $current $device $corner [lindex $pairs 0] [lindex $pairs end-1]]
+}
+
+proc husgen::model::table {model} {
+    set corners [dict keys [dict get $model corners]]
+    set devices [dict keys [dict get $model devices]]
+    set heading [format "%-18s" device]
+    foreach corner $corners {
+        append heading [format " %9s" $corner]
+    }
+    set lines [list \
+        "# model_table.txt    pfet_01v8_lvt weak-inversion fits per corner" \
+        "# Written by \"husgen model build/model\" (make model) from the kit's combined" \
+        "# models. doc/model_table.txt is a copy, held equal to the built one by" \
+        "# signoff's rebuilt check. Strings are of the 1/1 unit, wells on their source." \
+        "#" \
+        "# Every sweep holds V_SD at [rule vsd] V with the bulk on the source. n and I_D0" \
+        "# (A, the line at V_SG = 0) come from the steepest decade of I_D between" \
+        "# [rule density_low] and [rule density_high] A per unit W/L. V_SG is read off the sweep at" \
+        "# [rule reference] A at 27 C, scaled with absolute temperature."]
+    foreach {title key} {"n" n "I_D0 (A)" id0 "V_SG at the PTAT reference current (V)" vsg} {
+        lappend lines "" "# $title" $heading
+        foreach device $devices {
+            set row [format "%-18s" $device]
+            foreach corner $corners {
+                if {$key eq "vsg"} {
+                    set ptat [lindex [dict get $model corners $corner] 2]
+                    append row [format " %9.4f" [vsg_at $model $corner $device [expr {[rule reference] * $ptat}]]]
+                } elseif {$key eq "n"} {
+                    append row [format " %9.4f" [dict get $model fits $corner $device n]]
+                } else {
+                    append row [format " %9.3e" [dict get $model fits $corner $device id0]]
+                }
+            }
+            lappend lines $row
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
+# Operating window
+# ------------------------------------------------------------------------------
+
+# A size as W/L in um of strings of the 1/1 unit, P/S: P strings of S units.
+proc husgen::model::parse_size {text} {
+    if {![regexp {^([0-9]+)/([0-9]+)$} $text -> parallel count]
+            || $parallel < 1 || $count < 1} {
+        error "husgen: size '$text' is not W/L as whole 1/1 units (strings/units, for example 2/16)"
+    }
+    return [list [scan $parallel %d] [scan $count %d]]
+}
+
+# V_SG of a string size carrying current, at corner.
+proc husgen::model::string_vsg {model corner size current} {
+    lassign [parse_size $size] parallel count
+    if {![dict exists $model devices "string 1/$count"]} {
+        set known [lmap device [dict keys [dict get $model devices]] {
+            if {![string match "string *" $device]} continue
+            string range $device 9 end
+        }]
+        error "husgen: the model has no string of $count units (it has [join $known {, }])"
+    }
+    return [vsg_at $model $corner "string 1/$count" [expr {double($current) / $parallel}]]
+}
+
+# Margins of the two limits for V_SG of M1 and M2 at temp, as
+# {hot cold vsd_mb limit}: V_SG of both over limit_ut U_T (each one's V_SD
+# equals its V_SG), and V_SD of MB, what VDD leaves under the stack, over it.
+proc husgen::model::margins {vsg1 vsg2 vdd temp} {
+    set limit [expr {[rule limit_ut] * [thermal_voltage $temp]}]
+    set vsd_mb [expr {$vdd - $vsg1 - $vsg2}]
+    return [list [expr {min($vsg1, $vsg2) - $limit}] [expr {$vsd_mb - $limit}] $vsd_mb $limit]
+}
+
+proc husgen::model::check_bias {current vdd} {
+    if {![string is double -strict $current] || $current <= 0} {
+        error "husgen: I_B of '$current' is not a positive current"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "husgen: VDD of '$vdd' is not a positive voltage"
+    }
+}
+
+# The window of a section stack at I_B (27 C, PTAT) for M1, M2 and MB sizes,
+# at corners (default every corner of the model). Returns rows per corner and
+# the least margin of each limit with its corner.
+proc husgen::model::window {model current m1 m2 mb vdd {corners {}}} {
+    check_bias $current $vdd
+    if {![llength $corners]} {
+        set corners [dict keys [dict get $model corners]]
+    }
+    set rows [dict create]
+    set hot {}
+    set cold {}
+    foreach corner $corners {
+        if {![dict exists $model corners $corner]} {
+            error "husgen: the model has no corner $corner"
+        }
+        lassign [dict get $model corners $corner] process temp ptat
+        set bias [expr {$current * $ptat}]
+        set vsg1 [string_vsg $model $corner $m1 $bias]
+        set vsg2 [string_vsg $model $corner $m2 $bias]
+        set vsgb [string_vsg $model $corner $mb $bias]
+        lassign [margins $vsg1 $vsg2 $vdd $temp] hot_margin cold_margin vsd_mb limit
+        dict set rows $corner [list temp $temp current $bias vsg_m1 $vsg1 vsg_m2 $vsg2 \
+            vsg_mb $vsgb limit $limit vsd_mb $vsd_mb hot $hot_margin cold $cold_margin]
+        if {![llength $hot] || $hot_margin < [lindex $hot 0]} {
+            set hot [list $hot_margin $corner]
+        }
+        if {![llength $cold] || $cold_margin < [lindex $cold 0]} {
+            set cold [list $cold_margin $corner]
+        }
+    }
+    return [dict create current $current vdd $vdd m1 $m1 m2 $m2 mb $mb \
+        rows $rows hot $hot cold $cold]
+}
+
+proc husgen::model::window_text {window} {
+    set lines [list [format "operating window at I_B = %.3g nA (27 C, PTAT), VDD = %g V" \
+        [expr {[dict get $window current] * 1e9}] [dict get $window vdd]] \
+        "M1 [dict get $window m1], M2 [dict get $window m2], MB [dict get $window mb] (W/L in um, strings of the 1/1 unit)" \
+        "" [format "%-8s %5s %7s %7s %7s %7s %7s %7s %7s %7s" \
+            corner temp I_B/nA vsg_m1 vsg_m2 vsg_mb 4U_T hot vsd_mb cold]]
+    dict for {corner row} [dict get $window rows] {
+        dict with row {
+            lappend lines [format "%-8s %5d %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f" \
+                $corner $temp [expr {$current * 1e9}] $vsg_m1 $vsg_m2 $vsg_mb $limit $hot $vsd_mb $cold]
+        }
+    }
+    lassign [dict get $window hot] hot hot_corner
+    lassign [dict get $window cold] cold cold_corner
+    lappend lines "" \
+        [format "least V_SG margin      %7.3f V at %s" $hot $hot_corner] \
+        [format "least V_SD(MB) margin  %7.3f V at %s" $cold $cold_corner] \
+        "window [expr {$hot >= 0 && $cold >= 0 ? {open} : {closed}}]"
+    return [join $lines \n]
+}
+
+# The M1 and M2 sizes from candidates whose window over corners has the
+# largest least margin, as {m1 m2 margin}. Candidates are tried from the fewest
+# units up, and a pair must beat the best so far by the tie margin to replace it.
+proc husgen::model::best_plain {model current vdd candidates corners} {
+    check_bias $current $vdd
+    set candidates [lsort -command husgen::model::compare_units $candidates]
+    set vsg [dict create]
+    foreach size $candidates {
+        foreach corner $corners {
+            if {![dict exists $model corners $corner]} {
+                error "husgen: the model has no corner $corner"
+            }
+            set ptat [lindex [dict get $model corners $corner] 2]
+            dict set vsg $size $corner [string_vsg $model $corner $size [expr {$current * $ptat}]]
+        }
+    }
+    set best {}
+    foreach m1 $candidates {
+        foreach m2 $candidates {
+            set least {}
+            foreach corner $corners {
+                set temp [lindex [dict get $model corners $corner] 1]
+                lassign [margins [dict get $vsg $m1 $corner] [dict get $vsg $m2 $corner] $vdd $temp] hot cold
+                set margin [expr {min($hot, $cold)}]
+                if {![llength $least] || $margin < $least} {
+                    set least $margin
+                }
+            }
+            if {![llength $best] || $least > [lindex $best 2] + [rule margin_tie]} {
+                set best [list $m1 $m2 $least]
+            }
+        }
+    }
+    return $best
+}
+
+proc husgen::model::compare_units {one other} {
+    lassign [parse_size $one] parallel count
+    lassign [parse_size $other] other_parallel other_count
+    return [expr {$parallel * $count - $other_parallel * $other_count}]
+}

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# remeasure.py    Second measurement of figures from ngspice raw vectors
+# ==============================================================================
+#
+# Run as
+#   python3 tools/remeasure.py fit RAW VECTOR RATIO TEMP
+
+import math
+import re
+import sys
+
+BOLTZMANN     = 8.617333262e-5   # k/q (V/K)
+DENSITY_LOW   = 1e-12            # fit range, I_D per unit W/L (A)
+DENSITY_HIGH  = 1e-9
+FIT_POINTS    = 8                # fewest points in the fitted decade
+HALF_POINTS   = 3                # fewest points in each half of it
+STRAIGHT      = 0.05             # largest change of n across that decade
+DECADE        = math.log(10.0)
+
+
+class Refused(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file as a dict of lower-case name and
+    values, in file order."""
+    try:
+        with open(path, "rb") as handle:
+            text = handle.read().decode("latin-1")
+    except FileNotFoundError:
+        raise Refused(f"{path}: no such file")
+    except IsADirectoryError:
+        raise Refused(f"{path}: is a folder, not a raw file")
+    except OSError as error:
+        raise Refused(f"{path}: cannot be read ({error.strerror})")
+
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
+    blocks = re.search(r"^Variables:[ \t\r]*\n(.*?)^Values:[ \t\r]*\n(.*)\Z", text, re.M | re.S)
+    if not (count and points and blocks):
+        raise Refused(f"{path}: not an ngspice ascii raw file")
+    count = int(count.group(1))
+    points = int(points.group(1))
+    header, body = blocks.groups()
+
+    names = []
+    for line in header.strip().splitlines():
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise Refused(f"{path}: unreadable variable line '{line.strip()}'")
+        names.append(fields[1].lower())
+    if len(names) != count:
+        raise Refused(f"{path}: lists {len(names)} variables where its header says {count}")
+    if count < 2:
+        raise Refused(f"{path}: holds a sweep and no other vector")
+
+    words = body.split()
+    need = points * (count + 1)
+    if len(words) != need:
+        raise Refused(f"{path}: holds {len(words)} numbers where {points} points "
+                      f"of {count} variables need {need}")
+
+    columns = [[] for _ in names]
+    for point in range(points):
+        row = words[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise Refused(f"{path}: point {point} is out of order (index '{row[0]}')")
+        for column, word in zip(columns, row[1:]):
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise Refused(f"{path}: '{word}' at point {point} is not a number")
+            column.append(value)
+    return {name: numpy.array(column) for name, column in zip(names, columns)}
+
+
+# ------------------------------------------------------------------------------
+# Weak-inversion fit
+# ------------------------------------------------------------------------------
+
+def line(xs, ys):
+    """Least-squares line through xs and ys as (slope, intercept)."""
+    x_mean = xs.mean()
+    y_mean = ys.mean()
+    slope = ((xs - x_mean) * (ys - y_mean)).sum() / ((xs - x_mean) ** 2).sum()
+    return slope, y_mean - slope * x_mean
+
+
+# Only the points with I_D in [1e-12, 1e-9] A times W/L are used, and they
+# must rise strictly with V_SG. A window starts at each point and holds every
+# point up to one decade above it. It counts when some point in range lies
+# above the decade, so that the decade is whole, and when it holds 8 points or
+# more. ln I = a + b V_SG is fitted to each window, and the steepest one (the
+# first of equals) gives n = 1 / (b U_T) and I_D0 = exp(a). The window is then
+# cut at half a decade and each half fitted alone. A change of n between the
+# halves of more than 5 % of n means the sweep never reaches weak inversion.
+def fit(vsg, current, ratio, temp):
+    thermal = BOLTZMANN * (temp + 273.15)
+    low = DENSITY_LOW * ratio
+    high = DENSITY_HIGH * ratio
+
+    # points in range, by V_SG
+    order = numpy.argsort(vsg, kind="stable")
+    vsg = vsg[order]
+    current = current[order]
+    inside = (current >= low) & (current <= high)
+    xs = vsg[inside]
+    ys = numpy.log(current[inside])
+    for point in range(1, len(xs)):
+        if xs[point] <= xs[point - 1] or ys[point] <= ys[point - 1]:
+            raise Refused(f"the drain current does not rise with V_SG at {xs[point]:.3f} V")
+
+    # steepest whole decade
+    best = None
+    for start in range(len(ys)):
+        top = ys[start] + DECADE
+        end = int(numpy.searchsorted(ys, top, side="right")) - 1
+        if end + 1 >= len(ys):
+            break
+        if end - start + 1 < FIT_POINTS:
+            continue
+        slope, intercept = line(xs[start:end + 1], ys[start:end + 1])
+        if best is None or slope > best[0]:
+            best = (slope, intercept, start, end)
+    if best is None:
+        raise Refused(f"never reaches weak inversion: no decade of {FIT_POINTS} or more "
+                      f"points between {low:.3g} and {high:.3g} A")
+    slope, intercept, start, end = best
+    n = 1.0 / (slope * thermal)
+
+    # straightness of the two halves
+    window = slice(start, end + 1)
+    lower = ys[window] <= ys[start] + DECADE / 2
+    halves = []
+    for part in (lower, ~lower):
+        if part.sum() < HALF_POINTS:
+            raise Refused(f"the fitted decade has fewer than {HALF_POINTS} points in one half")
+        half_slope, _ = line(xs[window][part], ys[window][part])
+        halves.append(1.0 / (half_slope * thermal))
+    bend = abs(halves[1] - halves[0]) / n
+    if bend > STRAIGHT:
+        raise Refused(f"never reaches weak inversion: n changes by {100 * bend:.1f} % across "
+                      f"the steepest decade ({math.exp(ys[start]):.3g} to {math.exp(ys[end]):.3g} A)")
+    return n, math.exp(intercept)
+
+
+# ------------------------------------------------------------------------------
+# Subcommands
+# ------------------------------------------------------------------------------
+
+def positive(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise Refused(f"{name} '{text}' is not a positive number")
+    return value
+
+
+def fit_command(arguments):
+    if len(arguments) != 4:
+        raise Refused(f"fit takes the 4 arguments RAW VECTOR RATIO TEMP, got {len(arguments)}")
+    path, vector, ratio, temp = arguments
+    ratio = positive(ratio, "ratio")
+    try:
+        celsius = float(temp)
+    except ValueError:
+        celsius = math.nan
+    if not (math.isfinite(celsius) and celsius > -273.15):
+        raise Refused(f"temperature '{temp}' is not a temperature in C")
+
+    vectors = read_raw(path)
+    names = list(vectors)
+    vector = vector.lower()
+    if vector not in vectors:
+        raise Refused(f"{path}: no vector {vector} (it has {', '.join(names)})")
+    if vector == names[0]:
+        raise Refused(f"{path}: {vector} is the sweep, not a drain current")
+
+    # The sweep source sits on the gate with the source at ground, so V_SG is
+    # its negative.
+    try:
+        n, id0 = fit(-vectors[names[0]], vectors[vector], ratio, celsius)
+    except Refused as error:
+        raise Refused(f"{path}: {vector}: {error}")
+    print(f"n = {n:.6g}")
+    print(f"id0 = {id0:.6g}")
+
+
+def main(arguments):
+    commands = {"fit": fit_command}
+    if not arguments:
+        raise Refused(f"no subcommand (known: {', '.join(commands)})")
+    if arguments[0] not in commands:
+        raise Refused(f"unknown subcommand '{arguments[0]}' (known: {', '.join(commands)})")
+    commands[arguments[0]](arguments[1:])
+
+
+# numpy is imported inside the guard so that a missing install gives one line
+# and no traceback.
+if __name__ == "__main__":
+    try:
+        import numpy
+        main(sys.argv[1:])
+    except ImportError as error:
+        print(f"remeasure: {error.name or 'a module'} is not installed", file=sys.stderr)
+        sys.exit(1)
+    except Refused as error:
+        print(f"remeasure: {error}".replace("\n", " "), file=sys.stderr)
+        sys.exit(1)
+    except Exception as error:
+        print(f"remeasure: internal fault, {type(error).__name__}: {error}".replace("\n", " "),
+              file=sys.stderr)
+        sys.exit(1)

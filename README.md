@@ -15,8 +15,11 @@ in sign-off, guarded by three planted layout faults and the project's own
 guard-ring check. Section 1 is written from a per-section sizing file by the
 netlist writer and tiled by husgen in Magic, passes drc, lvs and pex, and its
 ac bench runs on the extracted netlist at the five corners. A planted short
-of M1's source to its gate guards its layout. The sizing step, the shaper top
-and its benches are not built yet. signoff/pending lists every row, cell,
+of M1's source to its gate guards its layout. The device model step sweeps
+pfet_01v8_lvt and strings of the unit at seven corners, fits n and I_D0, and
+measures the operating window of the section stack (doc/device_model.md,
+doc/operating_window.md). The sizing step, the shaper top and its benches are
+not built yet. signoff/pending lists every row, cell,
 bench, view and fault of the specification that is not built or not met, and
 CI prints it.
 
@@ -27,13 +30,17 @@ On a fresh machine with the tools below, two commands are needed.
 | command | what it does |
 |---|---|
 | `make` | writes the GDS of the leaf cells under build/gds, and the netlist and layout of section 1 under build/netlist and build/layout |
-| `make check` | runs the unit tests, redraws every cell and layout from source, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
+| `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps and the window report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what
 is missing. Other targets are `make cells` (redraw the leaf cells into
-build/cells), `make netlist`, `make layout`, `make benches`, `make
-check-guard`, `make png` (pictures of the leaf cells and sections for doc/),
-`make test` and `make signoff`. The sizing file is specs/section_plain.tcl
+build/cells), `make model` (the device sweeps under build/model, JOBS
+ngspice runs at a time), `make window` (the window report), `make doc` (copies
+the model table and the window report into doc/), `make netlist`, `make
+layout`, `make benches`, `make check-guard`, `make png` (pictures of the leaf
+cells and sections for doc/), `make test` and `make signoff`. `husgen model
+window I_B M1 M2 MB` prints the window of other sizes, given as W/L of unit
+strings (2/16 is two strings of 16 units). The sizing file is specs/section_plain.tcl
 and the sections built are set by SECTIONS in the Makefile.
 
 ## 3 Tools
@@ -47,7 +54,8 @@ holds sky130A.
 | make | the flow steps |
 | magic | drawing the cells and writing GDS |
 | klayout | the guard-ring check |
-| ngspice | the benches |
+| ngspice | the device sweeps and the benches |
+| python3 with numpy | tools/remeasure.py, the second measurement of the sweeps |
 | netgen | LVS inside signoff |
 | openvaf | the Verilog-A model (not built yet) |
 | signoff | the project's sign-off |
@@ -69,8 +77,8 @@ The repository is laid out as follows.
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
-| tools/ | GDS writer, guard-ring check and layout pictures |
-| doc/ | leaf cells, section, design review table, study reports |
+| tools/ | GDS writer, guard-ring check, layout pictures, window report and remeasure.py |
+| doc/ | leaf cells, section, device model and its table, operating window, design review table, study reports |
 | build/ | everything generated, ignored by git |
 
 signoff/shaper.limits.toml is an exact copy of the locked specification table
