@@ -183,14 +183,14 @@ test remeasure-missing "a missing raw file is refused with one line" -body {
     message "remeasure: [file join $work none.raw]: no such file"]
 
 test remeasure-short "a raw file cut short is refused with one line" -body {
-    remeasure fit [file join $cases short.raw] i(vd1) 1 27
-} -result [list exit 1 out "" lines 1 message "remeasure: [file join $cases short.raw]:\
+    remeasure fit [file join $cases short_raw.txt] i(vd1) 1 27
+} -result [list exit 1 out "" lines 1 message "remeasure: [file join $cases short_raw.txt]:\
     holds 10 numbers where 4 points of 3 variables need 16"]
 
 test remeasure-word "a word among the values is refused with one line" -body {
-    remeasure fit [file join $cases word.raw] i(vd1) 1 27
+    remeasure fit [file join $cases word_raw.txt] i(vd1) 1 27
 } -result [list exit 1 out "" lines 1 \
-    message "remeasure: [file join $cases word.raw]: 'n/a' at point 1 is not a number"]
+    message "remeasure: [file join $cases word_raw.txt]: 'n/a' at point 1 is not a number"]
 
 test remeasure-deck "a deck in place of a raw file is refused with one line" -body {
     set path [file join $work model worker1 model_tt.sp]
