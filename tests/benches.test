@@ -16,13 +16,6 @@ set deck   [lindex [husgen::benches::write $plain 1 [file join $work decks]] 0]
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Model, cell and corner lines that signoff would otherwise supply.
 proc header {args} {
     return [list ".lib $::models tt" \

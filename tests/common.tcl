@@ -8,6 +8,8 @@ if {[lsearch $auto_path [file join $root lib]] < 0} {
 }
 package require husgen
 
+interp alias {} read_text {} husgen::read_text
+
 # Folder of one test file under build/tests, emptied first.
 proc scratch {name} {
     set folder [file join $::root build tests $name]

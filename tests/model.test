@@ -54,13 +54,6 @@ proc within {value reference fraction} {
     return [expr {abs($value - $reference) <= $fraction * abs($reference)}]
 }
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc write_raw {path text} {
     husgen::write_text $path $text
 }
@@ -202,7 +195,7 @@ test model-raw-good "an ascii raw file is read" -body {
 
 test model-raw-missing "a missing raw file fails with one line" -body {
     husgen::model::read_raw [file join $work none.raw]
-} -returnCodes error -match glob -result "husgen: no ngspice output */none.raw"
+} -returnCodes error -match glob -result "husgen: */none.raw: no ngspice output"
 
 test model-raw-cut "a raw file cut short fails with one line" -body {
     set path [file join $work cut.raw]

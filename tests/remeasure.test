@@ -16,13 +16,6 @@ set grid   {-corners tt -lengths 1 -ratios {1 5} -series {2 16} -jobs 1}
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Runs remeasure.py with args and returns its exit code, stdout and stderr lines.
 proc remeasure {args} {
     if {$::python eq ""} {

@@ -73,6 +73,17 @@ proc husgen::run {folder environment command} {
     return $output
 }
 
+# Reads the whole of a file, refusing a missing one with one line.
+proc husgen::read_text {path {missing "no such file"}} {
+    if {![file readable $path] || [file isdirectory $path]} {
+        error "husgen: $path: $missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Writes text to path, making its folder, and returns path.
 proc husgen::write_text {path text} {
     file mkdir [file dirname $path]

@@ -205,12 +205,7 @@ proc husgen::model::collect {worker name deck handle} {
 
 # Reads an ngspice ascii raw file and returns a dict of vector name and values.
 proc husgen::model::read_raw {path} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        error "husgen: no ngspice output $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [husgen::read_text $path "no ngspice output"]
     if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
             || ![regexp {No\. Points:\s*(\d+)} $text -> points]
             || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> header body]} {

@@ -13,12 +13,7 @@ namespace eval husgen::sizes {
 
 # Reads a Tcl dict file whose comment lines start with #.
 proc husgen::sizes::read_dict {path} {
-    if {![file readable $path] || [file isdirectory $path]} {
-        error "husgen: $path: no such file"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [husgen::read_text $path]
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $body} size] || 2 * $size != [llength $body]} {
         if {[catch {dict size $body}]} {
