@@ -87,6 +87,6 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 89 s (run of 2026-12-22, with
-section 1 and its bench at five corners). The leaf cells alone had taken 69 s
-on 8 cores and 73 s on 2.
+empty HOME, held to 2 cores with taskset, took 163 s (run of 2026-12-22, with
+the device sweeps at seven corners, section 1 and its bench at five corners).
+Before the device model step it took 89 s, and the leaf cells alone 73 s.
