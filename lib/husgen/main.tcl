@@ -81,7 +81,6 @@ proc husgen::main {arguments} {
 
 # Splits arguments into options (each -name value) and the rest.
 proc husgen::options {arguments known} {
-    variable usage
     set options [dict create]
     set rest {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
