@@ -221,6 +221,13 @@ test model-raw-text "a file that is not a raw file fails with one line" -body {
     husgen::model::read_raw $path
 } -returnCodes error -match glob -result "husgen: */text.raw is not an ngspice ascii raw file"
 
+test model-run-failed "an ngspice run that fails stops with one line" -body {
+    set folder [file join $work failed]
+    set deck [husgen::write_text [file join $folder bad.sp] \
+        "* bad.sp    deck with an unknown cell\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n"]
+    husgen::model::run_decks [list [list $deck] {}]
+} -returnCodes error -match glob -result "husgen: ngspice failed on bad.sp: *nosuchcell* (log in */failed/bad.log)"
+
 # ------------------------------------------------------------------------------
 # Curves and window, by hand
 # ------------------------------------------------------------------------------

@@ -22,7 +22,12 @@ proc husgen::pdk_root {} {
 
 proc husgen::kit_file {args} {
     variable kit
-    set path [file join [pdk_root] $kit libs.tech {*}$args]
+    return [kit_path $kit {*}$args]
+}
+
+# A file under libs.tech of the named kit, which must exist.
+proc husgen::kit_path {name args} {
+    set path [file join [pdk_root] $name libs.tech {*}$args]
     if {![file exists $path]} {
         error "husgen: no $path in the kit"
     }

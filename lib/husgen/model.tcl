@@ -103,11 +103,10 @@ proc husgen::model::devices {lengths ratios series} {
 # source of its own so that each current can be read.
 proc husgen::model::deck {corner devices library unit raw} {
     variable corners
-    set process [dict get $corners $corner]
-    lassign $process name temp
-    set lines [list "* model_$corner.sp    pfet_01v8_lvt sweeps at $name, $temp C" \
+    lassign [dict get $corners $corner] process temp
+    set lines [list "* model_$corner.sp    pfet_01v8_lvt sweeps at $process, $temp C" \
         "* Written by husgen model, do not edit by hand." "" \
-        ".lib $library $name" ".include $unit" ".temp $temp" \
+        ".lib $library $process" ".include $unit" ".temp $temp" \
         "* The default gmin puts a 0.2 pA floor under every drain, and the default" \
         "* abstol leaves the inner nodes of a string loose at a few pA." \
         ".option gmin=1e-15 abstol=1e-16" "" "Vgate g 0 0"]
@@ -136,9 +135,9 @@ proc husgen::model::deck {corner devices library unit raw} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# Runs each deck in runs (a dict of name and deck path) with ngspice, at most
-# jobs at a time. Worker k runs every jobs-th deck in its own folder.
-proc husgen::model::run_decks {runs jobs} {
+# Runs the decks of queues, one list of deck paths per worker, with ngspice.
+# Each worker runs its own decks one after another.
+proc husgen::model::run_decks {queues} {
     variable state
     if {[auto_execok ngspice] eq ""} {
         error "husgen: ngspice is not on PATH"
@@ -146,19 +145,15 @@ proc husgen::model::run_decks {runs jobs} {
     array unset state
     set state(finished) 0
     set state(failed) {}
-    set names [dict keys $runs]
-    for {set worker 0} {$worker < $jobs} {incr worker} {
-        set state(queue,$worker) {}
-    }
-    set index 0
-    foreach name $names {
-        lappend state(queue,[expr {$index % $jobs}]) [list $name [dict get $runs $name]]
-        incr index
-    }
-    for {set worker 0} {$worker < $jobs} {incr worker} {
+    set count 0
+    set worker 0
+    foreach queue $queues {
+        set state(queue,$worker) $queue
+        incr count [llength $queue]
         start_next $worker
+        incr worker
     }
-    while {$state(finished) < [llength $names]} {
+    while {$state(finished) < $count} {
         vwait husgen::model::state(finished)
     }
     if {[llength $state(failed)]} {
@@ -171,29 +166,29 @@ proc husgen::model::start_next {worker} {
     if {![llength $state(queue,$worker)]} {
         return
     }
-    lassign [lindex $state(queue,$worker) 0] name deck
+    set deck [lindex $state(queue,$worker) 0]
     set state(queue,$worker) [lrange $state(queue,$worker) 1 end]
-    set folder [file dirname $deck]
-    set command [list sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file tail $deck]]
+    set command [list sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] [file tail $deck]]
     set handle [open |[concat $command [list 2>@1]] r]
     fconfigure $handle -blocking 0
-    set state(output,$name) ""
-    fileevent $handle readable [list husgen::model::collect $worker $name $deck $handle]
+    set state(output,$deck) ""
+    fileevent $handle readable [list husgen::model::collect $worker $deck $handle]
 }
 
-proc husgen::model::collect {worker name deck handle} {
+proc husgen::model::collect {worker deck handle} {
     variable state
-    append state(output,$name) [read $handle]
+    append state(output,$deck) [read $handle]
     if {![eof $handle]} {
         return
     }
     fconfigure $handle -blocking 1
     set status [catch {close $handle}]
     set log [file rootname $deck].log
-    husgen::write_text $log $state(output,$name)
+    husgen::write_text $log $state(output,$deck)
     if {$status} {
-        set first [lsearch -inline -regexp [split $state(output,$name) \n] {(?i)error}]
-        lappend state(failed) "husgen: ngspice failed on [file tail $deck]: [string trim $first] (log in $log)"
+        set first [string trim [lsearch -inline -regexp [split $state(output,$deck) \n] {(?i)error}]]
+        set cause [expr {$first eq "" ? "" : ": $first"}]
+        lappend state(failed) "husgen: ngspice failed on [file tail $deck]$cause (log in $log)"
     }
     start_next $worker
     incr state(finished)
@@ -387,13 +382,7 @@ proc husgen::model::build {folder options} {
     set settings [dict merge [dict create -kit $husgen::kit -jobs 2 -corners [dict keys $corners] \
         -lengths $lengths -ratios $ratios -series $series] $options]
 
-    set saved $husgen::kit
-    set husgen::kit [dict get $settings -kit]
-    set status [catch {husgen::kit_file combined sky130.lib.spice} library]
-    set husgen::kit $saved
-    if {$status} {
-        error $library
-    }
+    set library [husgen::kit_path [dict get $settings -kit] combined sky130.lib.spice]
     set jobs [dict get $settings -jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "husgen: -jobs $jobs is not a count of workers"
@@ -403,20 +392,23 @@ proc husgen::model::build {folder options} {
         [dict get $settings -series]]
     set unit [file join $husgen::root cells pfet_unit.spice]
 
-    # decks
+    # decks, dealt to the workers in turn
     set runs [dict create]
+    set queues [lrepeat $jobs {}]
     set index 0
     foreach corner [dict get $settings -corners] {
-        set work [file normalize [file join $folder worker[expr {$index % $jobs + 1}]]]
+        set worker [expr {$index % $jobs}]
+        set work [file normalize [file join $folder worker[expr {$worker + 1}]]]
         file mkdir $work
         set raw [file join $work model_$corner.raw]
         file delete $raw
         set path [husgen::write_text [file join $work model_$corner.sp] \
             [deck $corner $devices $library $unit $raw]]
         dict set runs $corner $path
+        lset queues $worker [concat [lindex $queues $worker] [list $path]]
         incr index
     }
-    run_decks $runs $jobs
+    run_decks $queues
 
     # fits and curves
     set fits [dict create]
