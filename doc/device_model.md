@@ -88,7 +88,7 @@ in `make test`. The comparisons with other simulations are the following.
 |---|---|---|
 | I_D at V_SG = 0 of a string of 2 units | an operating point of its own at tt and ss, against the fitted I_D0, within 3 % | +0.04 % at tt, +1.33 % at ss (tests/model.test, 2026-12-22) |
 | V_SG at the PTAT current of 1 nA | the two V_SG tables of the architecture's Section 2, diode-connected, within 6 mV at the 23 points where the diode keeps V_SD of at least 4 U_T | largest difference -5.4 mV, for 5 strings of 1/1 at tt (tests/model.test, 2026-12-22) |
-| n and I_D0 of one sweep | tools/remeasure.py, which re-fits the raw vectors in numpy, within 2 % | tests/remeasure.test |
+| n and I_D0 of one sweep | tools/remeasure.py, which re-fits the raw vectors in numpy, within 2 % | 3.5e-6 in n and 4.9e-6 in I_D0 at most, over every sweep of `make model` (2026-12-22); tests/remeasure.test holds three sweeps |
 
 At the hot points left out of the second check the diode is out of
 saturation and the model, at V_SD = 0.2 V, reads lower: by 130 mV for 5
