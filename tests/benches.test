@@ -166,37 +166,79 @@ test benches-no-leg "a section without mb_parallel is refused with one line" -bo
 # Measurement on stand-ins
 # ------------------------------------------------------------------------------
 
-test benches-measure-300 "a 300 Hz stand-in reads back its f0 and peak" -body {
+test benches-measure-300 "a 300 Hz stand-in reads back its f0, peak and Q" -body {
     set log [simulate measure_300 $deck \
         [header ".param ptat=1" ".include [stand_in 300 300 0.29 0.8]"]]
     list [within [figure $log f0_hz] 300 3] \
-        [within [figure $log k_db] [expr {20 * log10(0.8)}] 0.1]
-} -result {1 1}
+        [within [figure $log k_db] [expr {20 * log10(0.8)}] 0.1] \
+        [within [figure $log q] 0.29 0.003]
+} -result {1 1 1}
 
-test benches-measure-3k "a 3 kHz stand-in reads back its f0 and peak" -body {
+test benches-measure-3k "a 3 kHz stand-in reads back its f0, peak and Q" -body {
     set log [simulate measure_3k $deck \
         [header ".param ptat=1" ".include [stand_in 3k 3000 0.4 1.6]"]]
     list [within [figure $log f0_hz] 3000 30] \
-        [within [figure $log k_db] [expr {20 * log10(1.6)}] 0.1]
-} -result {1 1}
+        [within [figure $log k_db] [expr {20 * log10(1.6)}] 0.1] \
+        [within [figure $log q] 0.4 0.004]
+} -result {1 1 1}
 
 # 33 Hz puts the lower edge at 8.9 Hz, under the 10 Hz start of the sweep.
 test benches-edge-low "a lower edge under the sweep fails the measure and prints nothing" -body {
     set log [simulate edge_low $deck \
         [header ".param ptat=1" ".include [stand_in low 33 0.29 0.8]"]]
-    list [regexp {meas ac f_low [^\n]*failed} $log] [figure $log f0_hz] [figure $log k_db]
-} -result {1 {} {}}
+    list [regexp {meas ac f_low [^\n]*failed} $log] [figure $log f0_hz] [figure $log k_db] \
+        [figure $log q]
+} -result {1 {} {} {}}
 
 # 30 kHz puts the upper edge at 112 kHz, over the 100 kHz end of the sweep.
 test benches-edge-high "an upper edge over the sweep fails the measure and prints nothing" -body {
     set log [simulate edge_high $deck \
         [header ".param ptat=1" ".include [stand_in high 30000 0.29 0.8]"]]
-    list [regexp {meas ac f_high [^\n]*failed} $log] [figure $log f0_hz] [figure $log k_db]
-} -result {1 {} {}}
+    list [regexp {meas ac f_high [^\n]*failed} $log] [figure $log f0_hz] [figure $log k_db] \
+        [figure $log q]
+} -result {1 {} {} {}}
 
 test benches-no-ptat "a run without ptat fails" -body {
     simulate no_ptat $deck [header ".include [stand_in no_ptat 300 0.29 0.8]"]
 } -returnCodes error -match glob -result {*Undefined parameter \[ptat\]*}
+
+# ------------------------------------------------------------------------------
+# Runs outside sign-off
+# ------------------------------------------------------------------------------
+
+set tiny [join [list "* tiny.sp    one resistor" "V1 a 0 1" "R1 a 0 1k" ".control" "op" \
+    "let x = 2" "print x" "echo z = abc" ".endc" ".end"] \n]\n
+
+test benches-simulate-figure "a printed figure is read back" -body {
+    husgen::benches::simulate [file join $work tiny] read $tiny x
+} -result {x 2.000000e+00}
+
+test benches-simulate-missing "a figure that isn't printed is an error" -body {
+    husgen::benches::simulate [file join $work tiny] missing $tiny {x y}
+} -returnCodes error -result "husgen: [file join $work tiny missing.sp] printed no y"
+
+test benches-simulate-garbled "a printed figure that isn't a number is an error" -body {
+    husgen::benches::simulate [file join $work tiny] garbled $tiny z
+} -returnCodes error -result "husgen: [file join $work tiny garbled.sp] printed z = abc, not a number"
+
+test benches-simulate-failed "a deck that ngspice can't run is an error" -body {
+    husgen::benches::simulate [file join $work tiny] failed "* failed.sp\nX1 a b nosuchcell\n.end\n" x
+} -returnCodes error -match glob -result "husgen: ngspice failed in *"
+
+test benches-standalone-corner "a deck at ss_cold takes ss, -20 C and the PTAT factor" -body {
+    set text [husgen::benches::standalone $plain 1 ss_cold 0.6]
+    list [regexp -line {^\.lib \S+/sky130\.lib\.spice ss$} $text] \
+        [regexp -line {^\.temp -20$} $text] [regexp -line {^\.param vdd=0\.6 ptat=0\.843412$} $text] \
+        [regexp -line {^\.subckt section1 } $text] [regexp -line {^Xdut .* section1$} $text]
+} -result {1 1 1 1 1}
+
+test benches-standalone-corner-unknown "an unknown corner is refused" -body {
+    husgen::benches::standalone $plain 1 hot 0.6
+} -returnCodes error -match glob -result "husgen: unknown corner 'hot' *"
+
+test benches-standalone-vdd "a VDD of zero is refused" -body {
+    husgen::benches::standalone $plain 1 tt 0
+} -returnCodes error -result "husgen: VDD of '0' is not a positive number"
 
 # ------------------------------------------------------------------------------
 # Section at tt 27 C

@@ -15,7 +15,7 @@ set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice
 # ------------------------------------------------------------------------------
 
 proc thermal {temp} {
-    return [husgen::model::thermal_voltage $temp]
+    return [husgen::equations::thermal_voltage $temp]
 }
 
 proc steps {count size {start 0.0}} {
@@ -257,6 +257,40 @@ test model-size-parallel "V_SG of 2/1 is that of 1/1 at half the current" -body 
     expr {[husgen::model::string_vsg $model hot 2/1 2e-9] == [husgen::model::vsg_at $model hot "string 1/1" 1e-9]}
 } -result 1
 
+# A curve of 0.09 V a decade under 1 nA and 0.12 V a decade over it at 27 C:
+# n = 0.09 / (ln 10 x 0.0258649 V) = 1.5112 under and 0.12 / 0.0595565 V
+# = 2.0149 over, by hand.
+proc two_slopes {} {
+    set model [toy_model {tt 27 {2 0.3}}]
+    dict set model curves tt "string 1/2" {1e-11 0.12 1e-9 0.3 1e-7 0.54}
+    return $model
+}
+
+test model-n-low "n at a current under the knee is the lower slope's" -body {
+    format %.4f [husgen::model::n_at [two_slopes] tt "string 1/2" 1e-10]
+} -result 1.5112
+
+test model-n-high "n at a current over the knee is the higher slope's" -body {
+    format %.4f [husgen::model::n_at [two_slopes] tt "string 1/2" 5e-9]
+} -result 2.0149
+
+test model-n-first-point "n at the curve's first point is taken" -body {
+    format %.4f [husgen::model::n_at [two_slopes] tt "string 1/2" 1e-11]
+} -result 1.5112
+
+test model-n-outside "n at a current off the curve is refused" -body {
+    husgen::model::n_at [two_slopes] tt "string 1/2" 2e-7
+} -returnCodes error -match glob -result "husgen: 2e-07 A is outside the curve of string 1/2 at tt *"
+
+test model-n-parallel "n of 2/2 is that of 1/2 at half the current" -body {
+    expr {[husgen::model::string_n [two_slopes] tt 2/2 2e-10]
+        == [husgen::model::n_at [two_slopes] tt "string 1/2" 1e-10]}
+} -result 1
+
+test model-n-missing-string "n of a string length that the model lacks is refused" -body {
+    husgen::model::string_n [two_slopes] tt 1/7 1e-9
+} -returnCodes error -result "husgen: the model has no string of 7 units (it has 2)"
+
 # 4 U_T is 0.12345 V at 85 C and 0.08726 V at -20 C. Each MB string of 2/16
 # carries 0.5 nA, 0.30103 decade under 1 nA at 0.1 V a decade.
 test model-window-hand "margins of both limits match a hand calculation" -body {
@@ -365,9 +399,8 @@ set built [catch {
 if {$built} {
     puts "model.test: the small sweep failed: $message"
 }
-testConstraint swept [expr {!$built}]
 
-test model-build-table "the small sweep writes its dict and table" -constraints swept -body {
+test model-build-table "the small sweep writes its dict and table" -body {
     set model [husgen::model::load [file join $sweep model.tcl]]
     set rows [regexp -all -line {^(pfet|string) \S+ +[-0-9]} [read_text [file join $sweep model_table.txt]]]
     list [dict keys [dict get $model devices]] $rows
@@ -380,7 +413,7 @@ test model-sweep-ran "the small sweep ran" -body {
 # I_D at V_SG = 0 from an operating point of its own, against the fitted I_D0.
 # Both corners put V_SG = 0 inside or just past the fitted decade.
 foreach corner {tt ss} {
-    test model-direct-id0-$corner "I_D at V_SG = 0 matches I_D0 at $corner within 3 %" -constraints swept -body {
+    test model-direct-id0-$corner "I_D at V_SG = 0 matches I_D0 at $corner within 3 %" -body {
         set folder [file join $work direct_$corner]
         file mkdir $folder
         set temp [lindex [dict get $husgen::model::corners $corner] 1]
@@ -411,7 +444,7 @@ set study {
     {2/16}      {ss_cold 0.473 tt_cold 0.377 tt 0.281 tt_hot 0.168}
 }
 
-test model-study-vsg "V_SG at 1 nA is within 6 mV of the study table" -constraints swept -body {
+test model-study-vsg "V_SG at 1 nA is within 6 mV of the study table" -body {
     set model [husgen::model::load [file join $sweep model.tcl]]
     set misses {}
     foreach {size row} $study {

@@ -110,14 +110,14 @@ proc write_raw {name vsg current} {
 
 # Current of the EKV interpolation, I_s ln(1 + exp((V_SG - V_t) / (2 n U_T)))^2.
 proc ekv {vsg is vt n temp} {
-    set ut [husgen::model::thermal_voltage $temp]
+    set ut [husgen::equations::thermal_voltage $temp]
     lmap v $vsg {expr {$is * log(1 + exp(($v - $vt) / (2 * $n * $ut)))**2}}
 }
 
 # Current of two exponentials that meet at V_SG = 0 and the knee current,
 # with n_below under 0 V and n_above over it.
 proc bent {vsg knee n_below n_above temp} {
-    set ut [husgen::model::thermal_voltage $temp]
+    set ut [husgen::equations::thermal_voltage $temp]
     lmap v $vsg {
         expr {$knee * exp($v / (($v <= 0 ? $n_below : $n_above) * $ut))}
     }

@@ -36,18 +36,11 @@ namespace eval husgen::model {
     dict set rules limit_ut      4        ;# V_SG and V_SD(MB) of at least this many U_T
     dict set rules reference     1e-9     ;# current of the V_SG table at 27 C (A)
     dict set rules margin_tie    0.001    ;# margins closer than this are a tie (V)
-
-    variable boltzmann 8.617333262e-5
 }
 
 proc husgen::model::rule {name} {
     variable rules
     return [dict get $rules $name]
-}
-
-proc husgen::model::thermal_voltage {temp} {
-    variable boltzmann
-    return [expr {$boltzmann * ($temp + 273.15)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -265,7 +258,7 @@ proc husgen::model::line {xs ys} {
 # in that range, or whose steepest decade bends by more than the straight rule,
 # never reaches weak inversion and is rejected.
 proc husgen::model::fit {vsg current ratio temp} {
-    set ut [thermal_voltage $temp]
+    set ut [husgen::equations::thermal_voltage $temp]
     set low [expr {[rule density_low] * $ratio}]
     set high [expr {[rule density_high] * $ratio}]
     set decade [expr {log(10.0)}]
@@ -484,8 +477,9 @@ proc husgen::model::load {path} {
 # Table
 # ------------------------------------------------------------------------------
 
-# V_SG of device at current from the curve of corner, interpolated in ln I.
-proc husgen::model::vsg_at {model corner device current} {
+# The two points of the curve of device at corner on either side of current,
+# as {i0 v0 i1 v1}.
+proc husgen::model::bracket {model corner device current} {
     if {![dict exists $model curves $corner $device]} {
         error "husgen: the model has no $device at $corner"
     }
@@ -494,18 +488,31 @@ proc husgen::model::vsg_at {model corner device current} {
     foreach {i v} $pairs {
         if {$i >= $current} {
             if {![llength $previous]} {
-                if {$i == $current} {
-                    return $v
+                if {$i == $current && [llength $pairs] >= 4} {
+                    return [lrange $pairs 0 3]
                 }
                 break
             }
-            lassign $previous i0 v0
-            return [expr {$v0 + ($v - $v0) * log($current / $i0) / log($i / $i0)}]
+            return [list {*}$previous $i $v]
         }
         set previous [list $i $v]
     }
     error [format "husgen: %.3g A is outside the curve of %s at %s (%.3g to %.3g A)" \
         $current $device $corner [lindex $pairs 0] [lindex $pairs end-1]]
+}
+
+# V_SG of device at current from the curve of corner, interpolated in ln I.
+proc husgen::model::vsg_at {model corner device current} {
+    lassign [bracket $model $corner $device $current] i0 v0 i1 v1
+    return [expr {$v0 + ($v1 - $v0) * log($current / $i0) / log($i1 / $i0)}]
+}
+
+# n of device at current and corner, the slope of its curve there:
+# dV_SG / d ln I_D over U_T, so that gm = I_D / (n U_T) at that current.
+proc husgen::model::n_at {model corner device current} {
+    lassign [bracket $model $corner $device $current] i0 v0 i1 v1
+    set temp [lindex [dict get $model corners $corner] 1]
+    return [expr {($v1 - $v0) / (log($i1 / $i0) * [husgen::equations::thermal_voltage $temp])}]
 }
 
 proc husgen::model::table {model} {
@@ -558,8 +565,8 @@ proc husgen::model::parse_size {text} {
     return [list [scan $parallel %d] [scan $count %d]]
 }
 
-# V_SG of a string size carrying current, at corner.
-proc husgen::model::string_vsg {model corner size current} {
+# The model's device of a string size, as {device parallel}.
+proc husgen::model::string_device {model size} {
     lassign [parse_size $size] parallel count
     if {![dict exists $model devices "string 1/$count"]} {
         set known [lmap device [dict keys [dict get $model devices]] {
@@ -568,14 +575,26 @@ proc husgen::model::string_vsg {model corner size current} {
         }]
         error "husgen: the model has no string of $count units (it has [join $known {, }])"
     }
-    return [vsg_at $model $corner "string 1/$count" [expr {double($current) / $parallel}]]
+    return [list "string 1/$count" $parallel]
+}
+
+# V_SG of a string size carrying current, at corner.
+proc husgen::model::string_vsg {model corner size current} {
+    lassign [string_device $model $size] device parallel
+    return [vsg_at $model $corner $device [expr {double($current) / $parallel}]]
+}
+
+# n of a string size carrying current, at corner.
+proc husgen::model::string_n {model corner size current} {
+    lassign [string_device $model $size] device parallel
+    return [n_at $model $corner $device [expr {double($current) / $parallel}]]
 }
 
 # Margins of the two limits for V_SG of M1 and M2 at temp, as
 # {hot cold vsd_mb limit}: V_SG of both over limit_ut U_T (each one's V_SD
 # equals its V_SG), and V_SD of MB, what VDD leaves under the stack, over it.
 proc husgen::model::margins {vsg1 vsg2 vdd temp} {
-    set limit [expr {[rule limit_ut] * [thermal_voltage $temp]}]
+    set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
     set vsd_mb [expr {$vdd - $vsg1 - $vsg2}]
     return [list [expr {min($vsg1, $vsg2) - $limit}] [expr {$vsd_mb - $limit}] $vsd_mb $limit]
 }
