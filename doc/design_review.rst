@@ -47,7 +47,8 @@ The findings below are numbered as in the first review of the plan.
      - Eq. 8 as printed lies 6 U_T below Eq. 6 and never binds.
      - medium
      - Eq. 8 is taken as 2 V_SG + V_SDsat, as the paper's Section 2.2 states.
-     - not built yet (equations and the crossing test)
+     - tests/equations.test, the crossing at I_D0 exp(4/n) and the printed
+       form 6 U_T under Eq. 6 at three currents
    * - R5
      - dr_db needs noise that a THD deck with only .tran cannot print, and a
        fixed tuning sweep misses the tuning rows by construction.
@@ -179,8 +180,9 @@ the operating window report (doc/operating_window.md).
        currents near 1 nA, where the slope of a string is already shallower
        than at the fitted decade.
      - medium
-     - The window reads V_SG off each sweep, interpolated in ln I_D, and the
-       fit serves only the paper's equations.
+     - The window reads V_SG off each sweep, interpolated in ln I_D, and gm
+       takes n from the slope of the same curve (E1). The fit serves only
+       the supply bounds of Eq. 6 and Eq. 8.
      - tests/model.test, V_SG at 1 nA within 6 mV of the architecture's
        tables at 23 points
    * - D3
@@ -191,3 +193,38 @@ the operating window report (doc/operating_window.md).
      - The model decks set gmin to 1 fS and abstol to 0.1 fA.
      - tests/model.test, I_D at V_SG = 0 from an operating point of its own
        against the fitted I_D0
+
+4 Findings of the equations step
+--------------------------------
+
+Eq. 11 was compared with ngspice .ac of section 1 at tt, 27 C, and raised the
+cases below. The figures are in the design equations report
+(doc/equations.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - gm from the fitted n of the model table (1.436 for the 1/2 string)
+       puts f0 of Eq. 11 16 % over the simulated 1120.7 Hz, because the
+       fitted decade lies under the leg current of 0.79 nA, where n is
+       1.693. Sized that way, C1 and C2 would leave fc 16 % low, most of
+       the 25 % of the centre-frequency row.
+     - high
+     - gm takes n from the slope of the string's V_SG curve at the leg
+       current (husgen::model::n_at), which brings f0 within 1.8 %.
+     - tests/equations.test, f0, Q and K of ngspice within 10 % of Eq. 11
+   * - E2
+     - The simulated peak gain of a section is 4.7 % under K of Eq. 11
+       (-1.24 dB against -0.83 dB), which is 0.8 dB over two sections. MB's
+       output conductance is not the cause, and the rest was not traced.
+     - low
+     - The sizing step budgets the midband gain row from the bench, not
+       from Eq. 11 alone.
+     - not built yet (sizing step)

@@ -18,8 +18,10 @@ ac bench runs on the extracted netlist at the five corners. A planted short
 of M1's source to its gate guards its layout. The device model step sweeps
 pfet_01v8_lvt and strings of the unit at seven corners, fits n and I_D0, and
 measures the operating window of the section stack (doc/device_model.md,
-doc/operating_window.md). The sizing step, the shaper top and its benches are
-not built yet. signoff/pending lists every row, cell,
+doc/operating_window.md). The single-branch paper's equations are in
+husgen::equations, tested on the paper's own figures and, for Eq. 11, against
+ngspice .ac of section 1 (doc/equations.md). The sizing step, the shaper top
+and its benches are not built yet. signoff/pending lists every row, cell,
 bench, view and fault of the specification that is not built or not met, and
 CI prints it.
 
