@@ -61,7 +61,9 @@ to 1.64 over the grid (doc/model_table.txt). At the operating
 currents of the shaper, near 1 nA per string, the local slope is shallower
 and a line from I_D0 would put V_SG too low. The window therefore reads V_SG
 off the sweep itself, at 10 points per decade from 1 pA to 100 nA,
-interpolated in ln I_D, and the fit serves the paper's equations.
+interpolated in ln I_D. gm of the paper's equations takes n from the slope of
+the same curve at the leg current (husgen::model::n_at), and the fit serves
+only the supply bounds of Eq. 6 and Eq. 8 (doc/equations.md).
 
 ## 3 Results
 
