@@ -222,8 +222,9 @@ cases below. The figures are in the design equations report
      - tests/equations.test, f0, Q and K of ngspice within 10 % of Eq. 11
    * - E2
      - The simulated peak gain of a section is 4.7 % under K of Eq. 11
-       (-1.24 dB against -0.83 dB), which is 0.8 dB over two sections. MB's
-       output conductance is not the cause, and the rest was not traced.
+       (-1.24 dB against -0.83 dB), which is 0.8 dB over two sections.
+       Neither MB's output conductance nor the device capacitances cause
+       it, and the rest was not traced.
      - low
      - The sizing step budgets the midband gain row from the bench, not
        from Eq. 11 alone.

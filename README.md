@@ -89,6 +89,7 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 163 s (run of 2026-12-22, with
-the device sweeps at seven corners, section 1 and its bench at five corners).
+empty HOME, held to 2 cores with taskset, took 165 s (run of 2026-12-22, with
+the device sweeps at seven corners, section 1 and its bench at five corners,
+and the Eq. 11 comparison with its own runs).
 Before the device model step it took 89 s, and the leaf cells alone 73 s.

@@ -111,9 +111,13 @@ The leg current is 0.790 nA, where the 1/2 string has n = 1.693. The fitted n
 of the same string is 1.436, and with it Eq. 11 gives f0 = 1298.7 Hz, 16 %
 over the simulation (printed by the same test), so the sizing step must read n
 at the leg current. K of the simulation is 4.7 % under Eq. 11. The bench's
-deck run once with ideal current sources of the leg current in place of the
-MB strings gave -1.237 dB (a run outside the repository, 2026-12-22), so the
-output conductance of MB is not the cause. The rest was not traced.
+deck was run by hand outside the repository (2026-12-22) with ideal current
+sources of the leg current in place of the MB strings. It gave -1.237 dB, so
+the output conductance of MB is not the cause. With ten times C1 and C2 it
+gave -1.230 dB, so the device capacitances are not the cause either, and with
+the input common mode 0.1 V higher, which gives M1 0.1 V more V_SD, it gave
+-1.130 dB. The shortfall therefore behaves as gm2 about 5 % over gm1, and its
+source was not traced further.
 
 The simplified forms of "Efficient Design of CMOS Bi-Quad BPF and Performance
 Evaluation Using MLP Neural Network for Bio-Medical Applications" (Section 3),
