@@ -248,12 +248,10 @@ test benches-standalone-vdd "a VDD of zero is refused" -body {
 # 0.2 % of it at tt 27 C, so the 10 % window still catches a lost leg or a
 # wrong mirror ratio.
 test benches-section-current "the plain section draws 2 I_B at tt 27 C" -body {
-    set folder [file join $work section]
-    set netlist [husgen::netlist::write $plain 1 $folder]
-    set log [simulate section $deck [header ".param ptat=1" \
-        ".include [file join $root cells mim_unit.spice]" ".include $netlist"]]
+    set figures [husgen::benches::simulate [file join $work section] section \
+        [husgen::benches::standalone $plain 1 tt 0.6] idd_na]
     set hand [expr {2e9 * [dict get $plain i_bias]}]
-    within [figure $log idd_na] $hand [expr {0.1 * $hand}]
+    within [dict get $figures idd_na] $hand [expr {0.1 * $hand}]
 } -result 1
 
 cleanupTests
