@@ -8,6 +8,7 @@
 # into two halves with swapped plates.
 
 i_bias          0.79e-9
+bias_unit       pfet_unit
 ref_series      32
 ref_parallel    1
 

@@ -3,12 +3,16 @@
 # ==============================================================================
 
 namespace eval husgen::sizes {
-    variable global_keys  {i_bias ref_series ref_parallel}
+    variable global_keys  {i_bias bias_unit ref_series ref_parallel}
     variable section_keys {
         m1_series m1_parallel m2_series m2_parallel
         mb_series mb_parallel c1_units c2_units
     }
     variable even_keys    {c1_units c2_units}
+    variable ladder_keys  {diode_series diode_parallel sink_series sink_parallel}
+
+    # Cells that MB, the mirror reference and the ladder diodes are strung from
+    variable bias_units   {pfet_unit mirror_unit}
 }
 
 # Reads a Tcl dict file whose comment lines start with #.
@@ -30,11 +34,31 @@ proc husgen::sizes::check_count {path key value} {
     }
 }
 
+# A group of whole unit counts, each of keys given once and no other.
+proc husgen::sizes::check_group {path name values keys} {
+    if {[catch {dict size $values} size] || 2 * $size != [llength $values]} {
+        error "husgen: $path: $name is not a dict of names and values, each given once"
+    }
+    foreach key [dict keys $values] {
+        if {$key ni $keys} {
+            error "husgen: $path: $name has an unknown name $key"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "husgen: $path: $name has no $key"
+        }
+        check_count $path "$name $key" [dict get $values $key]
+    }
+}
+
 # Reads a sizing file and returns its dict, refusing a missing or bad value.
 proc husgen::sizes::load {path} {
     variable global_keys
     variable section_keys
     variable even_keys
+    variable ladder_keys
+    variable bias_units
     set sizes [read_dict $path]
     foreach key $global_keys {
         if {![dict exists $sizes $key]} {
@@ -47,9 +71,15 @@ proc husgen::sizes::load {path} {
     }
     check_count $path ref_series [dict get $sizes ref_series]
     check_count $path ref_parallel [dict get $sizes ref_parallel]
+    if {[dict get $sizes bias_unit] ni $bias_units} {
+        error "husgen: $path: bias_unit is [dict get $sizes bias_unit], not one of [join $bias_units {, }]"
+    }
+    if {[dict exists $sizes ladder]} {
+        check_group $path ladder [dict get $sizes ladder] $ladder_keys
+    }
 
     foreach key [dict keys $sizes] {
-        if {$key ni $global_keys && ![regexp {^section[0-9]+$} $key]} {
+        if {$key ni $global_keys && $key ne "ladder" && ![regexp {^section[0-9]+$} $key]} {
             error "husgen: $path: unknown name $key"
         }
     }
@@ -59,20 +89,7 @@ proc husgen::sizes::load {path} {
     }
     foreach section $sections {
         set values [dict get $sizes $section]
-        if {[catch {dict size $values} size] || 2 * $size != [llength $values]} {
-            error "husgen: $path: $section is not a dict of names and values, each given once"
-        }
-        foreach key [dict keys $values] {
-            if {$key ni $section_keys} {
-                error "husgen: $path: $section has an unknown name $key"
-            }
-        }
-        foreach key $section_keys {
-            if {![dict exists $values $key]} {
-                error "husgen: $path: $section has no $key"
-            }
-            check_count $path "$section $key" [dict get $values $key]
-        }
+        check_group $path $section $values $section_keys
         foreach key $even_keys {
             if {[dict get $values $key] % 2} {
                 error "husgen: $path: $section $key is [dict get $values $key], not an even count for two halves"
@@ -90,4 +107,12 @@ proc husgen::sizes::section {sizes index} {
         error "husgen: [dict get $sizes file]: no section$index"
     }
     return [dict get $sizes section$index]
+}
+
+# Returns the ladder of a sizing, which the file must hold.
+proc husgen::sizes::ladder {sizes} {
+    if {![dict exists $sizes ladder]} {
+        error "husgen: [dict get $sizes file]: no ladder"
+    }
+    return [dict get $sizes ladder]
 }

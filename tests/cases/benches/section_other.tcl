@@ -7,6 +7,7 @@
 # down or from the wrong section gives another current.
 
 i_bias          1.2e-9
+bias_unit       pfet_unit
 ref_series      24
 ref_parallel    2
 

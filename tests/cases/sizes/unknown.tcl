@@ -3,6 +3,7 @@
 # ==============================================================================
 
 i_bias          0.6e-9
+bias_unit       pfet_unit
 ref_series      32
 ref_parallel    1
 sections        {1 2}
