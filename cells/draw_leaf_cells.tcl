@@ -2,7 +2,8 @@
 # draw_leaf_cells.tcl    Magic script that draws the husgen leaf cells
 # ==============================================================================
 #
-# Run in the folder that is to receive pfet_unit.mag and mim_unit.mag:
+# Run in the folder that is to receive pfet_unit.mag, mirror_unit.mag and
+# mim_unit.mag:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       PATH/draw_leaf_cells.tcl
 
@@ -12,6 +13,7 @@
 
 set unit_w          1.00    ;# channel width
 set unit_l          1.00    ;# channel length, dummies too
+set mirror_l        8.00    ;# channel length of the mirror unit
 set contact_region  0.29    ;# diffusion between gates, licon 0.17 plus 0.06 each side
 set licon           0.17
 set licon_margin    0.06
@@ -51,116 +53,133 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 
 # ------------------------------------------------------------------------------
-# Unit pfet_01v8_lvt with a dummy finger each side and an n-tap ring
+# pfet_01v8_lvt with a dummy finger each side and an n-tap ring
 # ------------------------------------------------------------------------------
 
-load pfet_unit
-select top cell
-erase *
+proc draw_pfet {cell gate_l dummy_l} {
+    global unit_w contact_region licon licon_margin li_end gate_contact_y \
+        poly_surround ring_clearance ring_width ring_inset well_surround \
+        mcon_m1_side mcon_m1_end
 
-set w   $unit_w
-set l   $unit_l
-set c   $contact_region
-set lic $licon
-set m   $licon_margin
+    load $cell
+    select top cell
+    erase *
 
-# diffusion: outer contact, dummy, source, gate, drain, dummy, outer contact
-set x_dummy_left  $c
-set x_source      [expr {$x_dummy_left + $l}]
-set x_gate        [expr {$x_source + $c}]
-set x_drain       [expr {$x_gate + $l}]
-set x_dummy_right [expr {$x_drain + $c}]
-set x_outer_right [expr {$x_dummy_right + $l}]
-set x_end         [expr {$x_outer_right + $c}]
+    set w   $unit_w
+    set l   $gate_l
+    set c   $contact_region
+    set lic $licon
+    set m   $licon_margin
 
-rect pdiff 0 0 $x_end $w
-foreach x [list 0 $x_source $x_drain $x_outer_right] {
-    rect pdiffc [expr {$x + $m}] $m [expr {$x + $m + $lic}] [expr {$w - $m}]
-    rect li [expr {$x + $m}] [expr {$w - $m}] [expr {$x + $m + $lic}] [expr {$w - $m + $li_end}]
+    # diffusion: outer contact, dummy, source, gate, drain, dummy, outer contact
+    set x_dummy_left  $c
+    set x_source      [expr {$x_dummy_left + $dummy_l}]
+    set x_gate        [expr {$x_source + $c}]
+    set x_drain       [expr {$x_gate + $l}]
+    set x_dummy_right [expr {$x_drain + $c}]
+    set x_outer_right [expr {$x_dummy_right + $dummy_l}]
+    set x_end         [expr {$x_outer_right + $c}]
+
+    rect pdiff 0 0 $x_end $w
+    foreach x [list 0 $x_source $x_drain $x_outer_right] {
+        rect pdiffc [expr {$x + $m}] $m [expr {$x + $m + $lic}] [expr {$w - $m}]
+        rect li [expr {$x + $m}] [expr {$w - $m}] [expr {$x + $m + $lic}] [expr {$w - $m + $li_end}]
+    }
+
+    # gates
+    set y_pad_low  [expr {-$gate_contact_y - $lic}]
+    set y_pad_high [expr {$w + $gate_contact_y + $lic}]
+    set y_poly_low  [expr {$y_pad_low - $poly_surround}]
+    set y_poly_high [expr {$y_pad_high + $poly_surround}]
+    set endcap 0.13
+
+    foreach x [list $x_dummy_left $x_dummy_right] {
+        rect poly $x $y_poly_low [expr {$x + $dummy_l}] [expr {$w + $endcap}]
+        rect pmoslvt $x 0 [expr {$x + $dummy_l}] $w
+        rect polycont [expr {$x + $poly_surround}] $y_pad_low \
+            [expr {$x + $dummy_l - $poly_surround}] [expr {-$gate_contact_y}]
+    }
+    rect poly $x_gate -$endcap [expr {$x_gate + $l}] $y_poly_high
+    rect pmoslvt $x_gate 0 [expr {$x_gate + $l}] $w
+    rect polycont [expr {$x_gate + $poly_surround}] [expr {$w + $gate_contact_y}] \
+        [expr {$x_gate + $l - $poly_surround}] $y_pad_high
+    rect li $x_gate [expr {$w + $gate_contact_y}] [expr {$x_gate + $l}] $y_pad_high
+
+    # dummies tied to their neighbour, so each is shorted
+    foreach {x_outer x_inner} [list 0 $x_source $x_outer_right $x_drain] {
+        set a [expr {min($x_outer, $x_inner)}]
+        set b [expr {max($x_outer, $x_inner)}]
+        rect li [expr {$a + $m}] $y_pad_low [expr {$a + $m + $lic}] $m
+        rect li [expr {$b + $m}] $y_pad_low [expr {$b + $m + $lic}] $m
+        rect li [expr {$a + $m}] $y_pad_low [expr {$b + $m + $lic}] [expr {-$gate_contact_y}]
+    }
+
+    # source, drain and gate on metal1
+    foreach {name x} [list S $x_source D $x_drain] {
+        set x1 [expr {$x + $m}]
+        set x2 [expr {$x1 + $lic}]
+        rect viali $x1 $m $x2 [expr {$w - $m}]
+        rect m1 [expr {$x1 - $mcon_m1_side}] [expr {$m - $mcon_m1_end}] \
+            [expr {$x2 + $mcon_m1_side}] [expr {$w - $m + $mcon_m1_end}]
+    }
+    set gx1 [expr {$x_gate + $poly_surround}]
+    set gx2 [expr {$x_gate + $l - $poly_surround}]
+    set gy1 [expr {$w + $gate_contact_y}]
+    rect viali $gx1 $gy1 $gx2 $y_pad_high
+    rect m1 [expr {$gx1 - $mcon_m1_end}] [expr {$gy1 - $mcon_m1_side}] \
+        [expr {$gx2 + $mcon_m1_end}] [expr {$y_pad_high + $mcon_m1_side}]
+
+    # n-tap ring, contacts on every side
+    set rx1 [expr {-$ring_clearance}]
+    set rx2 [expr {$x_end + $ring_clearance}]
+    set ry1 [expr {$y_poly_low - $ring_clearance}]
+    set ry2 [expr {$y_poly_high + $ring_clearance}]
+    set t   $ring_width
+    set i   $ring_inset
+
+    foreach {x1 y1 x2 y2} [list \
+            [expr {$rx1 - $t}] [expr {$ry1 - $t}] [expr {$rx2 + $t}] $ry1 \
+            [expr {$rx1 - $t}] $ry2 [expr {$rx2 + $t}] [expr {$ry2 + $t}] \
+            [expr {$rx1 - $t}] $ry1 $rx1 $ry2 \
+            $rx2 $ry1 [expr {$rx2 + $t}] $ry2] {
+        rect nsubdiff $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+    }
+    rect nsubdiffcont [expr {$rx1 + $i}] [expr {$ry1 - $t}] [expr {$rx2 - $i}] $ry1
+    rect nsubdiffcont [expr {$rx1 + $i}] $ry2 [expr {$rx2 - $i}] [expr {$ry2 + $t}]
+    rect nsubdiffcont [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
+    rect nsubdiffcont $rx2 [expr {$ry1 + $i}] [expr {$rx2 + $t}] [expr {$ry2 - $i}]
+
+    # well port on the left side of the ring
+    rect viali [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
+    rect m1 [expr {$rx1 - $t - $mcon_m1_side}] [expr {$ry1 + $i - $mcon_m1_end}] \
+        [expr {$rx1 + $mcon_m1_side}] [expr {$ry2 - $i + $mcon_m1_end}]
+
+    set s $well_surround
+    rect nwell [expr {$rx1 - $t - $s}] [expr {$ry1 - $t - $s}] \
+        [expr {$rx2 + $t + $s}] [expr {$ry2 + $t + $s}]
+
+    # ports
+    set sx [expr {$x_source + $m}]
+    set dx [expr {$x_drain + $m}]
+    port_label D metal1 $dx $m [expr {$dx + $lic}] [expr {$w - $m}] 1
+    port_label G metal1 $gx1 $gy1 $gx2 $y_pad_high 2
+    port_label S metal1 $sx $m [expr {$sx + $lic}] [expr {$w - $m}] 3
+    port_label W metal1 [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}] 4
+
+    finish $cell
 }
 
-# gates
-set y_pad_low  [expr {-$gate_contact_y - $lic}]
-set y_pad_high [expr {$w + $gate_contact_y + $lic}]
-set y_poly_low  [expr {$y_pad_low - $poly_surround}]
-set y_poly_high [expr {$y_pad_high + $poly_surround}]
-set endcap 0.13
+# ------------------------------------------------------------------------------
+# Unit pfet, W/L = 1/1, and mirror unit, W/L = 1/8
+# ------------------------------------------------------------------------------
 
-foreach x [list $x_dummy_left $x_dummy_right] {
-    rect poly $x $y_poly_low [expr {$x + $l}] [expr {$w + $endcap}]
-    rect pmoslvt $x 0 [expr {$x + $l}] $w
-    rect polycont [expr {$x + $poly_surround}] $y_pad_low \
-        [expr {$x + $l - $poly_surround}] [expr {-$gate_contact_y}]
-}
-rect poly $x_gate -$endcap [expr {$x_gate + $l}] $y_poly_high
-rect pmoslvt $x_gate 0 [expr {$x_gate + $l}] $w
-rect polycont [expr {$x_gate + $poly_surround}] [expr {$w + $gate_contact_y}] \
-    [expr {$x_gate + $l - $poly_surround}] $y_pad_high
-rect li $x_gate [expr {$w + $gate_contact_y}] [expr {$x_gate + $l}] $y_pad_high
+# The mirror unit keeps dummies of the unit's length. They give the gate the
+# same poly neighbours at the same spacing as in the unit, which is what sets
+# its edges, and an 8 um dummy would add 14 um to every unit for no gain.
+draw_pfet pfet_unit   $unit_l   $unit_l
+draw_pfet mirror_unit $mirror_l $unit_l
 
-# dummies tied to their neighbour, so each is shorted
-foreach {x_outer x_inner} [list 0 $x_source $x_outer_right $x_drain] {
-    set a [expr {min($x_outer, $x_inner)}]
-    set b [expr {max($x_outer, $x_inner)}]
-    rect li [expr {$a + $m}] $y_pad_low [expr {$a + $m + $lic}] $m
-    rect li [expr {$b + $m}] $y_pad_low [expr {$b + $m + $lic}] $m
-    rect li [expr {$a + $m}] $y_pad_low [expr {$b + $m + $lic}] [expr {-$gate_contact_y}]
-}
-
-# source, drain and gate on metal1
-foreach {name x} [list S $x_source D $x_drain] {
-    set x1 [expr {$x + $m}]
-    set x2 [expr {$x1 + $lic}]
-    rect viali $x1 $m $x2 [expr {$w - $m}]
-    rect m1 [expr {$x1 - $mcon_m1_side}] [expr {$m - $mcon_m1_end}] \
-        [expr {$x2 + $mcon_m1_side}] [expr {$w - $m + $mcon_m1_end}]
-}
-set gx1 [expr {$x_gate + $poly_surround}]
-set gx2 [expr {$x_gate + $l - $poly_surround}]
-set gy1 [expr {$w + $gate_contact_y}]
-rect viali $gx1 $gy1 $gx2 $y_pad_high
-rect m1 [expr {$gx1 - $mcon_m1_end}] [expr {$gy1 - $mcon_m1_side}] \
-    [expr {$gx2 + $mcon_m1_end}] [expr {$y_pad_high + $mcon_m1_side}]
-
-# n-tap ring, contacts on every side
-set rx1 [expr {-$ring_clearance}]
-set rx2 [expr {$x_end + $ring_clearance}]
-set ry1 [expr {$y_poly_low - $ring_clearance}]
-set ry2 [expr {$y_poly_high + $ring_clearance}]
-set t   $ring_width
-set i   $ring_inset
-
-foreach {x1 y1 x2 y2} [list \
-        [expr {$rx1 - $t}] [expr {$ry1 - $t}] [expr {$rx2 + $t}] $ry1 \
-        [expr {$rx1 - $t}] $ry2 [expr {$rx2 + $t}] [expr {$ry2 + $t}] \
-        [expr {$rx1 - $t}] $ry1 $rx1 $ry2 \
-        $rx2 $ry1 [expr {$rx2 + $t}] $ry2] {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-}
-rect nsubdiffcont [expr {$rx1 + $i}] [expr {$ry1 - $t}] [expr {$rx2 - $i}] $ry1
-rect nsubdiffcont [expr {$rx1 + $i}] $ry2 [expr {$rx2 - $i}] [expr {$ry2 + $t}]
-rect nsubdiffcont [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
-rect nsubdiffcont $rx2 [expr {$ry1 + $i}] [expr {$rx2 + $t}] [expr {$ry2 - $i}]
-
-# well port on the left side of the ring
-rect viali [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}]
-rect m1 [expr {$rx1 - $t - $mcon_m1_side}] [expr {$ry1 + $i - $mcon_m1_end}] \
-    [expr {$rx1 + $mcon_m1_side}] [expr {$ry2 - $i + $mcon_m1_end}]
-
-set s $well_surround
-rect nwell [expr {$rx1 - $t - $s}] [expr {$ry1 - $t - $s}] \
-    [expr {$rx2 + $t + $s}] [expr {$ry2 + $t + $s}]
-
-# ports
-set sx [expr {$x_source + $m}]
-set dx [expr {$x_drain + $m}]
-port_label D metal1 $dx $m [expr {$dx + $lic}] [expr {$w - $m}] 1
-port_label G metal1 $gx1 $gy1 $gx2 $y_pad_high 2
-port_label S metal1 $sx $m [expr {$sx + $lic}] [expr {$w - $m}] 3
-port_label W metal1 [expr {$rx1 - $t}] [expr {$ry1 + $i}] $rx1 [expr {$ry2 - $i}] 4
-
-finish pfet_unit
 
 # ------------------------------------------------------------------------------
 # Unit cap_mim_m3_1, 10 x 10 um

@@ -9,7 +9,7 @@
 # Capacitors are counts of 10 x 10 um MiM units, split into two halves with
 # swapped plates.
 
-i_bias          0.8e-9
+i_bias          0.9e-9
 bias_unit       mirror_unit
 ref_series      4
 ref_parallel    1

@@ -9,12 +9,13 @@ source [file join [file dirname [info script]] common.tcl]
 set work  [scratch layout]
 set cases [file join $root tests cases sizes]
 set plain [husgen::sizes::load [file join $root specs section_plain.tcl]]
+set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
 testConstraint knownMiss 0
 
 # Centroid of each device half as {device half} -> {x y}, in um.
-proc centroids {values} {
+proc centroids {values {bias pfet_unit}} {
     set points [dict create]
-    foreach row [dict get [husgen::layout::plan $values] rows] {
+    foreach row [dict get [husgen::layout::plan $values $bias] rows] {
         foreach unit [dict get $row units] {
             dict lappend points [list [dict get $unit device] [dict get $unit half]] \
                 [list [dict get $unit x] [dict get $row y]]
@@ -58,6 +59,40 @@ test layout-c2-mirrored "the C2 halves mirror through the C1 centroid" -body {
     list [expr {[apart $middle [dict get $points {c1 A}]] < 1e-6}] [expr {[apart $a $b] > 1}]
 } -result {1 1}
 
+test layout-ladder-centroid "the ladder sizes share centroids with MB of mirror units" -body {
+    set points [centroids [husgen::sizes::section $ladder 1] mirror_unit]
+    lmap device {mb m1 m2 c1} {
+        expr {[apart [dict get $points [list $device A]] [dict get $points [list $device B]]] < 1e-6}
+    }
+} -result {1 1 1 1}
+
+# Rows of one cell each: {cell units} from the bottom.
+proc row_cells {values bias} {
+    lmap row [dict get [husgen::layout::plan $values $bias] rows] {
+        list [dict get $row cell] [llength [dict get $row units]]
+    }
+}
+
+# Four mirror-unit strings of two make a row of 99.7 um beside pair rows of
+# 98.6 um, so they share one. Plain MB strings of 16 units are 87.4 um each
+# beside pair rows of 24.6 um, so each takes its own.
+test layout-mb-shared-row "MB strings share a row only where that comes nearer the pair rows" -body {
+    list [lrange [row_cells [husgen::sizes::section $ladder 1] mirror_unit] 0 2] \
+        [lrange [row_cells [husgen::sizes::section $plain 1] pfet_unit] 0 5]
+} -result {{{mirror_unit 8} {pfet_unit 16} {pfet_unit 16}} {{pfet_unit 16} {pfet_unit 16} {pfet_unit 16} {pfet_unit 16} {pfet_unit 4} {pfet_unit 4}}}
+
+test layout-m2-gate "M2 units take their gate from VG" -body {
+    set gates {}
+    foreach row [dict get [husgen::layout::plan [husgen::sizes::section $ladder 1] mirror_unit] rows] {
+        foreach unit [dict get $row units] {
+            if {[dict get $unit device] eq "m2"} {
+                lappend gates [dict get $unit nets G]
+            }
+        }
+    }
+    lsort -unique $gates
+} -result VG
+
 test layout-centroid-other-counts "other even counts still share centroids" -body {
     set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
     set points [centroids [husgen::sizes::section $sizes 2]]
@@ -92,13 +127,13 @@ test layout-columns-fewer-empty "5.02 columns of 22 units take 6, not 5" -body {
 } -result {4 22}
 
 test layout-odd-strings "an odd number of MB strings per half is refused" -body {
-    husgen::layout::plan [husgen::sizes::section [husgen::sizes::load [file join $cases odd_mb_strings.tcl]] 1]
+    husgen::layout::plan [husgen::sizes::section [husgen::sizes::load [file join $cases odd_mb_strings.tcl]] 1] pfet_unit
 } -returnCodes error -result "husgen: layout: MB strings needs an even count per half for a common centroid, not 3"
 
 test layout-odd-units "an odd number of M1 units per half is refused" -body {
     set values [husgen::sizes::section $plain 1]
     dict set values m1_series 3
-    husgen::layout::plan $values
+    husgen::layout::plan $values pfet_unit
 } -returnCodes error -result "husgen: layout: M1 units needs an even count per half for a common centroid, not 3"
 
 # ------------------------------------------------------------------------------
@@ -123,6 +158,17 @@ test layout-other-counts "a section of other counts is tiled clean of Magic DRC 
     set written [husgen::layout::write $sizes 2 [file join $work other]]
     lmap file $written {file tail $file}
 } -result {section2.tcl section2.mag section2.gds}
+
+test layout-ladder-written "the ladder section is tiled clean of Magic DRC errors" -body {
+    set written [husgen::layout::write $ladder 1 [file join $work ladder]]
+    set text [read_text [file join $work ladder section1.mag]]
+    list [lmap file $written {file tail $file}] [regexp -all -line {^use pfet_unit } $text] \
+        [regexp -all -line {^use mirror_unit } $text] [regexp -all -line {^use mim_unit } $text]
+} -result {{section1.tcl section1.mag section1.gds} 32 8 30}
+
+test layout-ladder-guard "every pfet of the ladder section sits in its ring" -body {
+    husgen::cells::guard [file join $work ladder section1.gds]
+} -result "guard_ring: PASS section1: 40 pfet in closed, contacted n-tap rings"
 
 test layout-guard "every pfet of the tiled section sits in its ring" -body {
     husgen::cells::guard [file join $work plain section1.gds]

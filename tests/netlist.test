@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] common.tcl]
 set work  [scratch netlist]
 set cases [file join $root tests cases sizes]
 set plain [husgen::sizes::load [file join $root specs section_plain.tcl]]
+set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
 
 proc instances {text cell} {
     return [llength [regexp -all -inline -line "^X\\S+ .* $cell\$" $text]]
@@ -54,22 +55,98 @@ test netlist-swapped-halves "each floating capacitor has two halves with swapped
 test netlist-wells "M1 and M2 wells sit on their string's source, MB wells on VDD" -body {
     set text [husgen::netlist::section $plain 1]
     list [regexp -line {^Xm1p_1_02 OUTP INP m1p_1_1 spp pfet_unit$} $text] \
-        [regexp -line {^Xm2n_1_02 VSS VSS m2n_1_1 OUTN pfet_unit$} $text] \
+        [regexp -line {^Xm2n_1_02 VSS VG m2n_1_1 OUTN pfet_unit$} $text] \
         [regexp -line {^Xmbp_2_16 spp VB mbp_2_15 VDD pfet_unit$} $text]
 } -result {1 1 1}
+
+test netlist-m2-gate "every M2 unit has its gate on VG" -body {
+    set text [husgen::netlist::section $ladder 1]
+    list [llength [regexp -all -inline -line {^Xm2[pn]_\S+ \S+ VG \S+ \S+ pfet_unit$} $text]] \
+        [llength [regexp -all -inline -line {^Xm2[pn]_\S+ } $text]]
+} -result {16 16}
+
+test netlist-mirror-unit "the ladder sizes string MB from the mirror unit, M1 and M2 from the unit pfet" -body {
+    set text [husgen::netlist::section $ladder 1]
+    list [llength [regexp -all -inline -line {^Xmb[pn]_\S+ .* mirror_unit$} $text]] \
+        [llength [regexp -all -inline -line {^Xm[12][pn]_\S+ .* pfet_unit$} $text]] \
+        [instances $text mim_unit]
+} -result {8 32 30}
 
 test netlist-per-section "a second section with other counts is written with its own" -body {
     set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
     set one [husgen::netlist::section $sizes 1]
     set two [husgen::netlist::section $sizes 2]
     list [instances $one pfet_unit] [instances $two pfet_unit] [instances $two mim_unit] \
-        [string match "*.subckt section2 INP INN OUTP OUTN VB VDD VSS*" $two]
+        [string match "*.subckt section2 INP INN OUTP OUTN VG VB VDD VSS*" $two]
 } -result {72 76 14 1}
 
 test netlist-written "the command writes section1.spice" -body {
     lassign [netlist_run [file join $root specs section_plain.tcl] 1] code output files
     list $code [lmap file $files {file tail $file}]
 } -result {0 section1.spice}
+
+# ------------------------------------------------------------------------------
+# Level ladder
+# ------------------------------------------------------------------------------
+
+# Diodes of the ladder as {level {diode ...}}, each diode {top bottom well}:
+# the net at its VDD end, the net at its other end and the well of its units.
+proc diodes {text} {
+    set result [dict create]
+    foreach {- level step string unit drain gate source well} [regexp -all -inline -line \
+            {^X(vcm|vg\d)_d(\d)_(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) mirror_unit$} $text] {
+        if {$unit == 1} {
+            dict set result $level $step,$string top $source
+            dict set result $level $step,$string well $well
+        }
+        dict set result $level $step,$string bottom $drain
+        dict set result $level $step,$string gate $gate
+    }
+    return $result
+}
+
+test netlist-ladder-ports "the ladder has a level per section besides VCM" -body {
+    regexp -line -inline {^\.subckt ladder .*$} [husgen::netlist::ladder $ladder]
+} -result {{.subckt ladder VCM VG1 VG2 VB VDD VSS}}
+
+test netlist-ladder-steps "VCM, VG1 and VG2 hang one, two and three diodes under VDD" -body {
+    set levels [diodes [husgen::netlist::ladder $ladder]]
+    lmap level {vcm vg1 vg2} {dict size [dict get $levels $level]}
+} -result {1 2 3}
+
+test netlist-ladder-chain "each diode is a diode from the one above it down to its level" -body {
+    set levels [diodes [husgen::netlist::ladder $ladder]]
+    set chain {}
+    foreach step {1,1 2,1 3,1} {
+        set diode [dict get $levels vg2 $step]
+        lappend chain [dict get $diode top] [dict get $diode bottom] \
+            [expr {[dict get $diode gate] eq [dict get $diode bottom]}] \
+            [expr {[dict get $diode well] eq [dict get $diode top]}]
+    }
+    return $chain
+} -result {VDD vg2_t1 1 1 vg2_t1 vg2_t2 1 1 vg2_t2 VG2 1 1}
+
+test netlist-ladder-sinks "every level and the sink reference are strung from the nfet unit" -body {
+    set text [husgen::netlist::ladder $ladder]
+    lmap prefix {nref vcm_k vg1_k vg2_k} {
+        set lines [regexp -all -inline -line "^X${prefix}_\\S+ .* nfet_unit\$" $text]
+        list [llength $lines] [lindex [regexp -inline -line "^X${prefix}_1_04 (\\S+) NREF \\S+ VSS nfet_unit\$" $text] 1]
+    }
+} -result {{4 NREF} {4 VCM} {4 VG1} {4 VG2}}
+
+test netlist-ladder-feed "the sink reference is fed by a copy of the mirror reference from VB" -body {
+    set text [husgen::netlist::ladder $ladder]
+    list [llength [regexp -all -inline -line {^Xfeed_1_0\d \S+ VB \S+ VDD mirror_unit$} $text]] \
+        [regexp -line {^Xfeed_1_04 NREF VB feed_1_3 VDD mirror_unit$} $text]
+} -result {4 1}
+
+test netlist-ladder-no-multiplier "no ladder instance carries m=" -body {
+    regexp -nocase {\sm=} [husgen::netlist::ladder $ladder]
+} -result 0
+
+test netlist-ladder-missing "a sizing without a ladder has no ladder to write" -body {
+    husgen::netlist::ladder $plain
+} -returnCodes error -match glob -result "husgen: */section_plain.tcl: no ladder"
 
 # ------------------------------------------------------------------------------
 # Bad sizing files
@@ -84,6 +161,9 @@ foreach {name sizing index message} {
     no-section  two_sections.tcl    3 "husgen: */two_sections.tcl: no section3"
     twice       twice.tcl           1 "husgen: */twice.tcl: a name is given twice"
     unknown     unknown.tcl         1 "husgen: */unknown.tcl: unknown name sections"
+    bias-unit   bad_bias_unit.tcl   1 "husgen: */bad_bias_unit.tcl: bias_unit is nfet_unit, not one of pfet_unit, mirror_unit"
+    no-sink     no_sink_series.tcl  1 "husgen: */no_sink_series.tcl: ladder has no sink_series"
+    ladder-key  ladder_unknown.tcl  1 "husgen: */ladder_unknown.tcl: ladder has an unknown name diode_count"
 } {
     test netlist-bad-$name "a bad sizing file ($name) fails with one line and writes nothing" -body {
         lassign [netlist_run [file join $cases $sizing] $index] code output files

@@ -7,6 +7,10 @@ namespace eval husgen::benches {
     variable sweep_start        10
     variable sweep_stop         100k
     variable edge_db            3
+
+    # The nfet unit has no layout until the precharge switch is drawn, so a
+    # bench places the kit device of cells/nfet_unit.spice in its place.
+    variable nfet_device        {sky130_fd_pr__nfet_01v8 w=1 l=1}
 }
 
 # Reference current at 27 C, which is I_B scaled by the W/L of the reference
@@ -27,35 +31,43 @@ proc husgen::benches::section {sizes index} {
     variable sweep_start
     variable sweep_stop
     variable edge_db
-    set values [husgen::sizes::section $sizes $index]
-    set mb [list [dict get $values mb_series] [dict get $values mb_parallel]]
-    set m2 [list [dict get $values m2_series] [dict get $values m2_parallel]]
+    husgen::sizes::section $sizes $index
+    set bias [dict get $sizes bias_unit]
     set reference [list [dict get $sizes ref_series] [dict get $sizes ref_parallel]]
     set current [format %.6g [nominal_reference $sizes $index]]
 
     set lines [list "* section$index.sp    ac bench of biquad section $index" \
         "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
         "" "* device under test" \
-        "Xdut inp inn outp outn vb vdd 0 section$index" \
+        "Xdut inp inn outp outn vg$index vb vdd 0 section$index" \
         "Vdd vdd 0 {vdd}"]
 
     # The bias parts run from their own supply, so Vdd carries the section alone.
-    lappend lines "" "* mirror reference" "Vbench vbench 0 {vdd}"
+    lappend lines "" "* mirror reference and level ladder" "Vbench vbench 0 {vdd}"
     lappend lines "Iref vb 0 {ptat * $current}"
-    lappend lines {*}[husgen::netlist::strings ref {*}$reference vb vbench vb vbench]
+    lappend lines {*}[husgen::netlist::strings ref {*}$reference vb vbench vb vbench $bias]
+    lappend lines {*}[ladder $sizes]
 
-    lappend lines "" "* input common mode at the output level of a section"
-    lappend lines {*}[husgen::netlist::strings cmb {*}$mb vb vbench cm vbench]
-    lappend lines {*}[husgen::netlist::strings cm2 {*}$m2 0 cm 0 cm]
-    lappend lines "Vip inp cm dc 0 ac 0.5" "Vin inn cm dc 0 ac 0.5 180"
+    # A section after the first takes its input at the output level of the
+    # one before, copied by an MB and M2 pair of that section.
+    if {$index == 1} {
+        set common vcm
+    } else {
+        set before [husgen::sizes::section $sizes [expr {$index - 1}]]
+        set mb [list [dict get $before mb_series] [dict get $before mb_parallel]]
+        set m2 [list [dict get $before m2_series] [dict get $before m2_parallel]]
+        set common cm
+        lappend lines "" "* input common mode at the output level of section [expr {$index - 1}]"
+        lappend lines {*}[husgen::netlist::strings cmb {*}$mb vb vbench cm vbench $bias]
+        lappend lines {*}[husgen::netlist::strings cm2 {*}$m2 vg[expr {$index - 1}] cm 0 cm]
+    }
+    lappend lines "" "* inputs" "Vip inp $common dc 0 ac 0.5" "Vin inn $common dc 0 ac 0.5 180"
+    lappend lines "" "* corner temperature for the V_SD limit" "Btemp temp 0 V={temper}"
 
+    lappend lines "" ".control" "set num_threads=1" "op" {*}[operating_point $index]
     # print writes every figure or none, so a band edge outside the sweep
     # leaves no figure behind the failed measure.
-    lappend lines "" ".control" \
-        "set num_threads=1" \
-        "op" \
-        "let idd_na = -i(Vdd) * 1e9" \
-        "print idd_na" \
+    lappend lines \
         "ac dec $points_per_decade $sweep_start $sweep_stop" \
         "let gain_db = vdb(outp, outn)" \
         "meas ac peak_db max gain_db" \
@@ -68,6 +80,63 @@ proc husgen::benches::section {sizes index} {
         "print k_db f0_hz q" \
         ".endc" "" ".end"
     return [join $lines \n]\n
+}
+
+# The ladder's devices on the bench's nodes, fed from vbench.
+proc husgen::benches::ladder {sizes} {
+    variable nfet_device
+    set nodes [dict create VDD vbench VSS 0 VB vb NREF nref]
+    foreach port [lrange [husgen::netlist::ladder_ports $sizes] 0 end-3] {
+        dict set nodes $port [string tolower $port]
+    }
+    return [lmap line [husgen::netlist::ladder_devices $sizes $nfet_device] {
+        if {[string match "X*" $line]} {
+            set fields [split $line]
+            foreach position {1 2 3 4} {
+                set net [lindex $fields $position]
+                if {[dict exists $nodes $net]} {
+                    lset fields $position [dict get $nodes $net]
+                }
+            }
+            set line [join $fields]
+        }
+        set line
+    }]
+}
+
+# Control lines that print the supply current, the levels and the V_SD of
+# every MB, M1 and M2 string of the section, with the least margin over
+# 4 U_T at the temperature of the run. Each half's strings share their ends,
+# so the two halves give every string.
+proc husgen::benches::operating_point {index} {
+    set lines [list "let idd_na = -i(Vdd) * 1e9" \
+        "let limit_mv = 4e3 * 1.380649e-23 * (v(temp) + 273.15) / 1.602176634e-19" \
+        "let vcm_v = v(vcm)" "let vg_v = v(vg$index)"]
+    foreach {device high low} {mb vdd sp m1 sp out m2 out 0} {
+        set name vsd_${device}_mv
+        foreach half {p n} {
+            set terminals [lmap node [list $high $low] {
+                switch -- $node {
+                    sp      {string cat "v(xdut.sp$half)"}
+                    out     {string cat "v(out$half)"}
+                    0       {string cat 0}
+                    default {string cat "v($node)"}
+                }
+            }]
+            lappend lines "let ${device}_$half = 1e3 * ([join $terminals { - }])"
+        }
+        lappend lines "let $name = [least ${device}_p ${device}_n]"
+    }
+    lappend lines "let least_mv = [least vsd_mb_mv vsd_m1_mv]" \
+        "let least_mv = [least least_mv vsd_m2_mv]" \
+        "let vsd_margin_mv = least_mv - limit_mv" \
+        "print idd_na vcm_v vg_v limit_mv vsd_mb_mv vsd_m1_mv vsd_m2_mv vsd_margin_mv"
+    return $lines
+}
+
+# The lesser of two vectors, in a form the control language evaluates.
+proc husgen::benches::least {one other} {
+    return "0.5 * ($one + $other - abs($one - $other))"
 }
 
 # Writes folder/sectionN.sp for section index and returns its path in a list.
@@ -89,8 +158,9 @@ proc husgen::benches::header {title corner vdd} {
     return [list "* $title" "* Written by husgen benches, do not edit by hand." "" \
         ".lib [husgen::kit_file combined sky130.lib.spice] $process" \
         ".temp $temp" ".param vdd=$vdd ptat=$ptat" \
-        ".include [file join $husgen::root cells pfet_unit.spice]" \
-        ".include [file join $husgen::root cells mim_unit.spice]" ""]
+        {*}[lmap cell {pfet_unit mirror_unit mim_unit} {
+            string cat ".include " [file join $husgen::root cells $cell.spice]
+        }] ""]
 }
 
 # The ac bench of section index on its schematic netlist at corner, a deck

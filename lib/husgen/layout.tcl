@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval husgen::layout {
-    variable ports {INP INN OUTP OUTN VB VDD VSS}
+    variable ports {INP INN OUTP OUTN VG VB VDD VSS}
 
     # Unit pfet, in its own coordinates (um)
     variable pfet {}
@@ -18,6 +18,14 @@ namespace eval husgen::layout {
     dict set pfet sd_y          0.43
     dict set pfet well_y        -0.37
     dict set pfet gate_y        1.325
+
+    # Mirror unit, the unit pfet with an 8 um gate (um)
+    variable mirror $pfet
+    dict set mirror width       12.46
+    dict set mirror drain_x     9.725
+    dict set mirror gate_x      5.58
+
+    variable geometry [dict create pfet_unit $pfet mirror_unit $mirror]
 
     # Unit MiM, in its own coordinates (um)
     variable mim {}
@@ -81,25 +89,41 @@ proc husgen::layout::string_nets {prefix string position series source drain gat
     return [dict create S $from D $to G $gate W $well]
 }
 
-# One row per MB string, A and B strings in a common-centroid order.
-proc husgen::layout::mb_rows {values} {
-    variable pfet
+proc husgen::layout::unit_width {cell} {
+    variable geometry
+    return [dict get $geometry $cell width]
+}
+
+# MB strings of the bias cell, A and B strings in a common-centroid order.
+# Every MB well is on VDD, so the strings of one row abut. The strings share
+# one row, or take a row each, whichever comes nearer to width.
+proc husgen::layout::mb_rows {values cell width} {
     set series [dict get $values mb_series]
     set parallel [dict get $values mb_parallel]
+    set pitch [unit_width $cell]
+    set order [centroid_order $parallel "MB strings"]
+    set single [expr {$series * $pitch}]
+    set shared [expr {abs([llength $order] * $single - $width) <= abs($single - $width)}]
     set halves {A {mbp spp} B {mbn spn}}
     set rows {}
+    set units {}
     set next {A 0 B 0}
-    foreach half [centroid_order $parallel "MB strings"] {
+    foreach half $order {
         lassign [dict get $halves $half] prefix sp
         set string [dict get $next $half]
         dict incr next $half
-        set units {}
         for {set position 0} {$position < $series} {incr position} {
-            lappend units [dict create x [expr {$position * [dict get $pfet width]}] \
+            lappend units [dict create x [expr {[llength $units] * $pitch}] \
                 nets [string_nets $prefix $string $position $series VDD $sp VB VDD] \
                 device mb half $half]
         }
-        lappend rows [dict create kind pfet units $units]
+        if {!$shared} {
+            lappend rows [dict create kind pfet cell $cell units $units]
+            set units {}
+        }
+    }
+    if {$shared} {
+        lappend rows [dict create kind pfet cell $cell units $units]
     }
     return $rows
 }
@@ -107,7 +131,6 @@ proc husgen::layout::mb_rows {values} {
 # One row of the units of a pair, A and B units in a common-centroid order,
 # with a gap wherever the well changes net.
 proc husgen::layout::pair_row {values device halves} {
-    variable pfet
     variable rules
     set series [dict get $values ${device}_series]
     set count [expr {$series * [dict get $values ${device}_parallel]}]
@@ -120,7 +143,7 @@ proc husgen::layout::pair_row {values device halves} {
         set index [dict get $next $half]
         dict incr next $half
         if {$previous ne ""} {
-            set x [expr {$x + [dict get $pfet width]}]
+            set x [expr {$x + [unit_width pfet_unit]}]
             if {$previous ne $half} {
                 set x [expr {$x + [dict get $rules well_gap]}]
             }
@@ -130,10 +153,10 @@ proc husgen::layout::pair_row {values device halves} {
             device $device half $half]
         set previous $half
     }
-    return [dict create kind pfet units $units]
+    return [dict create kind pfet cell pfet_unit units $units]
 }
 
-# MiM units on a grid near the width of the MB rows, each floating capacitor's
+# MiM units on a grid near the width of the widest pfet row, each floating capacitor's
 # halves on slots that mirror through the centre of the grid. Returns the rows
 # and the number of columns.
 proc husgen::layout::mim_rows {values width} {
@@ -203,7 +226,7 @@ proc husgen::layout::mim_rows {values width} {
                 nets [dict create TOP $top BOT $bottom] \
                 device [string range $kind 0 1] half [string toupper [string index $kind 2]]]
         }
-        lappend result [dict create kind mim units $units]
+        lappend result [dict create kind mim cell mim_unit units $units]
     }
     return [list $result $columns]
 }
@@ -218,28 +241,39 @@ proc husgen::layout::shift {rows shift} {
     }]
 }
 
-# Every row of section values, bottom first: MB strings, M2, M1, capacitors,
-# each group centred on the MB strings.
-proc husgen::layout::rows {values} {
+# Width of a row of pfet units from the left edge of its first well.
+proc husgen::layout::row_width {row} {
+    set units [dict get $row units]
+    return [expr {[dict get [lindex $units end] x] - [dict get [lindex $units 0] x]
+        + [unit_width [dict get $row cell]]}]
+}
+
+# Every row of section values, bottom first: MB strings of the bias cell, M2,
+# M1, capacitors, each group centred on the widest row.
+proc husgen::layout::rows {values bias} {
     variable pfet
     variable mim
     variable rules
-    set width [expr {[dict get $values mb_series] * [dict get $pfet width]}]
-    set centre [expr {[dict get $pfet well_left] + $width / 2.0}]
-    set rows [mb_rows $values]
+    set pairs {}
     foreach {device halves} {
-        m2 {A {m2p OUTP VSS VSS OUTP} B {m2n OUTN VSS VSS OUTN}}
+        m2 {A {m2p OUTP VSS VG OUTP} B {m2n OUTN VSS VG OUTN}}
         m1 {A {m1p spp OUTP INP spp} B {m1n spn OUTN INN spn}}
     } {
-        set row [pair_row $values $device $halves]
-        set span [expr {[dict get [lindex [dict get $row units] end] x] + [dict get $pfet width]}]
-        lappend rows {*}[shift [list $row] [expr {$centre - [dict get $pfet well_left] - $span / 2.0}]]
+        lappend pairs [pair_row $values $device $halves]
     }
+    set widest [tcl::mathfunc::max {*}[lmap row $pairs {row_width $row}]]
+    set rows [concat [mb_rows $values $bias $widest] $pairs]
+    set width [tcl::mathfunc::max {*}[lmap row $rows {row_width $row}]]
+    set centred [lmap row $rows {
+        lindex [shift [list $row] [expr {($width - [row_width $row]) / 2.0}]] 0
+    }]
+
     lassign [mim_rows $values $width] grid_rows columns
     set pitch [expr {[dict get $mim right] - [dict get $mim left] + [dict get $rules mim_gap]}]
     set span [expr {$columns * $pitch - [dict get $rules mim_gap]}]
-    lappend rows {*}[shift $grid_rows [expr {$centre - $span / 2.0}]]
-    return $rows
+    set centre [expr {[dict get $pfet well_left] + $width / 2.0}]
+    lappend centred {*}[shift $grid_rows [expr {$centre - $span / 2.0}]]
+    return $centred
 }
 
 # ------------------------------------------------------------------------------
@@ -251,7 +285,7 @@ proc husgen::layout::rows {values} {
 # and source share a net of their own are joined, as are adjacent gates of one
 # net. Abutting wells of one net share a single pin.
 proc husgen::layout::row_pins {row} {
-    variable pfet
+    variable geometry
     variable mim
     set pins {}
     set joins {}
@@ -266,6 +300,7 @@ proc husgen::layout::row_pins {row} {
         }
         return [list $pins $joins]
     }
+    set pfet [dict get $geometry [dict get $row cell]]
 
     # nets met once more than in a plain series join
     set uses [dict create]
@@ -318,12 +353,12 @@ proc husgen::layout::row_pins {row} {
 # down at its top and the pins that row k - 1 sends up at its bottom, so stubs
 # from the two sides never meet. Nets that are ports or need more than one
 # track get a metal2 bus left of the rows.
-proc husgen::layout::plan {values} {
+proc husgen::layout::plan {values bias} {
     variable pfet
     variable mim
     variable rules
     variable ports
-    set rows [rows $values]
+    set rows [rows $values $bias]
     set count [llength $rows]
 
     # pins by channel
@@ -482,7 +517,7 @@ proc husgen::layout::script {sizes index cells} {
     variable rules
     variable ports
     set values [husgen::sizes::section $sizes $index]
-    set plan [plan $values]
+    set plan [plan $values [dict get $sizes bias_unit]]
     set name section$index
     set lines [list "# $name.tcl    Magic tiling of biquad section $index" \
         "# Written by husgen layout from [file tail [dict get $sizes file]], do not edit by hand." \
@@ -490,7 +525,7 @@ proc husgen::layout::script {sizes index cells} {
 
     lappend lines "# units"
     foreach row [dict get $plan rows] {
-        set cell [expr {[dict get $row kind] eq "pfet" ? "pfet_unit" : "mim_unit"}]
+        set cell [dict get $row cell]
         foreach unit [dict get $row units] {
             lappend lines "getcell $cell child 0 0 parent [um [dict get $unit x]] [um [dict get $row y]]"
         }

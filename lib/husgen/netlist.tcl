@@ -3,19 +3,19 @@
 # ==============================================================================
 
 namespace eval husgen::netlist {
-    variable ports {INP INN OUTP OUTN VB VDD VSS}
+    variable ports {INP INN OUTP OUTN VG VB VDD VSS}
 }
 
-# Strings of unit pfets from source to drain, each unit's well on well.
+# Strings of unit devices from source to drain, each unit's well on well.
 # Inner nets are named prefix_STRING_UNIT.
-proc husgen::netlist::strings {prefix series parallel gate source drain well} {
+proc husgen::netlist::strings {prefix series parallel gate source drain well {cell pfet_unit}} {
     set lines {}
     for {set string 1} {$string <= $parallel} {incr string} {
         set from $source
         for {set unit 1} {$unit <= $series} {incr unit} {
             set to [expr {$unit == $series ? $drain : "${prefix}_${string}_$unit"}]
-            lappend lines [format "X%s_%d_%02d %s %s %s %s pfet_unit" \
-                $prefix $string $unit $to $gate $from $well]
+            lappend lines [format "X%s_%d_%02d %s %s %s %s %s" \
+                $prefix $string $unit $to $gate $from $well $cell]
             set from $to
         }
     }
@@ -41,21 +41,73 @@ proc husgen::netlist::section {sizes index} {
     set m1 [list [dict get $values m1_series] [dict get $values m1_parallel]]
     set m2 [list [dict get $values m2_series] [dict get $values m2_parallel]]
     set mb [list [dict get $values mb_series] [dict get $values mb_parallel]]
+    set bias [dict get $sizes bias_unit]
 
     set lines [list "* section$index.spice    Biquad section $index" \
         "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \
         "" ".subckt section$index [join $ports]"]
     foreach {half in sp out} {p INP spp OUTP n INN spn OUTN} {
         lappend lines "* half $half"
-        lappend lines {*}[strings mb$half {*}$mb VB VDD $sp VDD]
+        lappend lines {*}[strings mb$half {*}$mb VB VDD $sp VDD $bias]
         lappend lines {*}[strings m1$half {*}$m1 $in $sp $out $sp]
-        lappend lines {*}[strings m2$half {*}$m2 VSS $out VSS $out]
+        lappend lines {*}[strings m2$half {*}$m2 VG $out VSS $out]
     }
     lappend lines "* floating capacitors"
     lappend lines {*}[capacitor c1 [dict get $values c1_units] spp spn]
     lappend lines {*}[capacitor c2 [dict get $values c2_units] OUTP OUTN]
     lappend lines ".ends section$index"
     return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
+# Level ladder
+# ------------------------------------------------------------------------------
+
+proc husgen::netlist::ladder_ports {sizes} {
+    return [list VCM {*}[lmap index [dict get $sizes sections] {string cat VG $index}] VB VDD VSS]
+}
+
+# Diode strings from VDD, one branch per level: VCM one diode under VDD and
+# VGk one more per section. Every branch is pulled down by a sink strung from
+# nfet, which mirrors a copy of the reference, so every diode carries I_B/4.
+# Returns the device lines on the ladder's port names.
+proc husgen::netlist::ladder_devices {sizes nfet} {
+    set ladder [husgen::sizes::ladder $sizes]
+    set bias [dict get $sizes bias_unit]
+    set diode [list [dict get $ladder diode_series] [dict get $ladder diode_parallel]]
+    set sink [list [dict get $ladder sink_series] [dict get $ladder sink_parallel]]
+    set reference [list [dict get $sizes ref_series] [dict get $sizes ref_parallel]]
+
+    set lines [list "* sink reference"]
+    lappend lines {*}[strings feed {*}$reference VB VDD NREF VDD $bias]
+    lappend lines {*}[strings nref {*}$sink NREF VSS NREF VSS $nfet]
+
+    set count 0
+    foreach level [lrange [ladder_ports $sizes] 0 end-3] {
+        incr count
+        set prefix [string tolower $level]
+        lappend lines "* $prefix, $count diode[expr {$count > 1 ? "s" : ""}] under VDD"
+        set top VDD
+        for {set step 1} {$step <= $count} {incr step} {
+            set bottom [expr {$step == $count ? $level : "${prefix}_t$step"}]
+            lappend lines {*}[strings ${prefix}_d$step {*}$diode $bottom $top $bottom $top $bias]
+            set top $bottom
+        }
+        lappend lines {*}[strings ${prefix}_k {*}$sink NREF VSS $level VSS $nfet]
+    }
+    return $lines
+}
+
+proc husgen::netlist::ladder {sizes} {
+    set lines [list "* ladder.spice    Level ladder of VCM and the M2 gate levels" \
+        "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \
+        "" ".subckt ladder [join [ladder_ports $sizes]]" \
+        {*}[ladder_devices $sizes nfet_unit] ".ends ladder"]
+    return [join $lines \n]\n
+}
+
+proc husgen::netlist::write_ladder {sizes folder} {
+    return [husgen::write_text [file join $folder ladder.spice] [ladder $sizes]]
 }
 
 # Writes folder/sectionN.spice for section index and returns its path.

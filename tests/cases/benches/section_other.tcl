@@ -11,6 +11,13 @@ bias_unit       pfet_unit
 ref_series      24
 ref_parallel    2
 
+ladder {
+    diode_series    3
+    diode_parallel  2
+    sink_series     2
+    sink_parallel   1
+}
+
 section1 {
     m1_series       1
     m1_parallel     3
