@@ -85,6 +85,11 @@ test netlist-written "the command writes section1.spice" -body {
     list $code [lmap file $files {file tail $file}]
 } -result {0 section1.spice}
 
+test netlist-written-ladder "the command writes the ladder beside the sections of a sizing with one" -body {
+    lassign [netlist_run [file join $root specs section_ladder.tcl]] code output files
+    list $code [lsort [lmap file $files {file tail $file}]]
+} -result {0 {ladder.spice section1.spice section2.spice}}
+
 # ------------------------------------------------------------------------------
 # Level ladder
 # ------------------------------------------------------------------------------

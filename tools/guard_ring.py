@@ -34,7 +34,7 @@ def read_top(path):
     try:
         layout.read(path)
     except Exception as error:
-        give_up(f"cannot read {path}: {error}")
+        give_up(f"cannot read {path}: {' '.join(str(error).split())}")
     tops = layout.top_cells()
     if len(tops) != 1:
         give_up(f"{path} has {len(tops)} top cells, expected one")

@@ -38,6 +38,19 @@ if {[info exists env(MAG_PATH)]} {
     }
 }
 load [file rootname [file tail $mag]]
+
+# Magic draws a subcell it can't find as an empty box and writes the GDS
+# without it, so such a cell is refused.
+set missing {}
+foreach cell [cellname list allcells] {
+    if {"not-found" in [cellname flags $cell]} {
+        lappend missing $cell
+    }
+}
+if {[llength $missing]} {
+    give_up "$mag uses [join $missing {, }], found in no folder of its search path"
+}
+
 select top cell
 lassign [box values] x1 y1 x2 y2
 if {$x2 - $x1 <= 1 || $y2 - $y1 <= 1} {
@@ -45,8 +58,12 @@ if {$x2 - $x1 <= 1 || $y2 - $y1 <= 1} {
 }
 
 file mkdir [file dirname $gds]
-gds write $gds
+if {[catch {gds write $gds} message]} {
+    file delete $gds
+    give_up "GDS of $mag not written: [join [split [string trim $message] \n] { }]"
+}
 if {![file exists $gds] || [file size $gds] == 0} {
+    file delete $gds
     give_up "Magic wrote no GDS for $mag"
 }
 quit -noprompt

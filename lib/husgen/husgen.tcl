@@ -44,8 +44,10 @@ proc husgen::magicrc {} {
 # ------------------------------------------------------------------------------
 
 # Runs a command in folder with extra environment, and returns its output.
-# A missing tool or a non-zero exit raises an error that carries the output.
-proc husgen::run {folder environment command} {
+# A missing tool or a non-zero exit raises a one-line error. When script is
+# one of ours, the lines it prints as "name: ..." give the fault and the
+# tool's banner is left out.
+proc husgen::run {folder environment command {script ""}} {
     global env
     if {[auto_execok [lindex $command 0]] eq ""} {
         error "husgen: [lindex $command 0] is not on PATH"
@@ -61,9 +63,12 @@ proc husgen::run {folder environment command} {
         }
         set env($name) $value
     }
+
+    # Magic reads commands from stdin after a script error, so stdin is
+    # closed to end the run rather than leave it waiting.
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}$command 2>@1} output]
+    set status [catch {exec {*}$command < /dev/null 2>@1} output]
     cd $here
     foreach {name value} $saved {
         if {$value eq ""} {
@@ -73,9 +78,34 @@ proc husgen::run {folder environment command} {
         }
     }
     if {$status} {
-        error "husgen: [lindex $command 0] failed in $folder\n$output"
+        error [failure $folder [lindex $command 0] $output $script]
     }
     return $output
+}
+
+# One line for a failed run of tool in folder. A single line of the script's
+# own stands alone. Otherwise the whole output is written to a log in folder
+# and the line points to it.
+proc husgen::failure {folder tool output {script ""}} {
+    regsub {\n?child process exited abnormally$} $output {} output
+    set own {}
+    if {$script ne ""} {
+        set own [lsearch -all -inline -regexp [split $output \n] {^[a-z][a-z0-9_]*: \S}]
+        set log [file join $folder [file rootname [file tail $script]].log]
+    } else {
+        set log [file join $folder [file tail $tool].log]
+    }
+    if {[llength $own] == 1} {
+        return [string trim [lindex $own 0]]
+    }
+
+    write_text $log $output
+    if {[llength $own]} {
+        return "[string trim [lindex $own end]] (details in $log)"
+    }
+    set first [string trim [lsearch -inline -regexp [split $output \n] {(?i)^\s*error}]]
+    set cause [expr {$first eq "" ? "" : ": $first"}]
+    return "husgen: [file tail $tool] failed in $folder$cause (log in $log)"
 }
 
 # Reads the whole of a file, refusing a missing one with one line.
@@ -98,9 +128,59 @@ proc husgen::write_text {path text} {
     return $path
 }
 
+# The outermost folder that file mkdir would make for path, or "" when path
+# is a folder already. A file in the way or a folder that can't be written
+# to is refused.
+proc husgen::new_folder {path} {
+    set path [file normalize $path]
+    set outermost ""
+    set folder $path
+    while {![file exists $folder]} {
+        set outermost $folder
+        set folder [file dirname $folder]
+    }
+    if {$folder eq $path && ![file isdirectory $path]} {
+        error "husgen: $path: a file, not a folder"
+    }
+    if {![file isdirectory $folder]} {
+        error "husgen: $path: $folder is a file, not a folder"
+    }
+    if {![file writable $folder]} {
+        error "husgen: $path: $folder can't be written to"
+    }
+    return $outermost
+}
+
+# Removes folder, made by a run that failed, if it holds no file.
+proc husgen::drop_folder {folder} {
+    if {$folder eq "" || ![file isdirectory $folder]} {
+        return
+    }
+    set pending [list $folder]
+    while {[llength $pending]} {
+        set pending [lassign $pending next]
+        foreach entry [glob -nocomplain -directory $next * .*] {
+            if {[file tail $entry] in {. ..}} {
+                continue
+            }
+            if {![file isdirectory $entry] || [file type $entry] eq "link"} {
+                return
+            }
+            lappend pending $entry
+        }
+    }
+    file delete -force $folder
+}
+
+# Magic ends with a zero exit after a Tcl error in its script, so the error
+# line it prints is taken as a failure.
 proc husgen::magic {folder script {environment {}}} {
-    return [run $folder $environment \
-        [list magic -dnull -noconsole -rcfile [magicrc] [file normalize $script]]]
+    set output [run $folder $environment \
+        [list magic -dnull -noconsole -rcfile [magicrc] [file normalize $script]] $script]
+    if {[regexp -line {^Error parsing "} $output]} {
+        error [failure $folder magic $output $script]
+    }
+    return $output
 }
 
 proc husgen::klayout {folder script {variables {}}} {
@@ -108,7 +188,7 @@ proc husgen::klayout {folder script {variables {}}} {
     foreach {name value} $variables {
         lappend command -rd $name=$value
     }
-    return [run $folder {} $command]
+    return [run $folder {} $command $script]
 }
 
 source [file join [file dirname [info script]] cells.tcl]

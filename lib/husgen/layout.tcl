@@ -517,7 +517,10 @@ proc husgen::layout::script {sizes index cells} {
     variable rules
     variable ports
     set values [husgen::sizes::section $sizes $index]
-    set plan [plan $values [dict get $sizes bias_unit]]
+    if {[catch {plan $values [dict get $sizes bias_unit]} plan]} {
+        regsub {^husgen: layout: } $plan {} plan
+        error "husgen: [dict get $sizes file]: section$index: $plan"
+    }
     set name section$index
     set lines [list "# $name.tcl    Magic tiling of biquad section $index" \
         "# Written by husgen layout from [file tail [dict get $sizes file]], do not edit by hand." \
@@ -609,9 +612,8 @@ proc husgen::layout::script {sizes index cells} {
 # Writes folder/sectionN.tcl, runs it in Magic, and returns the paths written.
 proc husgen::layout::write {sizes index folder} {
     set name section$index
-    file mkdir $folder
-    set path [husgen::write_text [file join $folder $name.tcl] \
-        [script $sizes $index [file join $husgen::root cells]]]
+    set text [script $sizes $index [file join $husgen::root cells]]
+    set path [husgen::write_text [file join $folder $name.tcl] $text]
     foreach old [list $name.mag $name.gds] {
         file delete [file join $folder $old]
     }
