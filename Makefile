@@ -5,12 +5,12 @@
 HUSGEN  = bin/husgen
 SIGNOFF = signoff run signoff/shaper.toml
 
-SIZES    = specs/section_plain.tcl
+SIZES    = specs/section_ladder.tcl
 SECTIONS = 1
 JOBS    ?= $(shell nproc)
 
-LEAF_CELLS  = pfet_unit mim_unit
-GUARD_CELLS = pfet_unit
+LEAF_CELLS  = pfet_unit mirror_unit mim_unit
+GUARD_CELLS = pfet_unit mirror_unit
 
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
@@ -32,7 +32,8 @@ model:
 	$(HUSGEN) model build/model -jobs $(JOBS)
 
 window: model
-	tclsh tools/window_report.tcl build/model/model.tcl $(SIZES) build/model/operating_window.md
+	tclsh tools/window_report.tcl build/model/model.tcl specs/section_plain.tcl specs/section_ladder.tcl \
+	    build/model/operating_window.md
 
 # Copies the model table and window report into doc/, where signoff's rebuilt
 # check holds them equal to the ones CI builds.

@@ -73,6 +73,51 @@ proc toy_model {rows} {
     return $model
 }
 
+# Adds a mirror string of length um to corner of a toy model, with the same
+# 0.1 V a decade through vsg at 1 nA.
+proc toy_mirror {model corner length vsg} {
+    dict set model devices "mirror 1/$length" \
+        [list kind mirror series [expr {$length / 8}] unit mirror_unit]
+    dict set model curves $corner "mirror 1/$length" \
+        [list 1e-11 [expr {$vsg - 0.2}] 1e-9 $vsg 1e-7 [expr {$vsg + 0.2}]]
+    return $model
+}
+
+# A toy model of corners at 27 C, each {corner string_vsg mirror_vsg}: M1 and
+# M2 read the 1/1 string and the diodes the 1/16 mirror string.
+proc toy_ladder {rows} {
+    set strings {}
+    foreach {corner unit mirror} $rows {
+        lappend strings $corner 27 [list 1 $unit]
+    }
+    set model [toy_model $strings]
+    foreach {corner unit mirror} $rows {
+        set model [toy_mirror $model $corner 16 $mirror]
+    }
+    return $model
+}
+
+# A ladder sizing with 1/16 diodes and MB of 2/16 (mirror units). By default
+# I_B is 4 nA and M1 and M2 are 4/1, so that each diode (I_B/4) and each
+# string of M1 and M2 carries 1 nA, where the toy curves are read.
+proc ladder_sizing {name {current 4e-9} {series 1}} {
+    set path [file join $::work $name.tcl]
+    set section [list m1_series $series m1_parallel 4 m2_series $series m2_parallel 4 \
+        mb_series 2 mb_parallel 2 c1_units 28 c2_units 2]
+    husgen::write_text $path [join [list "i_bias $current" "bias_unit mirror_unit" \
+        "ref_series 4" "ref_parallel 1" \
+        "ladder {diode_series 2 diode_parallel 1 sink_series 4 sink_parallel 1}" \
+        "section1 {$section}" "section2 {$section}"] \n]\n
+    return [husgen::sizes::load $path]
+}
+
+proc ladder_figures {window corner} {
+    set row [dict get $window rows $corner]
+    lmap value [concat [dict values [dict get $row levels]] [dict values [dict get $row vsd]]] {
+        format %.4f $value
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Grid and options
 # ------------------------------------------------------------------------------
@@ -93,11 +138,31 @@ test model-empty-string "a string of no units is refused" -body {
     husgen::model::devices {1} {1} {0}
 } -returnCodes error -result "husgen: a string of 0 units is not a whole number of units"
 
+test model-mirror-grid "mirror strings join the grid after the 1/1 strings" -body {
+    dict keys [husgen::model::devices {} {} {2} {1 2 6}]
+} -result {{string 1/2} {mirror 1/8} {mirror 1/16} {mirror 1/48}}
+
+test model-mirror-entry "a mirror string of 2 units is 1/16 at a density of 1/16" -body {
+    dict get [husgen::model::devices {} {} {} {2}] "mirror 1/16"
+} -result {kind mirror w 1 l 16 ratio 0.0625 series 2 unit mirror_unit}
+
+test model-mirror-empty "a mirror string of no units is refused" -body {
+    husgen::model::devices {} {} {} {0}
+} -returnCodes error -result "husgen: a string of 0 units is not a whole number of units"
+
+test model-mirror-deck "a mirror string is written of mirror_unit, wells on its source" -body {
+    set devices [husgen::model::devices {} {} {2} {2}]
+    set deck [split [husgen::model::deck tt $devices kit.lib {cells/pfet_unit.spice cells/mirror_unit.spice} out.raw] \n]
+    set first [expr {[lsearch -exact $deck "* mirror 1/16"] + 1}]
+    set last [expr {[lsearch -exact -start $first $deck ""] - 1}]
+    list [lsearch -all -inline -glob $deck ".include *"] [lrange $deck $first $last]
+} -result {{{.include cells/pfet_unit.spice} {.include cells/mirror_unit.spice}} {{Vd2 d2 0 -0.2} {Xx2_1_01 x2_1_1 g 0 0 mirror_unit} {Xx2_1_02 d2 g x2_1_1 0 mirror_unit}}}
+
 test model-wrong-kit "the made-up kit nokit is refused and nothing is written" -body {
     set folder [file join $work nokit]
     set status [catch {exec tclsh $husgen model $folder -kit nokit 2>@1} output]
     list $status [llength [split [string map {"\nchild process exited abnormally" ""} $output] \n]] \
-        [string match "husgen: no */nokit/libs.tech/combined/sky130.lib.spice in the kit*" $output] \
+        [string match "husgen: kit nokit is not installed under *" $output] \
         [file exists $folder]
 } -result {1 1 1 0}
 
@@ -387,6 +452,95 @@ test model-window-unknown-corner "a corner the model lacks is refused" -body {
     husgen::model::window $model 1e-9 1/1 1/1 2/16 0.6 {c}
 } -returnCodes error -result "husgen: the model has no corner c"
 
+test model-mirror-size "V_SG of a 2/16 mirror size is that of mirror 1/16 at half the current" -body {
+    set model [toy_mirror [toy_model {hot 85 {1 0.3}}] hot 16 0.35]
+    expr {[husgen::model::string_vsg $model hot 2/16 2e-9 mirror_unit]
+        == [husgen::model::vsg_at $model hot "mirror 1/16" 1e-9]}
+} -result 1
+
+test model-mirror-size-fraction "a mirror size of part of a mirror unit is refused" -body {
+    husgen::model::parse_size 1/12 mirror_unit
+} -returnCodes error -result "husgen: size '1/12' is not W/L as whole units of mirror_unit (1/8 um, for example 2/16)"
+
+test model-current-at "the current at a V_SG halfway in the curve is halfway in ln I" -body {
+    set model [toy_model {hot 85 {1 0.3}}]
+    format %.4g [husgen::model::current_at $model hot "string 1/1" 0.2]
+} -result 1e-10
+
+test model-current-outside "a V_SG off the curve is refused" -body {
+    set model [toy_model {hot 85 {1 0.3}}]
+    husgen::model::current_at $model hot "string 1/1" 0.6
+} -returnCodes error -result "husgen: V_SG of 0.6000 V is outside the curve of string 1/1 at hot"
+
+# The 1/32 reference at 0.25 nA sits at 0.3 + 0.1 log10(0.25) = 0.23979 V.
+# Each 1/16 string reaches that at 10^(-0.10206) nA = 0.79057 nA, so 2/16
+# carries 1.58114 nA against the 1 nA of the W/L ratio.
+test model-mirror-ratio "a mirror of strings of unequal length reads off its ratio by hand" -body {
+    set model [toy_mirror [toy_mirror [toy_model {warm 27 {1 0.15}}] warm 32 0.3] warm 16 0.25]
+    format %.5f [husgen::model::mirror_ratio $model warm 1/32 2/16 0.25e-9 mirror_unit]
+} -result 1.58114
+
+# ------------------------------------------------------------------------------
+# Ladder window, by hand
+# ------------------------------------------------------------------------------
+
+# Diodes of 0.25 V and M1 and M2 of 0.15 V at VDD = 0.6 V: VCM = 0.35, VG1 =
+# 0.10 and VG2 clipped from -0.15 to 0. Section 1: SP = 0.50, OUT = 0.25, so
+# MB 0.10, M1 0.25, M2 0.25. Section 2 from 0.25: SP = 0.40, OUT = 0.15, so
+# MB 0.20, M1 0.25, M2 0.15. 4 U_T at 27 C is 0.10346 V.
+test model-ladder-hand "levels and V_SD of the ladder match a hand calculation" -body {
+    set window [husgen::model::ladder_window [toy_ladder {warm 0.15 0.25}] [ladder_sizing hand] 0.6]
+    list [ladder_figures $window warm] [format %.5f [lindex [dict get $window least] 0]] \
+        [lrange [dict get $window least] 1 2]
+} -result {{0.3500 0.1000 0.0000 0.1000 0.2500 0.2500 0.2000 0.2500 0.1500} -0.00346 {warm mb1}}
+
+test model-ladder-clip-above "three diodes of 0.199 V leave VG2 at 3 mV" -body {
+    set window [husgen::model::ladder_window [toy_ladder {warm 0.15 0.199}] [ladder_sizing above] 0.6]
+    ladder_figures $window warm
+} -result {0.4010 0.2020 0.0030 0.0490 0.1990 0.3520 0.0980 0.3490 0.1530}
+
+test model-ladder-clip-below "three diodes of 0.201 V clip VG2 at 0" -body {
+    set window [husgen::model::ladder_window [toy_ladder {warm 0.15 0.201}] [ladder_sizing below] 0.6]
+    ladder_figures $window warm
+} -result {0.3990 0.1980 0.0000 0.0510 0.2010 0.3480 0.1020 0.3480 0.1500}
+
+# With VG2 clipped, M2 of section 2 keeps V_SD = V_SG and sets the least margin.
+foreach {name offset result} {past -0.001 -0.0010 inside 0.001 0.0010} {
+    test model-ladder-margin-$name "V_SD [expr {1000 * $offset}] mV off 4 U_T gives a margin of $result" -body {
+        set vsg [expr {4 * [thermal 27] + $offset}]
+        set window [husgen::model::ladder_window [toy_ladder [list warm $vsg 0.25]] [ladder_sizing margin] 0.6]
+        lassign [dict get $window least] margin corner device
+        list [format %.4f $margin] $corner $device
+    } -result [list $result warm m2s2]
+}
+
+# Corner b has diodes 10 mV lower, so MB of section 1 keeps 10 mV less.
+foreach order {{a b} {b a}} {
+    test model-ladder-least-[join $order {}] "the least ladder margin is found with corners in the order $order" -body {
+        set model [toy_ladder {a 0.15 0.25 b 0.15 0.24}]
+        set window [husgen::model::ladder_window $model [ladder_sizing least] 0.6 $order]
+        lassign [dict get $window least] margin corner device
+        list [format %.5f $margin] $corner $device
+    } -result {-0.01346 b mb1}
+}
+
+test model-ladder-no-ladder "a sizing without a ladder is refused with one line" -body {
+    husgen::model::ladder_window [toy_ladder {warm 0.15 0.25}] \
+        [husgen::sizes::load [file join $root specs section_plain.tcl]] 0.6
+} -returnCodes error -result "husgen: [file join $root specs section_plain.tcl]: no ladder"
+
+test model-ladder-no-mirror "a model without the mirror string of the diodes is refused with one line" -body {
+    set model [toy_mirror [toy_model {warm 27 {1 0.15}}] warm 8 0.2]
+    husgen::model::ladder_window $model [ladder_sizing nomirror] 0.6
+} -returnCodes error -result "husgen: the model has no string of 2 mirror units (it has 1)"
+
+test model-ladder-candidates "each candidate diode gets the least margin of its own window" -body {
+    set model [toy_mirror [toy_ladder {warm 0.15 0.25}] warm 8 0.2]
+    set candidates [husgen::model::ladder_candidates $model [ladder_sizing candidates] 0.6 {1/8 1/16} {warm}]
+    list [dict keys $candidates] [format %.5f [lindex [dict get $candidates 1/16] 0]] \
+        [format %.5f [lindex [dict get $candidates 1/8] 0]] [lrange [dict get $candidates 1/8] 1 2]
+} -result {{1/8 1/16} -0.00346 -0.05346 {warm mb1}}
+
 # ------------------------------------------------------------------------------
 # Sweeps against direct simulations and the study table
 # ------------------------------------------------------------------------------
@@ -394,7 +548,7 @@ test model-window-unknown-corner "a corner the model lacks is refused" -body {
 set sweep [file join $work sweep]
 set built [catch {
     husgen::model::build $sweep {-corners {tt ss ff tt_cold tt_hot ss_cold} -lengths {1 2}
-        -ratios {0.5 2 5} -series {1 2 16} -jobs 2}
+        -ratios {0.5 2 5} -series {1 2 16} -mirror {2} -jobs 2}
 } message]
 if {$built} {
     puts "model.test: the small sweep failed: $message"
@@ -402,9 +556,9 @@ if {$built} {
 
 test model-build-table "the small sweep writes its dict and table" -body {
     set model [husgen::model::load [file join $sweep model.tcl]]
-    set rows [regexp -all -line {^(pfet|string) \S+ +[-0-9]} [read_text [file join $sweep model_table.txt]]]
+    set rows [regexp -all -line {^(pfet|string|mirror) \S+ +[-0-9]} [read_text [file join $sweep model_table.txt]]]
     list [dict keys [dict get $model devices]] $rows
-} -result {{{pfet 0.5/1} {pfet 2/1} {pfet 5/1} {pfet 1/2} {pfet 4/2} {pfet 10/2} {string 1/1} {string 1/2} {string 1/16}} 27}
+} -result {{{pfet 0.5/1} {pfet 2/1} {pfet 5/1} {pfet 1/2} {pfet 4/2} {pfet 10/2} {string 1/1} {string 1/2} {string 1/16} {mirror 1/16}} 30}
 
 test model-sweep-ran "the small sweep ran" -body {
     set built
@@ -457,6 +611,56 @@ test model-study-vsg "V_SG at 1 nA is within 6 mV of the study table" -body {
             }
             if {abs($vsg - $reference) > 0.006} {
                 lappend misses [format "%s %s %.4f against %.3f" $size $corner $vsg $reference]
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# The same for a string of 2 mirror units, whose V_SG = 0 lies just under
+# its fitted decade.
+test model-direct-id0-mirror "I_D at V_SG = 0 of mirror 1/16 matches I_D0 at tt within 3 %" -body {
+    set folder [file join $work direct_mirror]
+    file mkdir $folder
+    husgen::write_text [file join $folder direct.sp] [join [list \
+        "* direct.sp    one string of 2 mirror units at V_SG = 0" \
+        ".lib $models tt" ".include [file join $root cells mirror_unit.spice]" \
+        ".temp 27" ".option gmin=1e-15 abstol=1e-16" \
+        "Vd d 0 -0.2" "Xa a 0 0 0 mirror_unit" "Xb d 0 a 0 mirror_unit" \
+        ".control" "set num_threads=1" "op" "echo \"id = \$&i(Vd)\"" ".endc" ".end"] \n]
+    set log [husgen::run $folder {} {ngspice -b direct.sp}]
+    regexp {id = ([-0-9.eE+]+)} $log -> direct
+    set model [husgen::model::load [file join $sweep model.tcl]]
+    within $direct [dict get $model fits tt "mirror 1/16" id0] 0.03
+} -result 1
+
+# Levels and V_SD of two ladder-biased sections with 1/16 diodes, MB of 2/16
+# and M1 and M2 of 4/2 at I_B = 0.8 nA, from the ladder study run of
+# 2026-12-23 (schematic, ngspice 45): VCM VG1 VG2, then V_SD of MB, M1 and M2
+# of section 1 and of section 2.
+set ladder_study {
+    tt       {0.335 0.077 0.007 0.129 0.257 0.214 0.249 0.205 0.147}
+    ss       {0.246 0.009 0.001 0.120 0.237 0.243 0.123 0.242 0.235}
+    ff       {0.424 0.248 0.081 0.136 0.177 0.287 0.272 0.203 0.124}
+    tt_cold  {0.236 0.005 0.000 0.119 0.231 0.250 0.106 0.249 0.244}
+    tt_hot   {0.451 0.304 0.158 0.141 0.151 0.308 0.284 0.150 0.166}
+}
+
+# Levels are compared where they are at least 0.1 V. Under that the nfet sink
+# leaves saturation and draws less than I_B/4, so the study's level sits higher.
+# V_SD may differ by up to 20 mV, because the sweeps read V_SG at V_SD = 0.2 V.
+test model-ladder-study "the ladder window is within 3 mV (levels) and 20 mV (V_SD) of the study" -body {
+    set model [husgen::model::load [file join $sweep model.tcl]]
+    set window [husgen::model::ladder_window $model [ladder_sizing study 0.8e-9 2] 0.6 \
+        [dict keys $ladder_study]]
+    set misses {}
+    dict for {corner reference} $ladder_study {
+        set figures [ladder_figures $window $corner]
+        foreach value $figures expected $reference position {0 1 2 3 4 5 6 7 8} {
+            set tolerance [expr {$position < 3 ? 0.003 : 0.020}]
+            if {$position < 3 && $expected < 0.1} continue
+            if {abs($value - $expected) > $tolerance} {
+                lappend misses [format "%s %d %.4f against %.3f" $corner $position $value $expected]
             }
         }
     }

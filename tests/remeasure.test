@@ -10,7 +10,7 @@ set work   [scratch remeasure]
 set cases  [file join $root tests cases remeasure]
 set script [file join $root tools remeasure.py]
 set python [auto_execok python3]
-set grid   {-corners tt -lengths 1 -ratios {1 5} -series {2 16} -jobs 1}
+set grid   {-corners tt -lengths 1 -ratios {1 5} -series {2 16} -mirror {} -jobs 1}
 
 # ------------------------------------------------------------------------------
 # Helpers

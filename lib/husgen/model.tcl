@@ -14,10 +14,18 @@ namespace eval husgen::model {
         ff_hot    {ff    85   1.193237}
     }
 
-    # Single devices (L in um, W/L) and strings of the 1/1 unit (units in series)
+    # Single devices (L in um, W/L), strings of the 1/1 unit and strings of
+    # the 1/8 mirror unit (units in series)
     variable lengths {0.35 0.5 1 2 4 8}
     variable ratios  {0.1 0.2 0.5 1 2 5 10 20}
     variable series  {1 2 3 4 5 6 8 10 12 16 20 24 32}
+    variable mirror  {1 2 3 4 5 6}
+
+    # cell          name    W (um)  L (um)
+    variable units {
+        pfet_unit    {kind string  w 1  l 1}
+        mirror_unit  {kind mirror  w 1  l 8}
+    }
 
     variable rules [dict create]
     dict set rules l_min         0.35     ;# shortest L of pfet_01v8_lvt (um)
@@ -36,6 +44,7 @@ namespace eval husgen::model {
     dict set rules limit_ut      4        ;# V_SG and V_SD(MB) of at least this many U_T
     dict set rules reference     1e-9     ;# current of the V_SG table at 27 C (A)
     dict set rules margin_tie    0.001    ;# margins closer than this are a tie (V)
+    dict set rules ladder_share  0.25     ;# current of each ladder diode, share of I_B
 }
 
 proc husgen::model::rule {name} {
@@ -56,9 +65,9 @@ proc husgen::model::check_corners {names} {
     }
 }
 
-# Devices of the sweep as a dict of name and {kind w l ratio ?series?}.
+# Devices of the sweep as a dict of name and {kind w l ratio ?series unit?}.
 # A W under the kit's minimum leaves that W/L out at that L.
-proc husgen::model::devices {lengths ratios series} {
+proc husgen::model::devices {lengths ratios series {mirror {}}} {
     set devices [dict create]
     foreach l $lengths {
         if {![string is double -strict $l] || $l < [rule l_min]} {
@@ -75,12 +84,17 @@ proc husgen::model::devices {lengths ratios series} {
             dict set devices "pfet $w/[format %g $l]" [list kind pfet w $w l $l ratio $ratio]
         }
     }
-    foreach count $series {
-        if {![string is integer -strict $count] || $count < 1} {
-            error "husgen: a string of $count units is not a whole number of units"
+    foreach {unit counts} [list pfet_unit $series mirror_unit $mirror] {
+        foreach count $counts {
+            if {![string is integer -strict $count] || $count < 1} {
+                error "husgen: a string of $count units is not a whole number of units"
+            }
+            set device [unit_device $unit $count]
+            set w [unit_value $unit w]
+            set l [expr {[unit_value $unit l] * $count}]
+            dict set devices $device [list kind [unit_value $unit kind] w $w l $l \
+                ratio [expr {double($w) / $l}] series $count unit $unit]
         }
-        dict set devices "string 1/$count" \
-            [list kind string w 1 l $count ratio [expr {1.0 / $count}] series $count]
     }
     if {![dict size $devices]} {
         error "husgen: no device in the sweep grid"
@@ -88,32 +102,67 @@ proc husgen::model::devices {lengths ratios series} {
     return $devices
 }
 
+proc husgen::model::unit_value {unit key} {
+    variable units
+    if {![dict exists $units $unit]} {
+        error "husgen: unknown unit cell '$unit' (known: [join [dict keys $units] {, }])"
+    }
+    return [dict get $units $unit $key]
+}
+
+# The model's name of one string of count units, with W/L in um
+# ("string 1/16" is 16 units of the 1/1 pfet, "mirror 1/16" 2 mirror units).
+proc husgen::model::unit_device {unit count} {
+    return "[unit_value $unit kind] [unit_value $unit w]/[expr {[unit_value $unit l] * $count}]"
+}
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
+# One string of count mirror units from source to drain, wells on the source.
+proc husgen::model::mirror_string {prefix count gate source drain} {
+    set lines {}
+    set from $source
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        set to [expr {$unit == $count ? $drain : "${prefix}_1_$unit"}]
+        lappend lines [format "X%s_1_%02d %s %s %s %s mirror_unit" $prefix $unit $to $gate $from $source]
+        set from $to
+    }
+    return $lines
+}
+
 # One deck a corner: the gate sweeps every device at once, each drain on a
 # source of its own so that each current can be read.
-proc husgen::model::deck {corner devices library unit raw} {
+proc husgen::model::deck {corner devices library cells raw} {
     variable corners
     lassign [dict get $corners $corner] process temp
     set lines [list "* model_$corner.sp    pfet_01v8_lvt sweeps at $process, $temp C" \
-        "* Written by husgen model, do not edit by hand." "" \
-        ".lib $library $process" ".include $unit" ".temp $temp" \
+        "* Written by husgen model, do not edit by hand." "" ".lib $library $process"]
+    foreach cell $cells {
+        lappend lines ".include $cell"
+    }
+    lappend lines ".temp $temp" \
         "* The default gmin puts a 0.2 pA floor under every drain, and the default" \
         "* abstol leaves the inner nodes of a string loose at a few pA." \
-        ".option gmin=1e-15 abstol=1e-16" "" "Vgate g 0 0"]
+        ".option gmin=1e-15 abstol=1e-16" "" "Vgate g 0 0"
     set vectors {}
     set index 0
     dict for {device values} $devices {
         incr index
         lappend lines "* $device"
         lappend lines [format "Vd%d d%d 0 %g" $index $index [expr {-[rule vsd]}]]
-        if {[dict get $values kind] eq "pfet"} {
-            lappend lines [format "X%d d%d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=%g l=%g" \
-                $index $index [dict get $values w] [dict get $values l]]
-        } else {
-            lappend lines {*}[husgen::netlist::strings x$index [dict get $values series] 1 g 0 d$index 0]
+        switch -- [dict get $values kind] {
+            pfet {
+                lappend lines [format "X%d d%d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=%g l=%g" \
+                    $index $index [dict get $values w] [dict get $values l]]
+            }
+            string {
+                lappend lines {*}[husgen::netlist::strings x$index [dict get $values series] 1 g 0 d$index 0]
+            }
+            mirror {
+                lappend lines {*}[mirror_string x$index [dict get $values series] g 0 d$index]
+            }
         }
         lappend vectors "i(vd$index)"
     }
@@ -372,8 +421,9 @@ proc husgen::model::build {folder options} {
     variable lengths
     variable ratios
     variable series
+    variable mirror
     set settings [dict merge [dict create -kit $husgen::kit -jobs 2 -corners [dict keys $corners] \
-        -lengths $lengths -ratios $ratios -series $series] $options]
+        -lengths $lengths -ratios $ratios -series $series -mirror $mirror] $options]
 
     set library [husgen::kit_path [dict get $settings -kit] combined sky130.lib.spice]
     set jobs [dict get $settings -jobs]
@@ -382,8 +432,8 @@ proc husgen::model::build {folder options} {
     }
     check_corners [dict get $settings -corners]
     set devices [devices [dict get $settings -lengths] [dict get $settings -ratios] \
-        [dict get $settings -series]]
-    set unit [file join $husgen::root cells pfet_unit.spice]
+        [dict get $settings -series] [dict get $settings -mirror]]
+    set cells [lmap cell {pfet_unit mirror_unit} {file join $husgen::root cells $cell.spice}]
 
     # decks, dealt to the workers in turn
     set runs [dict create]
@@ -396,7 +446,7 @@ proc husgen::model::build {folder options} {
         set raw [file join $work model_$corner.raw]
         file delete $raw
         set path [husgen::write_text [file join $work model_$corner.sp] \
-            [deck $corner $devices $library $unit $raw]]
+            [deck $corner $devices $library $cells $raw]]
         dict set runs $corner $path
         lset queues $worker [concat [lindex $queues $worker] [list $path]]
         incr index
@@ -507,6 +557,20 @@ proc husgen::model::vsg_at {model corner device current} {
     return [expr {$v0 + ($v1 - $v0) * log($current / $i0) / log($i1 / $i0)}]
 }
 
+# Current of device at V_SG vsg from the curve of corner, interpolated in ln I.
+proc husgen::model::current_at {model corner device vsg} {
+    if {![dict exists $model curves $corner $device]} {
+        error "husgen: the model has no $device at $corner"
+    }
+    set pairs [dict get $model curves $corner $device]
+    foreach {i0 v0} [lrange $pairs 0 end-2] {i1 v1} [lrange $pairs 2 end] {
+        if {$vsg >= $v0 && $vsg <= $v1 && $v1 > $v0} {
+            return [expr {$i0 * exp(log($i1 / $i0) * ($vsg - $v0) / ($v1 - $v0))}]
+        }
+    }
+    error [format "husgen: V_SG of %.4f V is outside the curve of %s at %s" $vsg $device $corner]
+}
+
 # n of device at current and corner, the slope of its curve there:
 # dV_SG / d ln I_D over U_T, so that gm = I_D / (n U_T) at that current.
 proc husgen::model::n_at {model corner device current} {
@@ -526,7 +590,12 @@ proc husgen::model::table {model} {
         "# model_table.txt    pfet_01v8_lvt weak-inversion fits per corner" \
         "# Written by \"husgen model build/model\" (make model) from the kit's combined" \
         "# models. doc/model_table.txt is a copy, held equal to the built one by" \
-        "# signoff's rebuilt check. Strings are of the 1/1 unit, wells on their source." \
+        "# signoff's rebuilt check." \
+        "#" \
+        "# Rows name the unit each device is built from. \"pfet W/L\" is a single" \
+        "# pfet_01v8_lvt, \"string 1/L\" is L units of the 1/1 unit pfet (pfet_unit)" \
+        "# in series, and \"mirror 1/L\" is L/8 units of the 1/8 mirror unit" \
+        "# (mirror_unit) in series. Every string has its wells on its own source." \
         "#" \
         "# Every sweep holds V_SD at [rule vsd] V with the bulk on the source. n and I_D0" \
         "# (A, the line at V_SG = 0) come from the steepest decade of I_D between" \
@@ -556,37 +625,51 @@ proc husgen::model::table {model} {
 # Operating window
 # ------------------------------------------------------------------------------
 
-# A size as W/L in um of strings of the 1/1 unit, P/S: P strings of S units.
-proc husgen::model::parse_size {text} {
-    if {![regexp {^([0-9]+)/([0-9]+)$} $text -> parallel count]
-            || $parallel < 1 || $count < 1} {
-        error "husgen: size '$text' is not W/L as whole 1/1 units (strings/units, for example 2/16)"
+# A size as W/L in um of strings of a unit cell, P/L: P strings of L um,
+# returned as {strings units}. L must be whole units of the cell.
+proc husgen::model::parse_size {text {unit pfet_unit}} {
+    set length [unit_value $unit l]
+    if {![regexp {^([0-9]+)/([0-9]+)$} $text -> parallel total]
+            || $parallel < 1 || $total < 1 || [scan $total %d] % $length} {
+        if {$unit eq "pfet_unit"} {
+            error "husgen: size '$text' is not W/L as whole 1/1 units (strings/units, for example 2/16)"
+        }
+        error "husgen: size '$text' is not W/L as whole units of $unit\
+            ([unit_value $unit w]/$length um, for example 2/[expr {2 * $length}])"
     }
-    return [list [scan $parallel %d] [scan $count %d]]
+    return [list [scan $parallel %d] [expr {[scan $total %d] / $length}]]
+}
+
+# The size text of parallel strings of count units.
+proc husgen::model::size_text {unit parallel count} {
+    return $parallel/[expr {[unit_value $unit l] * $count}]
 }
 
 # The model's device of a string size, as {device parallel}.
-proc husgen::model::string_device {model size} {
-    lassign [parse_size $size] parallel count
-    if {![dict exists $model devices "string 1/$count"]} {
-        set known [lmap device [dict keys [dict get $model devices]] {
-            if {![string match "string *" $device]} continue
-            string range $device 9 end
+proc husgen::model::string_device {model size {unit pfet_unit}} {
+    lassign [parse_size $size $unit] parallel count
+    set device [unit_device $unit $count]
+    if {![dict exists $model devices $device]} {
+        set kind [unit_value $unit kind]
+        set known [lmap name [dict keys [dict get $model devices]] {
+            if {![string match "$kind *" $name]} continue
+            expr {[lindex [split $name /] 1] / [unit_value $unit l]}
         }]
-        error "husgen: the model has no string of $count units (it has [join $known {, }])"
+        set cell [expr {$unit eq "pfet_unit" ? "units" : "[string map {_unit {}} $unit] units"}]
+        error "husgen: the model has no string of $count $cell (it has [join $known {, }])"
     }
-    return [list "string 1/$count" $parallel]
+    return [list $device $parallel]
 }
 
 # V_SG of a string size carrying current, at corner.
-proc husgen::model::string_vsg {model corner size current} {
-    lassign [string_device $model $size] device parallel
+proc husgen::model::string_vsg {model corner size current {unit pfet_unit}} {
+    lassign [string_device $model $size $unit] device parallel
     return [vsg_at $model $corner $device [expr {double($current) / $parallel}]]
 }
 
 # n of a string size carrying current, at corner.
-proc husgen::model::string_n {model corner size current} {
-    lassign [string_device $model $size] device parallel
+proc husgen::model::string_n {model corner size current {unit pfet_unit}} {
+    lassign [string_device $model $size $unit] device parallel
     return [n_at $model $corner $device [expr {double($current) / $parallel}]]
 }
 
@@ -703,4 +786,113 @@ proc husgen::model::compare_units {one other} {
     lassign [parse_size $one] parallel count
     lassign [parse_size $other] other_parallel other_count
     return [expr {$parallel * $count - $other_parallel * $other_count}]
+}
+
+# ------------------------------------------------------------------------------
+# Ladder window
+# ------------------------------------------------------------------------------
+
+# The ladder diode and the M1, M2 and MB of each section of a sizing, as W/L
+# in um. MB and the diodes are strung from the sizing's bias unit.
+proc husgen::model::ladder_sizes {sizes} {
+    set ladder [husgen::sizes::ladder $sizes]
+    set unit [dict get $sizes bias_unit]
+    set result [dict create unit $unit \
+        diode [size_text $unit [dict get $ladder diode_parallel] [dict get $ladder diode_series]]]
+    foreach index [dict get $sizes sections] {
+        set values [husgen::sizes::section $sizes $index]
+        foreach {device cell} [list m1 pfet_unit m2 pfet_unit mb $unit] {
+            dict set result sections $index $device \
+                [size_text $cell [dict get $values ${device}_parallel] [dict get $values ${device}_series]]
+        }
+    }
+    return $result
+}
+
+# Levels and V_SD of every device of a ladder-biased cascade at corners
+# (default every corner of the model). Level k sits k diodes under VDD and its
+# sink clips it at VSS: VCM is level 1 and the M2 gate of section s is level
+# s + 1. Returns rows per corner and the least margin over 4 U_T as
+# {margin corner device}.
+proc husgen::model::ladder_window {model sizes vdd {corners {}}} {
+    set current [dict get $sizes i_bias]
+    check_bias $current $vdd
+    set plan [ladder_sizes $sizes]
+    set unit [dict get $plan unit]
+    if {![llength $corners]} {
+        set corners [dict keys [dict get $model corners]]
+    }
+    set rows [dict create]
+    set least {}
+    foreach corner $corners {
+        if {![dict exists $model corners $corner]} {
+            error "husgen: the model has no corner $corner"
+        }
+        lassign [dict get $model corners $corner] process temp ptat
+        set bias [expr {$current * $ptat}]
+        set share [expr {$bias * [rule ladder_share]}]
+        set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
+        set diode [string_vsg $model $corner [dict get $plan diode] $share $unit]
+
+        # levels
+        set levels [dict create vcm [expr {max($vdd - $diode, 0.0)}]]
+        set step 2
+        dict for {index section} [dict get $plan sections] {
+            dict set levels vg$index [expr {max($vdd - $step * $diode, 0.0)}]
+            incr step
+        }
+
+        # sections in cascade
+        set input [dict get $levels vcm]
+        set vsd [dict create]
+        dict for {index section} [dict get $plan sections] {
+            set source [expr {$input + [string_vsg $model $corner [dict get $section m1] $bias]}]
+            set output [expr {[dict get $levels vg$index] + [string_vsg $model $corner [dict get $section m2] $bias]}]
+            dict set vsd mb$index [expr {$vdd - $source}]
+            dict set vsd m1s$index [expr {$source - $output}]
+            dict set vsd m2s$index $output
+            set input $output
+        }
+
+        set margins [dict map {device value} $vsd {expr {$value - $limit}}]
+        dict for {device margin} $margins {
+            if {![llength $least] || $margin < [lindex $least 0]} {
+                set least [list $margin $corner $device]
+            }
+        }
+        dict set rows $corner [dict create temp $temp current $bias share $share \
+            vsg_diode $diode limit $limit levels $levels vsd $vsd margins $margins]
+    }
+    return [dict create current $current vdd $vdd sizes $plan rows $rows least $least]
+}
+
+# The least ladder margin over corners for each candidate diode size (W/L of
+# the bias unit), as a dict of size and {margin corner device}.
+proc husgen::model::ladder_candidates {model sizes vdd candidates corners} {
+    set unit [dict get $sizes bias_unit]
+    set ladder [husgen::sizes::ladder $sizes]
+    set result [dict create]
+    foreach size $candidates {
+        lassign [parse_size $size $unit] parallel count
+        dict set ladder diode_parallel $parallel
+        dict set ladder diode_series $count
+        dict set sizes ladder $ladder
+        dict set result $size [dict get [ladder_window $model $sizes $vdd $corners] least]
+    }
+    return $result
+}
+
+# The current of a mirror output over its ideal value at corner, both sizes
+# as W/L of unit. The reference carries current and the output is read at
+# the reference's V_SG. Strings of different lengths do not scale as W/L.
+proc husgen::model::mirror_ratio {model corner reference output current {unit pfet_unit}} {
+    lassign [string_device $model $output $unit] device parallel
+    set vsg [string_vsg $model $corner $reference $current $unit]
+    set ideal [expr {$current * [size_ratio $output $unit] / [size_ratio $reference $unit]}]
+    return [expr {$parallel * [current_at $model $corner $device $vsg] / $ideal}]
+}
+
+proc husgen::model::size_ratio {size unit} {
+    lassign [parse_size $size $unit] parallel count
+    return [expr {double($parallel) * [unit_value $unit w] / ($count * [unit_value $unit l])}]
 }
