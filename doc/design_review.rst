@@ -229,3 +229,69 @@ cases below. The figures are in the design equations report
      - The sizing step budgets the midband gain row from the bench, not
        from Eq. 11 alone.
      - not built yet (sizing step)
+
+5 Findings of the third review
+------------------------------
+
+Section 2 of the plan was changed to a ladder of diode strings from VDD that
+sets VCM, VG1 and VG2, and the changed plan was read once more. The cases
+below are those of that reading. The section biased by the ladder is reported
+in the section report (doc/section.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At enable the VDD ramp lifts the mirror gate VB near VDD, and IREF
+       alone slews its 0.41 pF back in about 1.2 ms, so MB, the ladder and
+       VCM start late and a 20 mV pair offset at tt -20 C settles in
+       3.21 ms.
+     - high
+     - A start pull-down on VB, driven by a short pulse derived from the
+       rising edge of PRE.
+     - not built yet (start pull-down, startup bench)
+   * - L2
+     - Built from 1/1 units the ladder raises the device count from 176 to
+       420 and doubles the time of a transient, and the operating point
+       needs gmin stepping.
+     - medium
+     - MB, the mirror reference and the ladder diodes are strung from the
+       1/8 mirror unit (doc/leaf_cells.md), and the model step sweeps its
+       strings. The two sections with mirror and ladder take 176 unit
+       devices, MiM units included, 36 of them mirror units, where the same
+       W/L built from 1/1 units take 428. A 6 ms transient of them ran in 0.31 s of ngspice analysis
+       time against 1.34 s, with the differential output at 6 ms equal
+       within 0.01 % (`tclsh doc/studies/ladder_transient.tcl`, run of
+       2026-12-23, median of three runs each). Most of each run's wall time
+       (3.4 to 6.4 s) goes to reading the kit's models.
+     - the mirror unit cell in sign-off (drc, lvs, pex, guard-ring check),
+       the ladder-biased section1, the study run of 2026-12-23 and the CI
+       time in the README
+   * - L3
+     - 400 unit pfets take 7164 um2 against 5427 um2 for 44 MiM units, and
+       a precharge replica with a ladder of its own passes the 0.02 mm2
+       stretch row.
+     - low
+     - The long mirror unit, and a precharge replica that takes its levels
+       from the main ladder.
+     - in part: signoff reports 40.869 um2 for the mirror unit against
+       17.909 um2 for the unit pfet, so MB of a section takes 327 um2 of
+       units where 32 unit pfets take 573 um2, and the 16 mirror units of
+       the ladder take 654 um2 where 128 unit pfets would take 2292 um2.
+       section1 is 10192 um2 with 30 MiM units (run of 2026-12-23). The
+       precharge replica and the area row are not built yet
+   * - L4
+     - At the ff 85 C crossing the study draws 26 % more than the count of
+       the supply budget, because the reference diode sits at a V_SD of
+       75 mV.
+     - low
+     - I_B is sized against the simulated current at the crossings, and
+       the reference sees the V_SD of MB.
+     - not built yet (sizing step, shaper mirror); the section bench shows
+       the mirror error at 27 C, 10 % under 2 I_B

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] common.tcl]
 set work   [scratch benches]
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
+set plain  [husgen::sizes::load [file join $root specs section_plain.tcl]]
 set other  [husgen::sizes::load [file join $root tests cases benches section_other.tcl]]
 set deck   [lindex [husgen::benches::write $ladder 1 [file join $work decks]] 0]
 
@@ -152,6 +153,16 @@ test benches-input-level "section 1 is driven at VCM and section 2 at the level 
         [llength [regexp -all -inline -line {^Xcm2_\d+_\d+ \S+ vg1 \S+ cm pfet_unit$} $second]]
 } -result {2 2 1 2}
 
+# The plain sizes have no ladder, so every M2 gate is tied to VSS and VCM
+# copies the output level of section 1 (2 strings of 16 and 1 of 2 units).
+test benches-diode-tie "a sizing without a ladder gets the diode tie and a VCM copy" -body {
+    set text [read_text [lindex [husgen::benches::write $plain 1 [file join $work plain]] 0]]
+    list [regexp -all -line {^Vtie[12] vg[12] 0 0$} $text] \
+        [llength [regexp -all -inline -line {^Xvcmb_\d+_\d+ \S+ vb \S+ vbench pfet_unit$} $text]] \
+        [llength [regexp -all -inline -line {^Xvcm2_\d+_\d+ \S+ vg1 \S+ vcm pfet_unit$} $text]] \
+        [regexp -all -line {^X(?:feed|nref)_} $text]
+} -result {2 32 2 0}
+
 # The ladder's devices come from the netlist writer, on the bench's nodes.
 test benches-ladder "the bench places the ladder from vbench with the nfet unit's device" -body {
     set text [read_text $deck]
@@ -183,11 +194,6 @@ test benches-no-current "a sizing file without i_bias is refused with one line" 
     regsub -line {^i_bias .*$} $ladder_text "" text
     refuse [husgen::write_text [file join $work no_current.tcl] $text] [file join $work refused_current]
 } -result [list exit 1 lines 1 message "husgen: [file join $work no_current.tcl]: no i_bias" decks 0]
-
-test benches-no-ladder "a sizing file without a ladder is refused with one line" -body {
-    set path [file join $root specs section_plain.tcl]
-    refuse $path [file join $work refused_ladder]
-} -result [list exit 1 lines 1 message "husgen: [file join $root specs section_plain.tcl]: no ladder" decks 0]
 
 test benches-no-leg "a section without mb_parallel is refused with one line" -body {
     regsub -line {^\s*mb_parallel .*$} $ladder_text "" text

@@ -4,9 +4,9 @@
 # ==============================================================================
 #
 # Usage: tclsh unit_strings.tcl
-# Prints V_SG of diode-connected devices at 1 nA, tt 27 C, built as one device
-# and as strings of 1/1 units, and the current ratio of a 2/16 built from
-# units against a 1/32 reference built from units.
+# Prints V_SG of diode-connected devices at 1 nA, tt 27 C, built as one device,
+# as strings of 1/1 units and as strings of 1/8 mirror units, and the current
+# ratio of a 2/16 built from units against a 1/32 reference built from units.
 
 set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set pfet sky130_fd_pr__pfet_01v8_lvt
@@ -68,13 +68,18 @@ set cases {
     "2/16 single"                    1  1 2 16
     "2/16 as 2 strings of 16 units"  16 2 1 1
     "1/32 as 32 units in series"     32 1 1 1
+    "1/16 single"                    1  1 1 16
+    "1/16 as 2 mirror units"         2  1 1 8
+    "1/16 as 16 units in series"     16 1 1 1
+    "2/16 as 2 strings of 2 mirror units" 2 2 1 8
+    "1/32 as 4 mirror units"         4  1 1 8
     "5/1 single"                     1  1 5 1
     "5/1 as 5 units in parallel"     1  5 1 1
 }
-puts [format "%-32s %s" "device" "V_SG (V)"]
+puts [format "%-38s %s" "device" "V_SG (V)"]
 foreach {label count parallel w l} $cases {
     set body "Ib d 0 1e-9\n[strings x $count $parallel $w $l d s d]"
-    puts [format "%-32s %.4f" $label [simulate $body "0.6 - v(d)"]]
+    puts [format "%-38s %.4f" $label [simulate $body "0.6 - v(d)"]]
 }
 
 # ------------------------------------------------------------------------------

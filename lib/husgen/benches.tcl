@@ -43,10 +43,14 @@ proc husgen::benches::section {sizes index} {
         "Vdd vdd 0 {vdd}"]
 
     # The bias parts run from their own supply, so Vdd carries the section alone.
-    lappend lines "" "* mirror reference and level ladder" "Vbench vbench 0 {vdd}"
+    lappend lines "" "* mirror reference and levels" "Vbench vbench 0 {vdd}"
     lappend lines "Iref vb 0 {ptat * $current}"
     lappend lines {*}[husgen::netlist::strings ref {*}$reference vb vbench vb vbench $bias]
-    lappend lines {*}[ladder $sizes]
+    if {[dict exists $sizes ladder]} {
+        lappend lines {*}[ladder $sizes]
+    } else {
+        lappend lines {*}[diode_tie $sizes]
+    }
 
     # A section after the first takes its input at the output level of the
     # one before, copied by an MB and M2 pair of that section.
@@ -80,6 +84,19 @@ proc husgen::benches::section {sizes index} {
         "print k_db f0_hz q" \
         ".endc" "" ".end"
     return [join $lines \n]\n
+}
+
+# Levels of a sizing without a ladder: every M2 gate at VSS, the paper's
+# diode tie, and VCM at the output level of section 1, copied by an MB and M2
+# pair of that section.
+proc husgen::benches::diode_tie {sizes} {
+    set first [husgen::sizes::section $sizes 1]
+    set mb [list [dict get $first mb_series] [dict get $first mb_parallel]]
+    set m2 [list [dict get $first m2_series] [dict get $first m2_parallel]]
+    set lines [lmap index [dict get $sizes sections] {string cat "Vtie$index vg$index 0 0"}]
+    lappend lines {*}[husgen::netlist::strings vcmb {*}$mb vb vbench vcm vbench [dict get $sizes bias_unit]]
+    lappend lines {*}[husgen::netlist::strings vcm2 {*}$m2 vg1 vcm 0 vcm]
+    return $lines
 }
 
 # The ladder's devices on the bench's nodes, fed from vbench.

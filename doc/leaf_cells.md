@@ -1,11 +1,14 @@
 # Leaf cells
 
-The shaper is tiled from two hand-placed leaf cells, a unit pfet_01v8_lvt and a
-unit cap_mim_m3_1. Both are drawn by the Magic script cells/draw_leaf_cells.tcl
-and committed as .mag sources, each with its SPICE schematic written apart from
-the layout (cells/pfet_unit.spice, cells/mim_unit.spice). Every .mag carries
-the property GENERATOR naming the script, and the test suite redraws both cells
-and holds them equal to the committed files.
+The shaper is tiled from three hand-placed leaf cells, a unit pfet_01v8_lvt, a
+long mirror unit of the same device and a unit cap_mim_m3_1. All three are
+drawn by the Magic script cells/draw_leaf_cells.tcl and committed as .mag
+sources, each with its SPICE schematic written apart from the layout
+(cells/pfet_unit.spice, cells/mirror_unit.spice, cells/mim_unit.spice). Every
+.mag carries the property GENERATOR naming the script, and the test suite
+redraws the cells and holds them equal to the committed files. The ladder
+sinks are strung from an nfet_01v8 unit of W/L = 1/1 (cells/nfet_unit.spice),
+which has no layout yet and is drawn with the precharge switch.
 
 ## 1 Unit pfet
 
@@ -62,7 +65,7 @@ as one. A 1/1 unit behaves as a lower threshold device than a long or wide
 one, so every string of units needs less V_SG at the same current. The cause
 within the model was not traced. The following table gives V_SG of diode-connected
 devices at 1 nA, tt, 27 C (`tclsh doc/studies/unit_strings.tcl`, run of
-2026-12-22).
+2026-12-22, with the rows of the mirror unit added by the run of 2026-12-23).
 
 | device | V_SG (V) |
 |---|---|
@@ -71,6 +74,11 @@ devices at 1 nA, tt, 27 C (`tclsh doc/studies/unit_strings.tcl`, run of
 | 2/16 as one device | 0.3308 |
 | 2/16 as 2 strings of 16 units | 0.2807 |
 | 1/32 as 32 units in series | 0.3551 |
+| 1/16 as one device | 0.3517 |
+| 1/16 as 2 mirror units in series | 0.3452 |
+| 1/16 as 16 units in series | 0.3163 |
+| 2/16 as 2 strings of 2 mirror units | 0.3095 |
+| 1/32 as 4 mirror units in series | 0.3790 |
 | 5/1 as one device | 0.1636 |
 | 5/1 as 5 units in parallel | 0.1119 |
 
@@ -82,7 +90,46 @@ between strings of the same unit hold: a 2/16 of two 16-unit strings held at
 V_SD = 0.2 V mirrors a 1/32 reference of 32 units at 0.25 nA with a ratio of
 4.000.
 
-## 2 Unit MiM capacitor
+## 2 Mirror unit
+
+The mirror unit is one pfet_01v8_lvt of W/L = 1/8 um, drawn by the same
+procedure as the unit pfet with an 8 um gate. MB, the mirror reference and the
+diodes of the level ladder are strung from it, so the bias takes far fewer
+devices than strings of the 1/1 unit. The ports, the dummies and the ring are
+those of the unit pfet (Section 1), and the cell measures 12.46 x 3.28 um
+including the well. signoff reports a layout area of 40.869 um2 (run of
+2026-12-23, `signoff run signoff/shaper.toml`). The layout is shown below
+(doc/mirror_unit.png, written by `make png`).
+
+![mirror unit](mirror_unit.png)
+
+The length of 8 um was chosen for the following reasons.
+
+- Every bias length of the design is a multiple of 8 um. MB of 2/16 is two
+  strings of 2 units, the 1/32 reference is 4 units, and a ladder diode of
+  1/8 to 1/48 is 1 to 6 units, so the diode density can be set in steps of
+  one unit.
+- The 16 and 32 um strings stay within the kit's pfet_01v8_lvt bins, which
+  end at L = 20 um for a single device, because each unit is a device of its
+  own.
+- A string of mirror units comes close to the single long device of the
+  same W/L. At 1 nA a 1/16 of two mirror units needs 6.5 mV less V_SG than
+  the single device, where 16 units of 1/1 need 35 mV less (Section 1.2). MB
+  and the reference are built from the same unit, so their ratio holds.
+
+The dummies keep the 1 um length of the unit pfet. They give the gate the same
+poly neighbours at the same spacing as in the unit, which is what sets the
+gate's edges, and dummies of 8 um would add 14 um to every unit for no gain
+in matching. The following table gives the sizes built from the mirror unit
+in the ladder-biased section (specs/section_ladder.tcl).
+
+| device | W/L (um) | mirror units in series | strings in parallel | units |
+|---|---|---|---|---|
+| MB | 2/16 | 2 | 2 | 4 per half |
+| mirror reference, ladder sink feed | 1/32 | 4 | 1 | 4 |
+| ladder diode | 1/16 | 2 | 1 | 2 per diode, 6 diodes |
+
+## 3 Unit MiM capacitor
 
 The unit is one cap_mim_m3_1 of 10 x 10 um drawn by the kit's Magic generator,
 with the top plate on metal4 and the bottom plate on metal3, tied by via3 to a
@@ -104,9 +151,9 @@ swapped plates, so a capacitor takes an even number of units. C2 of about
 0.3 to 0.7 pF is two units (0.41 pF, one per half), and C1 near ten times that
 is twenty units. signoff reports a layout area of 123.34 um2 for the unit.
 
-## 3 Guard-ring check
+## 4 Guard-ring check
 
-`make check-guard` writes the GDS of every cell that holds unit pfets and runs
+`make check-guard` writes the GDS of every cell that holds pfets and runs
 tools/guard_ring.py in KLayout on it. The check fails unless every pfet
 diffusion with a gate lies inside a closed ring of n-tap in its own n-well,
 and every point of the inner edge of the nearest such ring lies within 0.45 um

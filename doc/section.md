@@ -1,12 +1,19 @@
 # Biquad section
 
 The section is one single-branch biquad of the shaper. Each half has a bias
-string MB from VDD to the source of M1, the input pair device M1 from that
-source to the output, and the diode-connected M2 from the output to VSS with
-its gate at VSS. M1 and M2 have their wells on their own string's source, and
-MB has its wells on VDD. C1 floats between the two M1 sources and C2 between
-the two outputs. Every device is built from the 1/1 unit pfet and every
-capacitor from the 10 x 10 um unit MiM of the leaf cells.
+string MB from VDD to the source of M1, the input device M1 from that source
+to the output, and M2 from the output to VSS with its gate on the section's
+level VG. M1 and M2 have their wells on their own string's source, and MB has
+its wells on VDD. C1 floats between the two M1 sources and C2 between the two
+outputs. M1 and M2 are built from the 1/1 unit pfet, MB from the 1/8 mirror
+unit and every capacitor from the 10 x 10 um unit MiM of the leaf cells.
+
+The levels come from the level ladder, a branch of diode strings under VDD
+for each level. VCM, the input common mode of section 1, sits one diode under
+VDD, VG1 two and VG2 three. Cold or slow the ladder runs out of room and its
+nfet sinks pull VG1 and VG2 to VSS, which is the diode tie of the
+single-branch paper. Hot or fast the levels rise as V_SG falls, and keep V_SD
+of M1 and M2 above 4 U_T.
 
 ## 1 Ports
 
@@ -14,30 +21,46 @@ The ports of section1 are listed below in the order of the netlist.
 
 | port | direction | function |
 |---|---|---|
-| INP, INN | input | differential input, common mode at the output level of a section |
+| INP, INN | input | differential input, common mode at VCM for section 1 |
 | OUTP, OUTN | output | differential output |
+| VG | input | gate of every M2 unit, VG1 or VG2 of the ladder |
 | VB | input | gate bias of every MB unit, from the bias mirror |
 | VDD | supply | 0.6 V |
-| VSS | ground | 0 V, gate and drain of M2 |
+| VSS | ground | 0 V, drain of M2 |
 
 ## 2 Sizes
 
-Until the sizing step exists, the sizes are those of the plain study, held per
-section in specs/section_plain.tcl. The table gives section 1.
+Until the sizing step exists, the sizes are held per section in
+specs/section_ladder.tcl. They are those of the ladder study in the
+architecture (Section 2), with the ladder's diodes set from the device model
+as described in Section 5. The table gives section 1, and section 2 is the
+same.
 
 | device | W/L (um) | built as | units per half |
 |---|---|---|---|
-| M1 | 1/2 | 2 units in series | 2 |
-| M2 | 1/2 | 2 units in series | 2 |
-| MB | 2/16 | 2 strings of 16 units | 32 |
-| C1 | 4.12 pF | 2 halves of 10 MiM units, plates swapped | 10 |
+| M1 | 4/2 | 4 strings of 2 unit pfets | 8 |
+| M2 | 4/2 | 4 strings of 2 unit pfets | 8 |
+| MB | 2/16 | 2 strings of 2 mirror units | 4 |
+| C1 | 5.77 pF | 2 halves of 14 MiM units, plates swapped | 14 |
 | C2 | 0.41 pF | 2 halves of 1 MiM unit, plates swapped | 1 |
 
-I_B is 0.79 nA at 27 C. It was chosen so that f0 of the extracted section is
-near 1 kHz at tt. On the schematic netlist 0.70 nA gives 1003 Hz, but the
-drawn section runs 11 % lower (889 Hz at 0.70 nA), because the wiring adds
-about 42 fF between OUTP and OUTN, about 10 fF per MiM unit between its plates
-and the well and plate capacitance to substrate.
+The ladder and the mirror are built as follows. Every diode, the reference
+and the feed carry I_B/4.
+
+| part | W/L (um) | built as |
+|---|---|---|
+| mirror reference | 1/32 | 4 mirror units in series, diode from VB to VDD |
+| sink feed | 1/32 | 4 mirror units in series from VB, a copy of the reference |
+| sink reference and each sink | 1/4 | 4 nfet units in series |
+| ladder diode | 1/16 | 2 mirror units in series, well on its own source |
+
+I_B is 0.9 nA at 27 C and follows absolute temperature. The ladder study ran
+at 0.8 nA on the schematic, but the drawn section runs 14 % lower in f0 than
+its schematic (803 against 934 Hz at 0.8 nA, tt), so I_B was raised until the
+corners of the extracted section sit in the middle of the 750 to 1250 Hz band.
+The plain sizes of the first section (M1 and M2 of 1/2, MB of 2/16 from 1/1
+units, C1 of 20 units, M2 gate at VSS) stay in specs/section_plain.tcl for
+comparison.
 
 ## 3 Layout
 
@@ -51,17 +74,20 @@ The rows are stacked from the bottom in this order.
 
 | rows | contents | common centroid |
 |---|---|---|
-| 4 | one MB string each, halves in the order P N N P | in y, every string over the same columns |
-| 1 | M2 units in the order P N N P | in x |
-| 1 | M1 units in the order P N N P | in x |
-| 4 | 22 MiM units on a 6 x 4 grid, two slots empty | C1 halves in x and y, C2 halves mirrored |
+| 1 | 8 mirror units, MB strings of the halves in the order P N N P | in x |
+| 1 | 16 M2 units in the order P N N P, four times | in x |
+| 1 | 16 M1 units in the order P N N P, four times | in x |
+| 4 | 30 MiM units on an 8 x 4 grid, two slots empty | C1 halves in x and y, C2 halves mirrored |
 
-Every unit has one orientation, so that source and drain run the same way in
-every unit. Each unit keeps its own n-tap ring. Units whose wells share a net
-abut and their wells merge, and wells of two nets are 1.40 um apart. A C2 half
-is one MiM unit, so its two halves can't share a centroid, and they sit on
-slots that mirror through the centre of the grid, which is also the centroid
-of both C1 halves.
+Every MB well is on VDD, so the MB strings share one row and abut. The tiler
+puts all MB strings in one row, or each in its own row, whichever comes
+nearer the width of the M1 and M2 rows (99.7 um against 98.6 um here, while
+the plain sizes keep one 87.4 um row per 16-unit string). Every unit has one
+orientation, so that source and drain run the same way in every unit, and
+keeps its own n-tap ring. Units whose wells share a net abut and their wells
+merge, and wells of two nets are 1.40 um apart. A C2 half is one MiM unit, so
+its two halves can't share a centroid, and they sit on slots that mirror
+through the centre of the grid, which is also the centroid of both C1 halves.
 
 The wiring follows one pattern. Adjacent units of one string are joined in
 the row on metal2, as are adjacent gates of one net. Every other source,
@@ -86,28 +112,57 @@ as a miss.
 
 ## 4 Sign-off
 
-The section passed signoff's drc, lvs and pex with no errors, and its 72 unit
-pfets passed the guard-ring check (`make check`, run of 2026-12-22). signoff
-reports a layout area of 10132 um2. The planted fault m1_source_gate_short
-routes the source net of the first P-half M1 unit up its gate stub, and lvs
-fails on it.
+The section passed signoff's drc, lvs and pex with no errors, and its 40
+pfets (32 unit pfets and 8 mirror units) passed the guard-ring check
+(`make check`, run of 2026-12-23). signoff reports a layout area of
+10192 um2. The planted fault m1_source_gate_short routes the source net of
+each P-half M1 unit that starts a string up its gate stub, and lvs fails on
+it.
 
 ## 5 Bench
 
-The ac bench is written by `husgen benches` as build/benches/section1.sp. The
-section runs from its own VDD source, so idd_na is its current alone. A
-reference string of 32 units in series takes IREF = I_B/4, applied as
-{ptat} times its nominal value with no default, and sets VB. The input common
-mode comes from a replica of M2 fed by a replica of one MB leg, so the input
-sits at the output level of a section. The deck prints idd_na at the
-operating point, then k_db as the peak of the differential gain and f0_hz as
-the geometric mean of the two -3 dB edges.
+The ac bench is written by `husgen benches` as build/benches/section1.sp.
+The section runs from its own VDD source, so idd_na is its current alone. The
+mirror reference and the ladder are placed on the bench's schematic from a
+supply of their own, around the extracted section. The reference takes
+IREF = I_B/4, applied as {ptat} times its nominal value with no default, and
+sets VB. The inputs sit at the ladder's VCM and the M2 gates on its VG1.
+The ladder's nfet sinks are placed as the kit's nfet_01v8 of the nfet unit,
+because the nfet unit has no layout yet, and signoff notes them as kit
+devices outside every layout.
 
-The figures below were printed on the extracted netlist by
-`signoff sim signoff/shaper.toml section --corner CORNER` (run of 2026-12-22,
-I_B of 0.79 nA), and `signoff run signoff/shaper.toml` in `.ci/run` on a clean
-clone printed the same values for its stretch rows the same day. The rows section_f0, section_gain and section_current are the
+The deck prints idd_na, the levels vcm_v and vg_v, 4 U_T at the run's
+temperature (limit_mv) and the least V_SD of the MB, M1 and M2 strings of
+either half (vsd_mb_mv, vsd_m1_mv, vsd_m2_mv) at the operating point. Every
+string of a half shares its two end nets with the others, so the two halves
+give the V_SD of every string. vsd_margin_mv is the least of the three less
+limit_mv, and the project's own binding row operating_point holds it at 0 mV
+or more at every corner. The deck then prints k_db as the peak of the
+differential gain and f0_hz as the geometric mean of the two -3 dB edges.
+
+The figures below were printed on the extracted section by
+`signoff run signoff/shaper.toml --only drawn,spec` (run of 2026-12-23, I_B
+of 0.9 nA). The rows section_f0, section_gain and section_current are the
 project's own stretch rows and gate nothing.
+
+| corner | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 899.0 | -1.03 | 1.622 | 0.329 | 0.068 | 129.9 | 260.2 | 209.9 | 103.5 | 26.4 |
+| ss | 809.1 | -1.00 | 1.612 | 0.242 | 0.008 | 122.5 | 233.5 | 244.0 | 103.5 | 19.0 |
+| ff | 1005.9 | -1.09 | 1.632 | 0.417 | 0.236 | 135.5 | 183.3 | 281.1 | 103.5 | 32.1 |
+| tt_cold | 836.5 | -1.00 | 1.342 | 0.232 | 0.005 | 119.8 | 227.3 | 253.0 | 87.3 | 32.5 |
+| tt_hot | 947.5 | -1.21 | 1.962 | 0.445 | 0.292 | 141.8 | 157.0 | 301.0 | 123.5 | 18.4 |
+
+Every row is met at the five corners. The least V_SD margin is that of MB at
+tt_hot (18.4 mV) and at ss (19.0 mV). The section draws 10 % under 2 I_B
+times ptat, because the reference diode sits at a V_SD of about 0.3 V where
+MB sits at 0.12 to 0.14 V. The mirror that holds the reference at the V_SD of
+MB comes with the shaper top.
+
+The plain sizes gave the figures below on their extracted section (run of
+2026-12-22, I_B of 0.79 nA). f0 missed at ss and tt_cold, where MB was in
+triode, and k_db missed at ff and tt_hot, where M1 kept about 2.6 U_T of
+V_SD.
 
 | corner | f0_hz | k_db | idd_na |
 |---|---|---|---|
@@ -117,14 +172,28 @@ project's own stretch rows and gate nothing.
 | tt_cold | 531.0 | -1.65 | 0.692 |
 | tt_hot | 1220.6 | -3.58 | 1.903 |
 
-The limits of the stretch rows are 750 to 1250 Hz for f0, at least -2 dB for
-k_db (half of the midband gain row, since the shaper cascades two sections)
-and at most 3.26 nA for idd_na (the two legs of a section out of the 4.9 I_B
-that the 8 nA row allows). f0 misses at ss and tt_cold and k_db misses at ff
-and tt_hot. Both are the operating window of the plain sizes. On the
-extracted netlist the section draws 38 % less than 2 I_B times ptat at ss and
-48 % less at tt_cold. An operating point of the schematic bench at an I_B of
-0.70 nA, run while I_B was chosen, left MB with a V_SD of 39 mV at ss and
-30 mV at tt -20 C, so MB is in triode there. At tt 85 C the same run left M1
-with 82 mV of V_SD, about 2.6 U_T, which takes the gain. Both misses stand in
-signoff/pending until the sizing step closes the window.
+The V_SD margin was compared once with a hand calculation. At tt 27 C on the
+schematic, V_SD of every string was taken from the node voltages of a plain
+operating point of the same netlist, and the least over 4 kT/q was
+26.37 mV, equal to the deck's figure within 0.01 mV (tests/benches.test,
+benches-margin-hand).
+
+## 6 Crossings
+
+The section bench was run once outside CI at the crossings ss_cold (ss,
+-20 C, MiM capacitance high) and ff_hot (ff, 85 C, MiM capacitance low), on
+the extracted section, by `tclsh doc/studies/section_crossings.tcl` after the
+sign-off run above (run of 2026-12-23). The script copies signoff's ss and ff
+decks and moves them to the crossing's temperature and PTAT scale.
+
+| crossing | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 755.7 | -1.12 | 1.335 | 0.143 | 0.000 | 109.8 | 145.8 | 344.4 | 87.3 | 22.6 |
+| ff_hot | 1167.1 | -2.38 | 2.039 | 0.528 | 0.457 | 147.7 | 82.8 | 369.4 | 123.5 | -40.7 |
+
+At ss_cold every row holds, with f0 only 5.7 Hz over 750 Hz. At ff_hot M1
+keeps 82.8 mV of V_SD against 123.5 mV, and k_db falls to -2.38 dB under the
+-2 dB of section_gain. A ladder diode needs only 72 mV of V_SG there, so
+VCM - VG1, which sets V_SD of M1, falls under 4 U_T, as the architecture
+expects of this crossing (Section 2). Both misses are listed in
+signoff/pending.
