@@ -10,15 +10,19 @@ bin/husgen.
 
 ## 1 Status
 
-The unit pfet and the unit MiM capacitor are drawn and pass drc, lvs and pex
-in sign-off, guarded by three planted layout faults and the project's own
-guard-ring check. Section 1 is written from a per-section sizing file by the
-netlist writer and tiled by husgen in Magic, passes drc, lvs and pex, and its
-ac bench runs on the extracted netlist at the five corners. A planted short
-of M1's source to its gate guards its layout. The device model step sweeps
-pfet_01v8_lvt and strings of the unit at seven corners, fits n and I_D0, and
-measures the operating window of the section stack (doc/device_model.md,
-doc/operating_window.md). The single-branch paper's equations are in
+The unit pfet, the 1/8 mirror unit and the unit MiM capacitor are drawn and
+pass drc, lvs and pex in sign-off, guarded by three planted layout faults and
+the project's own guard-ring check. Section 1 is written from a per-section
+sizing file by the netlist writer and tiled by husgen in Magic, with M1 and
+M2 from the unit pfet and MB from the mirror unit, and passes drc, lvs and
+pex. Its ac bench drives the extracted section from the level ladder and
+mirror reference on the bench's schematic at the five corners, and the
+project's own binding row operating_point holds every V_SD of the section
+over 4 U_T there (doc/section.md). A planted short of M1's source to its
+gate guards its layout. The device model step sweeps pfet_01v8_lvt and
+strings of the unit pfet and of the mirror unit at seven corners, fits n and
+I_D0, and measures the operating window of the plain section stack and of
+the ladder-biased sections (doc/device_model.md, doc/operating_window.md). The single-branch paper's equations are in
 husgen::equations, tested on the paper's own figures and, for Eq. 11, against
 ngspice .ac of section 1 (doc/equations.md). The sizing step, the shaper top
 and its benches are not built yet. signoff/pending lists every row, cell,
@@ -31,7 +35,7 @@ On a fresh machine with the tools below, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes the GDS of the leaf cells under build/gds, and the netlist and layout of section 1 under build/netlist and build/layout |
+| `make` | writes the GDS of the leaf cells under build/gds, the netlists of section 1 and the level ladder under build/netlist, and the layout of section 1 under build/layout |
 | `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps and the window report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what
@@ -42,8 +46,10 @@ the model table and the window report into doc/), `make netlist`, `make
 layout`, `make benches`, `make check-guard`, `make png` (pictures of the leaf
 cells and sections for doc/), `make test` and `make signoff`. `husgen model
 window I_B M1 M2 MB` prints the window of other sizes, given as W/L of unit
-strings (2/16 is two strings of 16 units). The sizing file is specs/section_plain.tcl
-and the sections built are set by SECTIONS in the Makefile.
+strings (2/16 is two strings of 16 units). The sizing file is
+specs/section_ladder.tcl, set by SIZES in the Makefile, and the sections
+built are set by SECTIONS. specs/section_plain.tcl keeps the plain sizes with
+the diode tie, which the Eq. 11 comparison of the tests uses.
 
 ## 3 Tools
 
@@ -75,7 +81,7 @@ The repository is laid out as follows.
 |---|---|
 | bin/husgen | command-line entry |
 | lib/husgen/ | the Tcl package |
-| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet), and the per-section sizes of the plain study |
+| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet), and the per-section sizes of the plain and ladder studies |
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
@@ -89,7 +95,9 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 165 s (run of 2026-12-22, with
-the device sweeps at seven corners, section 1 and its bench at five corners,
-and the Eq. 11 comparison with its own runs).
+empty HOME, held to 2 cores with taskset, took CI_TIME s (run of 2026-12-23,
+with the device sweeps of the unit pfet and mirror unit strings at seven
+corners, the ladder-biased section 1 and its bench at five corners, and the
+Eq. 11 comparison with its own runs). The run of 2026-12-22, before the
+mirror unit and the ladder, took 165 s.
 Before the device model step it took 89 s, and the leaf cells alone 73 s.
