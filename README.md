@@ -95,7 +95,7 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took CI_TIME s (run of 2026-12-23,
+empty HOME, held to 2 cores with taskset, took 208 s (run of 2026-12-23,
 with the device sweeps of the unit pfet and mirror unit strings at seven
 corners, the ladder-biased section 1 and its bench at five corners, and the
 Eq. 11 comparison with its own runs). The run of 2026-12-22, before the
