@@ -16,10 +16,7 @@ namespace eval husgen::benches {
 # Reference current at 27 C, which is I_B scaled by the W/L of the reference
 # string over that of one MB leg.
 proc husgen::benches::nominal_reference {sizes index} {
-    set values [husgen::sizes::section $sizes $index]
-    set reference [expr {double([dict get $sizes ref_parallel]) / [dict get $sizes ref_series]}]
-    set leg [expr {double([dict get $values mb_parallel]) / [dict get $values mb_series]}]
-    return [expr {[dict get $sizes i_bias] * $reference / $leg}]
+    return [expr {[dict get $sizes i_bias] * [husgen::sizes::reference_share $sizes $index]}]
 }
 
 # ------------------------------------------------------------------------------

@@ -44,7 +44,6 @@ namespace eval husgen::model {
     dict set rules limit_ut      4        ;# V_SG and V_SD(MB) of at least this many U_T
     dict set rules reference     1e-9     ;# current of the V_SG table at 27 C (A)
     dict set rules margin_tie    0.001    ;# margins closer than this are a tie (V)
-    dict set rules ladder_share  0.25     ;# current of each ladder diode, share of I_B
 }
 
 proc husgen::model::rule {name} {
@@ -830,7 +829,7 @@ proc husgen::model::ladder_window {model sizes vdd {corners {}}} {
         }
         lassign [dict get $model corners $corner] process temp ptat
         set bias [expr {$current * $ptat}]
-        set share [expr {$bias * [rule ladder_share]}]
+        set share [expr {$bias * [husgen::sizes::reference_share $sizes [lindex [dict get $sizes sections] 0]]}]
         set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
         set diode [string_vsg $model $corner [dict get $plan diode] $share $unit]
 

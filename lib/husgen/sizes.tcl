@@ -116,3 +116,13 @@ proc husgen::sizes::ladder {sizes} {
     }
     return [dict get $sizes ladder]
 }
+
+# Current of the mirror reference over that of one MB leg of section index,
+# the ratio of their W/L. The sink feed copies the reference, so every ladder
+# diode carries this share of I_B too.
+proc husgen::sizes::reference_share {sizes index} {
+    set values [section $sizes $index]
+    set reference [expr {double([dict get $sizes ref_parallel]) / [dict get $sizes ref_series]}]
+    set leg [expr {double([dict get $values mb_parallel]) / [dict get $values mb_series]}]
+    return [expr {$reference / $leg}]
+}
