@@ -240,7 +240,7 @@ test benches-edge-high "an upper edge over the sweep fails the measure and print
 test benches-no-ptat "a run without ptat fails on the undefined parameter" -body {
     catch {simulate no_ptat $deck [header ".include [stand_in no_ptat 300 0.29 0.8]"]} message
     regexp {\(log in (\S+)\)} $message -> log
-    list [string match "husgen: ngspice failed in *" $message] \
+    list [string match {husgen: ngspice failed in *: Undefined parameter \[ptat\] (log in *)} $message] \
         [string match {*Undefined parameter \[ptat\]*} [read_text $log]]
 } -result {1 1}
 

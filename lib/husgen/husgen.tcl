@@ -103,8 +103,21 @@ proc husgen::failure {folder tool output {script ""}} {
     if {[llength $own]} {
         return "[string trim [lindex $own end]] (details in $log)"
     }
-    set first [string trim [lsearch -inline -regexp [split $output \n] {(?i)^\s*error}]]
-    set cause [expr {$first eq "" ? "" : ": $first"}]
+    # ngspice closes on a generic fatal error after the lines that say why,
+    # so the first of those is given instead.
+    set lines [lmap line [split $output \n] {
+        expr {[string trim $line] eq "" ? [continue] : [string trim $line]}
+    }]
+    set index [lsearch -regexp $lines {(?i)^error}]
+    set first [lindex $lines $index]
+    if {[regexp {(?i)fatal error in ngspice} $first]} {
+        set before [lsearch -all -inline -not -regexp [lrange $lines 0 [expr {$index - 1}]] \
+            {^(Netlist line no\.|Note:|Warning:|Circuit:|\*)}]
+        if {[llength $before]} {
+            set first [lindex $before 0]
+        }
+    }
+    set cause [expr {$index < 0 ? "" : ": $first"}]
     return "husgen: [file tail $tool] failed in $folder$cause (log in $log)"
 }
 
