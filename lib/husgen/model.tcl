@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.tcl    pfet_01v8_lvt sweeps, weak-inversion fits and window
+# model.tcl    pfet_01v8_lvt sweeps, weak-inversion fits and curves
 # ==============================================================================
 
 namespace eval husgen::model {
@@ -21,6 +21,9 @@ namespace eval husgen::model {
     variable series  {1 2 3 4 5 6 8 10 12 16 20 24 32}
     variable mirror  {1 2 3 4 5 6}
 
+    # V_SD of the string sweeps (V), the vsd rule's among them
+    variable drains  {0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.4}
+
     # cell          name    W (um)  L (um)
     variable units {
         pfet_unit    {kind string  w 1  l 1}
@@ -41,9 +44,8 @@ namespace eval husgen::model {
     dict set rules curve_low     1e-12    ;# V_SG curve range (A)
     dict set rules curve_high    1e-7
     dict set rules curve_steps   10       ;# curve points per decade
-    dict set rules limit_ut      4        ;# V_SG and V_SD(MB) of at least this many U_T
     dict set rules reference     1e-9     ;# current of the V_SG table at 27 C (A)
-    dict set rules margin_tie    0.001    ;# margins closer than this are a tie (V)
+    dict set rules search_steps  50       ;# bisection steps of the drain accessors
 }
 
 proc husgen::model::rule {name} {
@@ -132,9 +134,11 @@ proc husgen::model::mirror_string {prefix count gate source drain} {
 }
 
 # One deck a corner: the gate sweeps every device at once, each drain on a
-# source of its own so that each current can be read.
+# source of its own so that each current can be read. The strings are then
+# swept again at each other V_SD of drains, each sweep to a raw file of its own.
 proc husgen::model::deck {corner devices library cells raw} {
     variable corners
+    variable drains
     lassign [dict get $corners $corner] process temp
     set lines [list "* model_$corner.sp    pfet_01v8_lvt sweeps at $process, $temp C" \
         "* Written by husgen model, do not edit by hand." "" ".lib $library $process"]
@@ -146,9 +150,13 @@ proc husgen::model::deck {corner devices library cells raw} {
         "* abstol leaves the inner nodes of a string loose at a few pA." \
         ".option gmin=1e-15 abstol=1e-16" "" "Vgate g 0 0"
     set vectors {}
+    set strings {}
     set index 0
     dict for {device values} $devices {
         incr index
+        if {[dict get $values kind] ne "pfet"} {
+            lappend strings $index
+        }
         lappend lines "* $device"
         lappend lines [format "Vd%d d%d 0 %g" $index $index [expr {-[rule vsd]}]]
         switch -- [dict get $values kind] {
@@ -165,11 +173,30 @@ proc husgen::model::deck {corner devices library cells raw} {
         }
         lappend vectors "i(vd$index)"
     }
-    lappend lines "" ".control" "set num_threads=1" "set filetype=ascii" \
-        [format "dc Vgate %g %g %g" [expr {-[rule vsg_low]}] [expr {-[rule vsg_high]}] \
-            [expr {-[rule vsg_step]}]] \
-        "write $raw $vectors" ".endc" "" ".end"
+    set sweep [format "dc Vgate %g %g %g" [expr {-[rule vsg_low]}] [expr {-[rule vsg_high]}] \
+        [expr {-[rule vsg_step]}]]
+    lappend lines "" ".control" "set num_threads=1" "set filetype=ascii" $sweep "write $raw $vectors"
+
+    # strings at the other drain voltages
+    if {[llength $strings]} {
+        foreach vsd $drains {
+            if {$vsd == [rule vsd]} {
+                continue
+            }
+            foreach index $strings {
+                lappend lines [format "alter vd%d dc=%g" $index [expr {-$vsd}]]
+            }
+            lappend lines $sweep "write [drain_raw $raw $vsd] [lmap index $strings {string cat i(vd$index)}]"
+        }
+    }
+    lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
+}
+
+# The raw file of the sweep at vsd beside the corner's raw file
+# (model_tt_vsd050.raw at 0.05 V).
+proc husgen::model::drain_raw {raw vsd} {
+    return [format "%s_vsd%03d.raw" [file rootname $raw] [expr {int(round($vsd * 1000))}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -281,6 +308,50 @@ proc husgen::model::read_raw {path} {
         }
     }
     return $vectors
+}
+
+# V_SG, rising, and the drain current of each of names at those points, read
+# from a raw file of a corner's deck, as {vsg {device current ...}}. The
+# drain source of a device is numbered by its place in devices.
+proc husgen::model::read_sweep {raw devices names} {
+    set vectors [read_raw $raw]
+    if {![dict exists $vectors v(v-sweep)]} {
+        error "husgen: $raw has no vector v(v-sweep)"
+    }
+    set vsg [lmap value [dict get $vectors v(v-sweep)] {expr {-$value}}]
+    set order [lsort -real -indices $vsg]
+    set vsg [lmap position $order {lindex $vsg $position}]
+    set currents [dict create]
+    set index 0
+    dict for {device values} $devices {
+        incr index
+        if {$device ni $names} {
+            continue
+        }
+        set name i(vd$index)
+        if {![dict exists $vectors $name]} {
+            error "husgen: $raw has no vector $name"
+        }
+        set column [dict get $vectors $name]
+        dict set currents $device [lmap position $order {lindex $column $position}]
+    }
+    return [list $vsg $currents]
+}
+
+# The V_SG curve of each string of names from the raw file of one drain
+# voltage, as a dict of device and curve.
+proc husgen::model::drain_curves {raw devices names} {
+    lassign [read_sweep $raw $devices $names] vsg currents
+    set curves [dict create]
+    dict for {device current} $currents {
+        set pairs [curve $vsg $current]
+        if {[llength $pairs] < 4} {
+            error [format "husgen: %s: the current of %s gives no V_SG curve between %.3g and %.3g A" \
+                $raw $device [rule curve_low] [rule curve_high]]
+        }
+        dict set curves $device $pairs
+    }
+    return $curves
 }
 
 # ------------------------------------------------------------------------------
@@ -421,6 +492,7 @@ proc husgen::model::build {folder options} {
     variable ratios
     variable series
     variable mirror
+    variable drains
     set settings [dict merge [dict create -kit $husgen::kit -jobs 2 -corners [dict keys $corners] \
         -lengths $lengths -ratios $ratios -series $series -mirror $mirror] $options]
 
@@ -455,35 +527,41 @@ proc husgen::model::build {folder options} {
     # fits and curves
     set fits [dict create]
     set curves [dict create]
+    set drain [dict create]
+    set strings [dict keys [dict filter $devices script {device values} \
+        {expr {[dict get $values kind] ne "pfet"}}]]
     dict for {corner path} $runs {
         set raw [file rootname $path].raw
-        set vectors [read_raw $raw]
         set temp [lindex [dict get $corners $corner] 1]
-        set vsg [lmap value [dict get $vectors v(v-sweep)] {expr {-$value}}]
-        set order [lsort -real -indices $vsg]
-        set vsg [lmap position $order {lindex $vsg $position}]
-        set index 0
-        dict for {device values} $devices {
-            incr index
-            set name i(vd$index)
-            if {![dict exists $vectors $name]} {
-                error "husgen: $raw has no vector $name"
-            }
-            set column [dict get $vectors $name]
-            set current [lmap position $order {lindex $column $position}]
-            if {[catch {fit $vsg $current [dict get $values ratio] $temp} result]} {
+        lassign [read_sweep $raw $devices [dict keys $devices]] vsg currents
+        dict for {device current} $currents {
+            if {[catch {fit $vsg $current [dict get $devices $device ratio] $temp} result]} {
                 error "husgen: $device at $corner: $result"
             }
             dict set fits $corner $device $result
             dict set curves $corner $device [curve $vsg $current]
         }
+
+        # strings at each drain voltage
+        set sweeps [dict create]
+        foreach vsd $drains {
+            if {$vsd == [rule vsd]} {
+                set read [dict filter [dict get $curves $corner] key {*}$strings]
+            } else {
+                set read [drain_curves [drain_raw $raw $vsd] $devices $strings]
+            }
+            dict for {device pairs} $read {
+                dict lappend sweeps $device $vsd $pairs
+            }
+        }
+        dict set drain $corner $sweeps
     }
 
     set model [dict create kit [dict get $settings -kit] vsd [rule vsd] \
         density [list [rule density_low] [rule density_high]] \
         corners [dict filter $corners script {name process} \
             {expr {$name in [dict get $settings -corners]}}] \
-        devices $devices fits $fits curves $curves]
+        devices $devices fits $fits curves $curves drain $drain]
     set written {}
     lappend written [write_model [file join $folder model.tcl] $model]
     lappend written [husgen::write_text [file join $folder model_table.txt] [table $model]]
@@ -494,12 +572,20 @@ proc husgen::model::write_model {path model} {
     set lines [list "# model.tcl    pfet_01v8_lvt sweeps and fits" \
         "# Written by husgen model, do not edit by hand."]
     dict for {key value} $model {
-        if {$key in {fits curves}} {
+        if {$key in {fits curves drain}} {
             lappend lines "$key \{"
             dict for {corner entries} $value {
                 lappend lines "    $corner \{"
                 dict for {device entry} $entries {
-                    lappend lines "        [list $device $entry]"
+                    if {$key ne "drain"} {
+                        lappend lines "        [list $device $entry]"
+                        continue
+                    }
+                    lappend lines "        [list $device] \{"
+                    foreach {vsd pairs} $entry {
+                        lappend lines "            [list $vsd $pairs]"
+                    }
+                    lappend lines "        \}"
                 }
                 lappend lines "    \}"
             }
@@ -514,7 +600,7 @@ proc husgen::model::write_model {path model} {
 # Reads a model file written by build and checks that it holds each part.
 proc husgen::model::load {path} {
     set model [husgen::sizes::read_dict $path]
-    foreach key {kit vsd corners devices fits curves} {
+    foreach key {kit vsd corners devices fits curves drain} {
         if {![dict exists $model $key]} {
             error "husgen: $path: no $key, not a model written by husgen model"
         }
@@ -532,7 +618,11 @@ proc husgen::model::bracket {model corner device current} {
     if {![dict exists $model curves $corner $device]} {
         error "husgen: the model has no $device at $corner"
     }
-    set pairs [dict get $model curves $corner $device]
+    return [bracket_pairs [dict get $model curves $corner $device] $current "$device at $corner"]
+}
+
+# The same for a curve given as pairs, named in errors by name.
+proc husgen::model::bracket_pairs {pairs current name} {
     set previous {}
     foreach {i v} $pairs {
         if {$i >= $current} {
@@ -546,13 +636,20 @@ proc husgen::model::bracket {model corner device current} {
         }
         set previous [list $i $v]
     }
-    error [format "husgen: %.3g A is outside the curve of %s at %s (%.3g to %.3g A)" \
-        $current $device $corner [lindex $pairs 0] [lindex $pairs end-1]]
+    error [format "husgen: %.3g A is outside the curve of %s (%.3g to %.3g A)" \
+        $current $name [lindex $pairs 0] [lindex $pairs end-1]]
 }
 
 # V_SG of device at current from the curve of corner, interpolated in ln I.
 proc husgen::model::vsg_at {model corner device current} {
-    lassign [bracket $model $corner $device $current] i0 v0 i1 v1
+    if {![dict exists $model curves $corner $device]} {
+        error "husgen: the model has no $device at $corner"
+    }
+    return [curve_vsg [dict get $model curves $corner $device] $current "$device at $corner"]
+}
+
+proc husgen::model::curve_vsg {pairs current name} {
+    lassign [bracket_pairs $pairs $current $name] i0 v0 i1 v1
     return [expr {$v0 + ($v1 - $v0) * log($current / $i0) / log($i1 / $i0)}]
 }
 
@@ -621,6 +718,166 @@ proc husgen::model::table {model} {
 }
 
 # ------------------------------------------------------------------------------
+# Drain sweeps
+# ------------------------------------------------------------------------------
+
+# The sweeps of a string at corner as a flat list of V_SD and curve, rising
+# in V_SD.
+proc husgen::model::drain_sweeps {model corner device} {
+    if {![dict exists $model corners $corner]} {
+        error "husgen: the model has no corner $corner"
+    }
+    if {![dict exists $model drain $corner $device]} {
+        error "husgen: the model has no drain sweeps of $device at $corner"
+    }
+    return [lsort -real -index 0 -stride 2 [dict get $model drain $corner $device]]
+}
+
+proc husgen::model::check_vsd {vsd} {
+    if {![string is double -strict $vsd]} {
+        error "husgen: V_SD of '$vsd' is not a voltage"
+    }
+}
+
+proc husgen::model::check_current {current} {
+    if {![string is double -strict $current] || $current <= 0} {
+        error "husgen: a string current of '$current' is not a positive current"
+    }
+}
+
+proc husgen::model::under_sweeps {device corner vsd lowest} {
+    return [format "husgen: V_SD of %g V is under the lowest swept for %s at %s, %g V" \
+        $vsd $device $corner $lowest]
+}
+
+# The two sweeps on either side of vsd, as {vsd curve vsd curve}.
+proc husgen::model::drain_pair {model corner device vsd} {
+    check_vsd $vsd
+    set sweeps [drain_sweeps $model $corner $device]
+    if {$vsd < [lindex $sweeps 0]} {
+        error [under_sweeps $device $corner $vsd [lindex $sweeps 0]]
+    }
+    foreach {low lower} [lrange $sweeps 0 end-2] {high higher} [lrange $sweeps 2 end] {
+        if {$vsd <= $high} {
+            return [list $low $lower $high $higher]
+        }
+    }
+
+    # Past the highest V_SD the string is deep in saturation and its gds is
+    # small, so the highest sweep stands for every V_SD over it.
+    return [concat [lrange $sweeps end-1 end] [lrange $sweeps end-1 end]]
+}
+
+# V_SG of device carrying current at V_SD vsd and corner: each neighbouring
+# sweep read as vsg_at reads a curve, then linear in V_SD.
+proc husgen::model::vsg_at_drain {model corner device current vsd} {
+    check_current $current
+    lassign [drain_pair $model $corner $device $vsd] low lower high higher
+    set v0 [curve_vsg $lower $current "$device at $corner, V_SD $low V"]
+    if {$high == $low} {
+        return $v0
+    }
+    set v1 [curve_vsg $higher $current "$device at $corner, V_SD $high V"]
+    return [expr {$v0 + ($v1 - $v0) * ($vsd - $low) / ($high - $low)}]
+}
+
+# gds/gm of device at current, vsd and corner, which is -dV_SG/dV_SD at
+# fixed current. At a swept V_SD the difference spans the sweeps on both
+# sides of it, between two sweeps it spans those two, and at the lowest and
+# past the highest it takes the two end sweeps. Up to 0.2 V gds/gm falls by
+# 40 % or more within 50 mV, so the sweeps there are 25 mV apart.
+proc husgen::model::gds_ratio {model corner device current vsd} {
+    check_current $current
+    check_vsd $vsd
+    set sweeps [drain_sweeps $model $corner $device]
+    set voltages [lmap {value pairs} $sweeps {set value}]
+    set last [expr {[llength $voltages] - 1}]
+    if {$last < 1} {
+        error "husgen: $device at $corner has a single drain sweep, so no gds"
+    }
+    if {$vsd < [lindex $voltages 0]} {
+        error [under_sweeps $device $corner $vsd [lindex $voltages 0]]
+    }
+    set low [expr {$last - 1}]
+    set high $last
+    for {set index 0} {$index < $last} {incr index} {
+        if {$vsd == [lindex $voltages $index]} {
+            set low [expr {max($index - 1, 0)}]
+            set high [expr {$index + 1}]
+            break
+        }
+        if {$vsd < [lindex $voltages [expr {$index + 1}]]} {
+            set low $index
+            set high [expr {$index + 1}]
+            break
+        }
+    }
+    set v0 [curve_vsg [lindex $sweeps [expr {2 * $low + 1}]] $current \
+        "$device at $corner, V_SD [lindex $voltages $low] V"]
+    set v1 [curve_vsg [lindex $sweeps [expr {2 * $high + 1}]] $current \
+        "$device at $corner, V_SD [lindex $voltages $high] V"]
+    return [expr {-($v1 - $v0) / ([lindex $voltages $high] - [lindex $voltages $low])}]
+}
+
+# Current of device at V_SG vsg, vsd and corner, the inverse of vsg_at_drain,
+# found by bisection in ln I over the currents of both neighbouring sweeps.
+proc husgen::model::current_at_drain {model corner device vsg vsd} {
+    lassign [drain_pair $model $corner $device $vsd] low lower high higher
+    if {![string is double -strict $vsg]} {
+        error "husgen: V_SG of '$vsg' is not a voltage"
+    }
+    set bottom [expr {max([lindex $lower 0], [lindex $higher 0])}]
+    set top [expr {min([lindex $lower end-1], [lindex $higher end-1])}]
+    set least [vsg_at_drain $model $corner $device $bottom $vsd]
+    set most [vsg_at_drain $model $corner $device $top $vsd]
+    if {$vsg < $least || $vsg > $most} {
+        error [format "husgen: V_SG of %.4f V is outside the sweeps of %s at %s, V_SD %g V (%.4f to %.4f V)" \
+            $vsg $device $corner $vsd $least $most]
+    }
+    set lower_ln [expr {log($bottom)}]
+    set upper_ln [expr {log($top)}]
+    for {set step 0} {$step < [rule search_steps]} {incr step} {
+        set middle [expr {($lower_ln + $upper_ln) / 2}]
+        set current [expr {min(max(exp($middle), $bottom), $top)}]
+        if {[vsg_at_drain $model $corner $device $current $vsd] < $vsg} {
+            set lower_ln $middle
+        } else {
+            set upper_ln $middle
+        }
+    }
+    return [expr {min(max(exp(($lower_ln + $upper_ln) / 2), $bottom), $top)}]
+}
+
+# V_SG of device with its gate on its drain, carrying current at corner: the
+# V_SD at which vsg_at_drain gives V_SG = V_SD, found by bisection.
+proc husgen::model::diode_vsg {model corner device current} {
+    check_current $current
+    set sweeps [drain_sweeps $model $corner $device]
+    set lowest [lindex $sweeps 0]
+    set highest [lindex $sweeps end-1]
+    set top [vsg_at_drain $model $corner $device $current $highest]
+    if {$top >= $highest} {
+        return $top
+    }
+    set bottom [vsg_at_drain $model $corner $device $current $lowest]
+    if {$bottom < $lowest} {
+        error [format "husgen: the diode of %s at %.3g A and %s sits under the lowest swept V_SD of %g V (V_SG %.4f V there)" \
+            $device $current $corner $lowest $bottom]
+    }
+    set lower $lowest
+    set upper $highest
+    for {set step 0} {$step < [rule search_steps]} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[vsg_at_drain $model $corner $device $current $middle] > $middle} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {($lower + $upper) / 2}]
+}
+
+# ------------------------------------------------------------------------------
 # Operating window
 # ------------------------------------------------------------------------------
 
@@ -670,228 +927,4 @@ proc husgen::model::string_vsg {model corner size current {unit pfet_unit}} {
 proc husgen::model::string_n {model corner size current {unit pfet_unit}} {
     lassign [string_device $model $size $unit] device parallel
     return [n_at $model $corner $device [expr {double($current) / $parallel}]]
-}
-
-# Margins of the two limits for V_SG of M1 and M2 at temp, as
-# {hot cold vsd_mb limit}: V_SG of both over limit_ut U_T (each one's V_SD
-# equals its V_SG), and V_SD of MB, what VDD leaves under the stack, over it.
-proc husgen::model::margins {vsg1 vsg2 vdd temp} {
-    set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
-    set vsd_mb [expr {$vdd - $vsg1 - $vsg2}]
-    return [list [expr {min($vsg1, $vsg2) - $limit}] [expr {$vsd_mb - $limit}] $vsd_mb $limit]
-}
-
-proc husgen::model::check_bias {current vdd} {
-    if {![string is double -strict $current] || $current <= 0} {
-        error "husgen: I_B of '$current' is not a positive current"
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "husgen: VDD of '$vdd' is not a positive voltage"
-    }
-}
-
-# The window of a section stack at I_B (27 C, PTAT) for M1, M2 and MB sizes,
-# at corners (default every corner of the model). Returns rows per corner and
-# the least margin of each limit with its corner.
-proc husgen::model::window {model current m1 m2 mb vdd {corners {}}} {
-    check_bias $current $vdd
-    if {![llength $corners]} {
-        set corners [dict keys [dict get $model corners]]
-    }
-    set rows [dict create]
-    set hot {}
-    set cold {}
-    foreach corner $corners {
-        if {![dict exists $model corners $corner]} {
-            error "husgen: the model has no corner $corner"
-        }
-        lassign [dict get $model corners $corner] process temp ptat
-        set bias [expr {$current * $ptat}]
-        set vsg1 [string_vsg $model $corner $m1 $bias]
-        set vsg2 [string_vsg $model $corner $m2 $bias]
-        set vsgb [string_vsg $model $corner $mb $bias]
-        lassign [margins $vsg1 $vsg2 $vdd $temp] hot_margin cold_margin vsd_mb limit
-        dict set rows $corner [list temp $temp current $bias vsg_m1 $vsg1 vsg_m2 $vsg2 \
-            vsg_mb $vsgb limit $limit vsd_mb $vsd_mb hot $hot_margin cold $cold_margin]
-        if {![llength $hot] || $hot_margin < [lindex $hot 0]} {
-            set hot [list $hot_margin $corner]
-        }
-        if {![llength $cold] || $cold_margin < [lindex $cold 0]} {
-            set cold [list $cold_margin $corner]
-        }
-    }
-    return [dict create current $current vdd $vdd m1 $m1 m2 $m2 mb $mb \
-        rows $rows hot $hot cold $cold]
-}
-
-proc husgen::model::window_text {window} {
-    set lines [list [format "operating window at I_B = %.3g nA (27 C, PTAT), VDD = %g V" \
-        [expr {[dict get $window current] * 1e9}] [dict get $window vdd]] \
-        "M1 [dict get $window m1], M2 [dict get $window m2], MB [dict get $window mb] (W/L in um, strings of the 1/1 unit)" \
-        "" [format "%-8s %5s %7s %7s %7s %7s %7s %7s %7s %7s" \
-            corner temp I_B/nA vsg_m1 vsg_m2 vsg_mb 4U_T hot vsd_mb cold]]
-    dict for {corner row} [dict get $window rows] {
-        dict with row {
-            lappend lines [format "%-8s %5d %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f" \
-                $corner $temp [expr {$current * 1e9}] $vsg_m1 $vsg_m2 $vsg_mb $limit $hot $vsd_mb $cold]
-        }
-    }
-    lassign [dict get $window hot] hot hot_corner
-    lassign [dict get $window cold] cold cold_corner
-    lappend lines "" \
-        [format "least V_SG margin      %7.3f V at %s" $hot $hot_corner] \
-        [format "least V_SD(MB) margin  %7.3f V at %s" $cold $cold_corner] \
-        "window [expr {$hot >= 0 && $cold >= 0 ? {open} : {closed}}]"
-    return [join $lines \n]
-}
-
-# The M1 and M2 sizes from candidates whose window over corners has the
-# largest least margin, as {m1 m2 margin}. Candidates are tried from the fewest
-# units up, and a pair must beat the best so far by the tie margin to replace it.
-proc husgen::model::best_plain {model current vdd candidates corners} {
-    check_bias $current $vdd
-    set candidates [lsort -command husgen::model::compare_units $candidates]
-    set vsg [dict create]
-    foreach size $candidates {
-        foreach corner $corners {
-            if {![dict exists $model corners $corner]} {
-                error "husgen: the model has no corner $corner"
-            }
-            set ptat [lindex [dict get $model corners $corner] 2]
-            dict set vsg $size $corner [string_vsg $model $corner $size [expr {$current * $ptat}]]
-        }
-    }
-    set best {}
-    foreach m1 $candidates {
-        foreach m2 $candidates {
-            set least {}
-            foreach corner $corners {
-                set temp [lindex [dict get $model corners $corner] 1]
-                lassign [margins [dict get $vsg $m1 $corner] [dict get $vsg $m2 $corner] $vdd $temp] hot cold
-                set margin [expr {min($hot, $cold)}]
-                if {![llength $least] || $margin < $least} {
-                    set least $margin
-                }
-            }
-            if {![llength $best] || $least > [lindex $best 2] + [rule margin_tie]} {
-                set best [list $m1 $m2 $least]
-            }
-        }
-    }
-    return $best
-}
-
-proc husgen::model::compare_units {one other} {
-    lassign [parse_size $one] parallel count
-    lassign [parse_size $other] other_parallel other_count
-    return [expr {$parallel * $count - $other_parallel * $other_count}]
-}
-
-# ------------------------------------------------------------------------------
-# Ladder window
-# ------------------------------------------------------------------------------
-
-# The ladder diode and the M1, M2 and MB of each section of a sizing, as W/L
-# in um. MB and the diodes are strung from the sizing's bias unit.
-proc husgen::model::ladder_sizes {sizes} {
-    set ladder [husgen::sizes::ladder $sizes]
-    set unit [dict get $sizes bias_unit]
-    set result [dict create unit $unit \
-        diode [size_text $unit [dict get $ladder diode_parallel] [dict get $ladder diode_series]]]
-    foreach index [dict get $sizes sections] {
-        set values [husgen::sizes::section $sizes $index]
-        foreach {device cell} [list m1 pfet_unit m2 pfet_unit mb $unit] {
-            dict set result sections $index $device \
-                [size_text $cell [dict get $values ${device}_parallel] [dict get $values ${device}_series]]
-        }
-    }
-    return $result
-}
-
-# Levels and V_SD of every device of a ladder-biased cascade at corners
-# (default every corner of the model). Level k sits k diodes under VDD and its
-# sink clips it at VSS: VCM is level 1 and the M2 gate of section s is level
-# s + 1. Returns rows per corner and the least margin over 4 U_T as
-# {margin corner device}.
-proc husgen::model::ladder_window {model sizes vdd {corners {}}} {
-    set current [dict get $sizes i_bias]
-    check_bias $current $vdd
-    set plan [ladder_sizes $sizes]
-    set unit [dict get $plan unit]
-    if {![llength $corners]} {
-        set corners [dict keys [dict get $model corners]]
-    }
-    set rows [dict create]
-    set least {}
-    foreach corner $corners {
-        if {![dict exists $model corners $corner]} {
-            error "husgen: the model has no corner $corner"
-        }
-        lassign [dict get $model corners $corner] process temp ptat
-        set bias [expr {$current * $ptat}]
-        set share [expr {$bias * [husgen::sizes::reference_share $sizes [lindex [dict get $sizes sections] 0]]}]
-        set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
-        set diode [string_vsg $model $corner [dict get $plan diode] $share $unit]
-
-        # levels
-        set levels [dict create vcm [expr {max($vdd - $diode, 0.0)}]]
-        set step 2
-        dict for {index section} [dict get $plan sections] {
-            dict set levels vg$index [expr {max($vdd - $step * $diode, 0.0)}]
-            incr step
-        }
-
-        # sections in cascade
-        set input [dict get $levels vcm]
-        set vsd [dict create]
-        dict for {index section} [dict get $plan sections] {
-            set source [expr {$input + [string_vsg $model $corner [dict get $section m1] $bias]}]
-            set output [expr {[dict get $levels vg$index] + [string_vsg $model $corner [dict get $section m2] $bias]}]
-            dict set vsd mb$index [expr {$vdd - $source}]
-            dict set vsd m1s$index [expr {$source - $output}]
-            dict set vsd m2s$index $output
-            set input $output
-        }
-
-        set margins [dict map {device value} $vsd {expr {$value - $limit}}]
-        dict for {device margin} $margins {
-            if {![llength $least] || $margin < [lindex $least 0]} {
-                set least [list $margin $corner $device]
-            }
-        }
-        dict set rows $corner [dict create temp $temp current $bias share $share \
-            vsg_diode $diode limit $limit levels $levels vsd $vsd margins $margins]
-    }
-    return [dict create current $current vdd $vdd sizes $plan rows $rows least $least]
-}
-
-# The least ladder margin over corners for each candidate diode size (W/L of
-# the bias unit), as a dict of size and {margin corner device}.
-proc husgen::model::ladder_candidates {model sizes vdd candidates corners} {
-    set unit [dict get $sizes bias_unit]
-    set ladder [husgen::sizes::ladder $sizes]
-    set result [dict create]
-    foreach size $candidates {
-        lassign [parse_size $size $unit] parallel count
-        dict set ladder diode_parallel $parallel
-        dict set ladder diode_series $count
-        dict set sizes ladder $ladder
-        dict set result $size [dict get [ladder_window $model $sizes $vdd $corners] least]
-    }
-    return $result
-}
-
-# The current of a mirror output over its ideal value at corner, both sizes
-# as W/L of unit. The reference carries current and the output is read at
-# the reference's V_SG. Strings of different lengths do not scale as W/L.
-proc husgen::model::mirror_ratio {model corner reference output current {unit pfet_unit}} {
-    lassign [string_device $model $output $unit] device parallel
-    set vsg [string_vsg $model $corner $reference $current $unit]
-    set ideal [expr {$current * [size_ratio $output $unit] / [size_ratio $reference $unit]}]
-    return [expr {$parallel * [current_at $model $corner $device $vsg] / $ideal}]
-}
-
-proc husgen::model::size_ratio {size unit} {
-    lassign [parse_size $size $unit] parallel count
-    return [expr {double($parallel) * [unit_value $unit w] / ($count * [unit_value $unit l])}]
 }

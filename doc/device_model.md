@@ -116,7 +116,7 @@ fitted but were not compared with any other simulation.
 
 ### 4.1 Ladder window against simulation
 
-The ladder window (`husgen::model::ladder_window`) was compared with the ladder
+The ladder window (`husgen::sizing::ladder_window`) was compared with the ladder
 study run of 2026-12-23, which simulated two ladder-biased sections on the
 schematic with diodes of 1/16 mirror strings, MB of 2/16 mirror strings, M1
 and M2 of 4/2 and I_B = 0.8 nA. The model figures are from the model of
@@ -149,7 +149,7 @@ V_SG of M1 and M2, which the model reads 1 to 6 mV above the values implied by
 the run's levels and V_SD. Most of that offset is the mirror. The model takes
 I_B through every MB, but MB of two 2-unit strings mirrored from the 4-unit
 reference carries only 0.906 to 0.923 of I_B in the model itself
-(`husgen::model::mirror_ratio`, same model), which lowers V_SG of M1 and M2
+(`husgen::sizing::mirror_ratio`, same model), which lowers V_SG of M1 and M2
 by 3.5 to 3.8 mV. The sweeps' V_SD of 0.2 V adds about 1 mV, against
 0.12 to 0.31 V for M1 and M2 and 0.11 to 0.28 V for MB in the run. A check
 outside the project's steps (a 1/2 string at 0.2 nA, tt, ngspice 45,
@@ -172,3 +172,114 @@ pessimistic for a density whose VG2 nears VSS. M2 of section 2 keeps -37 mV
 at ff and -12 mV at tt_hot in the model, and adding the 28 and 6 mV by which
 VG2 reads low still leaves it under 4 U_T, so 1/16 remains the best of the
 four candidate densities.
+
+## 5 Drain sweeps
+
+The 0.2 V sweep gives V_SG at one V_SD only, while M1, M2 and MB run at
+0.11 to 0.31 V in the ladder study (Section 4.1) and a diode's V_SD is its
+own V_SG. Every string of the grid, of the 1/1 unit and of the mirror unit,
+is therefore swept again at V_SD of 0.05, 0.075, 0.1, 0.125, 0.15, 0.175,
+0.25, 0.3 and 0.4 V. The steps are 25 mV up to 0.2 V because gds/gm falls by
+40 % or more within 50 mV there (from 0.065 at 0.125 V to 0.032 at 0.175 V
+for string 1/2 at tt, in operating points). With 50 mV steps the difference
+across 0.15 V read 16 % higher than the operating points. The extra sweeps
+follow the 0.2 V sweep in the same deck, which is left as it was, so the fits
+and the model table do not change. Each one sets the strings' drain sources
+with `alter`, repeats the V_SG sweep and writes a raw file of its own
+(model_tt_vsd075.raw holds 0.075 V at tt). Single devices are not swept
+again. The model keeps one V_SG curve per corner, string and V_SD under the
+key drain, read as in Section 2, and the 0.2 V curve is the one of Section 2.
+
+The extra sweeps lengthen the model step of seven corners on two workers
+from 22.7 s without them to 31.4 s (`husgen model FOLDER -jobs 2`, each timed
+once on 2026-12-23 on a machine shared with other runs), and the model file
+grows from 0.39 to 1.49 MB.
+
+The drain sweeps are read by the procedures in the table below. Each takes
+one string and the current of one string, so P parallel strings carry P
+times that current.
+
+| procedure | returns |
+|---|---|
+| `husgen::model::vsg_at_drain model corner device current vsd` | V_SG at the current and V_SD |
+| `husgen::model::gds_ratio model corner device current vsd` | gds/gm at the current and V_SD |
+| `husgen::model::current_at_drain model corner device vsg vsd` | current at V_SG and V_SD |
+| `husgen::model::diode_vsg model corner device current` | V_SG with the gate on the drain |
+
+V_SG between two swept V_SD is read off each of the two curves in ln I_D and
+then interpolated linearly in V_SD. Over 0.4 V the 0.4 V curve is used,
+because the string is deep in saturation there and V_SG falls by only 0.14
+to 1.2 mV per 0.1 V of V_SD in the operating points of Section 5.1. A V_SD
+under 0.05 V is refused. gds/gm is -dV_SG/dV_SD at fixed current. At a swept
+V_SD it is the difference between the sweeps on both sides, between two
+sweeps it is the difference of those two, and at 0.05 V and from 0.4 V up it
+is taken from the two end sweeps.
+The current at V_SG is the inverse of vsg_at_drain, and the diode V_SG is the
+V_SD at which vsg_at_drain gives V_SG equal to V_SD. Both are found by
+bisection in 50 steps, the current in ln I_D. A diode whose V_SG at 0.4 V is
+over 0.4 V takes that value, and one whose V_SG at 0.05 V is under 0.05 V is
+refused with that figure.
+
+### 5.1 Comparisons
+
+Two figures are compared with ngspice operating points of the same string in
+tests/model.test, on a model of strings 1/2, 1/4 and mirror 1/16 at tt and
+tt_hot built by the test. Both are given in the table below.
+
+| check | compared with | result (2026-12-23) |
+|---|---|---|
+| gds/gm of string 1/2 (M1) at tt, 0.9 nA and V_SD = 0.15 V | operating points at the model's V_SG for 0.9 nA, gds from V_SD 5 mV either side and gm from V_SG 1 mV either side, within 10 % | 0.0449 against 0.0432, +3.9 % |
+| diode V_SG of mirror 1/16 at tt_hot and 0.225 nA | the string with its gate on its drain on a 0.225 nA sink, within 2 mV | 0.1449 against 0.1449 V, +0.04 mV |
+
+Both cases pass in a run of tests/model.test (2026-12-23). The table below
+gives gds/gm from the model, with its difference from the same kind of
+operating points, at 0.9 nA for the 1/1 strings and 0.225 nA for mirror 1/16
+(a check outside the project's steps on the model of every corner, ngspice
+45, 2026-12-23).
+
+| string | corner | 0.1 V | 0.15 V | 0.2 V | 0.3 V | 0.4 V |
+|---|---|---|---|---|---|---|
+| string 1/2 | tt | 0.116 (+8 %) | 0.045 (+4 %) | 0.023 (-6 %) | 0.014 (-5 %) | 0.013 (+11 %) |
+| string 1/4 | tt | 0.110 (+10 %) | 0.035 (+5 %) | 0.015 (-8 %) | 0.0075 (-5 %) | 0.0068 (+15 %) |
+| mirror 1/16 | tt | 0.039 (+21 %) | 0.0081 (+8 %) | 0.0031 (-7 %) | 0.0017 (-4 %) | 0.0016 (+7 %) |
+| string 1/2 | tt_hot | 0.144 (+8 %) | 0.054 (+4 %) | 0.026 (-7 %) | 0.015 (-5 %) | 0.014 (+13 %) |
+| string 1/4 | tt_hot | 0.140 (+8 %) | 0.044 (+5 %) | 0.017 (-9 %) | 0.0081 (-6 %) | 0.0071 (+15 %) |
+| mirror 1/16 | tt_hot | 0.057 (+21 %) | 0.011 (+9 %) | 0.0037 (-7 %) | 0.0017 (-5 %) | 0.0016 (+12 %) |
+
+At the swept V_SD from 0.1 to 0.175 V the model reads 3 to 21 % high, most
+for mirror 1/16, whose gds/gm falls fastest. There the difference spans two
+25 mV steps around the bend of the curve and lies over its tangent. Halfway
+between two sweeps, from 0.0625 to 0.35 V, the difference of the two
+neighbouring sweeps is within -2 to +7 % of the operating points. At 0.2 V the
+difference spans 0.175 to 0.25 V, stands for gds/gm near 0.21 V and reads 6 to
+9 % low. At 0.25 V it reads 3 to 8 % high, and at 0.3 V, spanning 0.25 to
+0.4 V, 4 to 6 % low. At 0.4 V and over the 0.3 to 0.4 V difference stands for
+gds/gm near 0.35 V and reads 7 to 15 % high at 0.4 V and 12 to 27 % high at
+0.45 V. The lowest sweeps are the least accurate. At 0.075 V the model reads
+11 to 29 % high, and at 0.05 V, where the 0.05 to 0.075 V difference is
+taken, 32 to 44 % low.
+
+The same bend makes V_SG between two sweeps read high, since the line
+between two sweeps lies over the curve. At 0.0625 V the model's V_SG drew 1.6
+to 1.9 % more than the set current in the same run (0.8 to 1.0 mV of V_SG),
+at 0.0875 V 0.5 to 0.8 %, at 0.1125 V 0.2 to 0.4 %, and from 0.1375 V up
+0.22 % or less. At a swept V_SD it drew within 0.08 % of the set current. At
+0.45 V, read off the 0.4 V curve, it drew up to 1.3 % more (0.6 mV of V_SG).
+
+The diode V_SG of mirror 1/16 at 0.225 nA scaled by the PTAT factor is given
+in the table below at every corner, against operating points of the diode on
+a sink (a check outside the project's steps, ngspice 45, 2026-12-23).
+
+| corner | current (nA) | model (V) | run (V) | difference (mV) |
+|---|---|---|---|---|
+| tt | 0.2250 | 0.2710 | 0.2710 | +0.03 |
+| ss | 0.2250 | 0.3607 | 0.3606 | +0.03 |
+| ff | 0.2250 | 0.1816 | 0.1816 | +0.04 |
+| tt_cold | 0.1898 | 0.3698 | 0.3698 | +0.03 |
+| tt_hot | 0.2685 | 0.1540 | 0.1540 | +0.03 |
+| ss_cold | 0.1898 | 0.4597 | 0.4596 | +0.12 |
+| ff_hot | 0.2685 | 0.0696 | 0.0691 | +0.52 |
+
+At ss_cold the diode sits over 0.4 V and takes the 0.4 V curve. At ff_hot it
+sits at 69 mV, between the 0.05 and 0.075 V sweeps, where V_SG reads high as
+above, and the model is 0.5 mV high there.
