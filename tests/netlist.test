@@ -1,5 +1,5 @@
 # ==============================================================================
-# netlist.test    Sizing files and the section netlist
+# netlist.test    Sizing files, section, ladder and shaper netlists
 # ==============================================================================
 
 package require tcltest 2.5
@@ -85,10 +85,15 @@ test netlist-written "the command writes section1.spice" -body {
     list $code [lmap file $files {file tail $file}]
 } -result {0 section1.spice}
 
-test netlist-written-ladder "the command writes the ladder beside the sections of a sizing with one" -body {
+test netlist-written-ladder "the command writes the ladder and the shaper beside the sections of a sizing with one" -body {
     lassign [netlist_run [file join $root specs section_ladder.tcl]] code output files
     list $code [lsort [lmap file $files {file tail $file}]]
-} -result {0 {ladder.spice section1.spice section2.spice}}
+} -result {0 {ladder.spice section1.spice section2.spice shaper.spice}}
+
+test netlist-written-part "a part of the sections gets the ladder and no shaper" -body {
+    lassign [netlist_run [file join $root specs section_ladder.tcl] 1] code output files
+    list $code [lsort [lmap file $files {file tail $file}]]
+} -result {0 {ladder.spice section1.spice}}
 
 # ------------------------------------------------------------------------------
 # Level ladder
@@ -152,6 +157,77 @@ test netlist-ladder-no-multiplier "no ladder instance carries m=" -body {
 test netlist-ladder-missing "a sizing without a ladder has no ladder to write" -body {
     husgen::netlist::ladder $plain
 } -returnCodes error -match glob -result "husgen: */section_plain.tcl: no ladder"
+
+# ------------------------------------------------------------------------------
+# Shaper
+# ------------------------------------------------------------------------------
+
+test netlist-shaper-ports "the shaper's ports, title and writer line" -body {
+    set text [husgen::netlist::shaper $ladder]
+    list [regexp -line -inline {^\.subckt shaper .*$} $text] \
+        [regexp -line {^\* shaper\.spice    \S} $text] \
+        [regexp -line {^\* Written by husgen netlist from section_ladder\.tcl, do not edit by hand\.$} $text] \
+        [regexp -line {^\.ends shaper$} $text]
+} -result {{{.subckt shaper INP INN OUTP OUTN VCM IREF VDD VSS}} 1 1 1}
+
+test netlist-shaper-cascade "section 1 drives section 2, each on its own level and VB on IREF" -body {
+    regexp -all -inline -line {^Xsection.*$} [husgen::netlist::shaper $ladder]
+} -result {{Xsection1 INP INN out1p out1n vg1 IREF VDD VSS section1} {Xsection2 out1p out1n OUTP OUTN vg2 IREF VDD VSS section2}}
+
+test netlist-shaper-ladder "one ladder sets VCM and every section's level from IREF" -body {
+    regexp -all -inline -line {^X\S+ .* ladder$} [husgen::netlist::shaper $ladder]
+} -result {{Xladder VCM vg1 vg2 IREF VDD VSS ladder}}
+
+# Mirror reference of the ladder sizes: one string of 4 mirror units, a
+# diode from VDD to IREF with every well on VDD.
+test netlist-shaper-reference "the reference is a diode string of the bias unit from VDD to IREF" -body {
+    regexp -all -inline -line {^Xref_.*$} [husgen::netlist::shaper $ladder]
+} -result {{Xref_1_01 ref_1_1 IREF VDD VDD mirror_unit} {Xref_1_02 ref_1_2 IREF ref_1_1 VDD mirror_unit} {Xref_1_03 ref_1_3 IREF ref_1_2 VDD mirror_unit} {Xref_1_04 IREF IREF ref_1_3 VDD mirror_unit}}
+
+# Other counts: the reference is 2 strings of 24 unit pfets.
+test netlist-shaper-reference-other "a reference of other counts is built from the sizing's own" -body {
+    set sizes [husgen::sizes::load [file join $root tests cases benches section_other.tcl]]
+    set text [husgen::netlist::shaper $sizes]
+    list [llength [regexp -all -inline -line {^Xref_\d_\d+ \S+ IREF \S+ VDD pfet_unit$} $text]] \
+        [regexp -all -line {^Xref_\d_24 IREF IREF ref_\d_23 VDD pfet_unit$} $text] \
+        [regexp -all -line {^Xref_\d_01 ref_\d_1 IREF VDD VDD pfet_unit$} $text]
+} -result {48 2 2}
+
+# A third section, copied from the second, sits between out2 and the outputs.
+test netlist-shaper-three "a third section takes its input from the second's inner outputs" -body {
+    set sizes $ladder
+    dict set sizes section3 [dict get $sizes section2]
+    dict set sizes sections {1 2 3}
+    set text [husgen::netlist::shaper $sizes]
+    list {*}[regexp -all -inline -line {^Xsection.*$} $text] \
+        {*}[regexp -all -inline -line {^Xladder .*$} $text]
+} -result {{Xsection1 INP INN out1p out1n vg1 IREF VDD VSS section1} {Xsection2 out1p out1n out2p out2n vg2 IREF VDD VSS section2} {Xsection3 out2p out2n OUTP OUTN vg3 IREF VDD VSS section3} {Xladder VCM vg1 vg2 vg3 IREF VDD VSS ladder}}
+
+test netlist-shaper-nets "the nets on each section's inputs and outputs" -body {
+    lmap index {1 2} {husgen::netlist::shaper_nets $ladder $index}
+} -result {{INP INN out1p out1n} {out1p out1n OUTP OUTN}}
+
+test netlist-shaper-nets-unknown "a section the sizing doesn't have has no nets" -body {
+    husgen::netlist::shaper_nets $ladder 3
+} -returnCodes error -match glob -result "husgen: */section_ladder.tcl: no section3"
+
+test netlist-shaper-no-multiplier "no shaper instance carries m=" -body {
+    regexp -nocase {\sm=} [husgen::netlist::shaper $ladder]
+} -result 0
+
+test netlist-shaper-written "write_shaper writes shaper.spice and returns its path" -body {
+    set folder [file join $work shaper]
+    set path [husgen::netlist::write_shaper $ladder $folder]
+    list [expr {$path eq [file join $folder shaper.spice]}] \
+        [expr {[read_text $path] eq [husgen::netlist::shaper $ladder]}]
+} -result {1 1}
+
+test netlist-shaper-no-ladder "a sizing without a ladder is refused with one line" -body {
+    set folder [file join $work shaper_plain]
+    set code [catch {husgen::netlist::write_shaper $plain $folder} message]
+    list $code [string match "husgen: */section_plain.tcl: no ladder" $message] \
+        [llength [split $message \n]] [file exists $folder]
+} -result {1 1 1 0}
 
 # ------------------------------------------------------------------------------
 # Bad sizing files

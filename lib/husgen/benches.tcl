@@ -1,5 +1,5 @@
 # ==============================================================================
-# benches.tcl    ngspice decks of the biquad section
+# benches.tcl    ngspice decks of the sections and the shaper
 # ==============================================================================
 
 namespace eval husgen::benches {
@@ -11,6 +11,9 @@ namespace eval husgen::benches {
     # The nfet unit has no layout until the precharge switch is drawn, so a
     # bench places the kit device of cells/nfet_unit.spice in its place.
     variable nfet_device        {sky130_fd_pr__nfet_01v8 w=1 l=1}
+
+    # Resistor and capacitor class of the corners that are not nominal
+    variable rescaps {ss high ff low ss_cold high ff_hot low}
 }
 
 # Reference current at 27 C, which is I_B scaled by the W/L of the reference
@@ -164,17 +167,61 @@ proc husgen::benches::write {sizes index folder} {
 # ------------------------------------------------------------------------------
 
 # The first lines of a deck at a corner of the device model: the kit's
-# models, the temperature, VDD and the PTAT factor of the reference.
+# models with the corner's resistor and capacitor class, the temperature,
+# VDD and the PTAT factor of the reference.
 proc husgen::benches::header {title corner vdd} {
     husgen::model::check_corners [list $corner]
     husgen::equations::positive VDD $vdd
     lassign [dict get $husgen::model::corners $corner] process temp ptat
     return [list "* $title" "* Written by husgen benches, do not edit by hand." "" \
-        ".lib [husgen::kit_file combined sky130.lib.spice] $process" \
+        {*}[library $process [rescap $corner]] \
         ".temp $temp" ".param vdd=$vdd ptat=$ptat" \
         {*}[lmap cell {pfet_unit mirror_unit mim_unit} {
             string cat ".include " [file join $husgen::root cells $cell.spice]
         }] ""]
+}
+
+# Resistor and capacitor class of a corner (nom, high or low), as signoff
+# runs the specification's corners and their crossings.
+proc husgen::benches::rescap {corner} {
+    variable rescaps
+    if {[dict exists $rescaps $corner]} {
+        return [dict get $rescaps $corner]
+    }
+    return nom
+}
+
+# The lines of the kit's combined library section of process, with the
+# resistor and capacitor parameters of class in place of the nominal ones.
+# The kit's sections hold nominal passives only.
+proc husgen::benches::library {process class} {
+    set path [husgen::kit_file combined sky130.lib.spice]
+    set lines {}
+    set inside 0
+    foreach line [split [husgen::read_text $path] \n] {
+        if {[regexp "^\\.lib\\s+$process\\s*\$" $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp {^\.endl} $line]} {
+            break
+        }
+        if {!$inside || [string trim $line] eq "" || [string match "\\**" $line]} {
+            continue
+        }
+        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
+            set typical [dict get {nom typical high high low low} $class]
+            set file [string map [list parameters_res_nom parameters_res_$class \
+                parameters_cap_nom parameters_cap_$class \
+                res_typical__cap_typical res_${typical}__cap_$typical] $file]
+            set line ".include [file join [file dirname $path] $file]"
+        }
+        lappend lines $line
+    }
+    if {!$inside} {
+        error "husgen: $path has no section $process"
+    }
+    return $lines
 }
 
 # The ac bench of section index on its schematic netlist at corner, a deck
@@ -198,19 +245,218 @@ proc husgen::benches::unit_capacitance {corner} {
 }
 
 # Runs text as folder/name.sp in ngspice and returns the printed figures of
-# names as a dict. A figure that isn't printed, or isn't a number, is an error.
+# names as a dict.
 proc husgen::benches::simulate {folder name text names} {
     set deck [husgen::write_text [file join $folder $name.sp] $text]
     set output [husgen::run $folder {} [list ngspice -b [file tail $deck]]]
+    return [figures $deck $output $names]
+}
+
+# The figures of names that deck printed in output as "name = value", as a
+# dict. A figure that isn't printed, or isn't a finite number, is an error.
+proc husgen::benches::figures {deck output names} {
     set figures [dict create]
     foreach figure $names {
         if {![regexp -line "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $output -> value]} {
             error "husgen: $deck printed no $figure"
         }
-        if {![string is double -strict $value]} {
+        # Tcl takes nan and inf for doubles, and ngspice prints both.
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "husgen: $deck printed $figure = $value, not a number"
         }
         dict set figures $figure $value
     }
     return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Size check of the shaper
+# ------------------------------------------------------------------------------
+
+# Names of the figures the size-check deck prints, in the order printed.
+proc husgen::benches::check_figures {sizes} {
+    set indices [dict get $sizes sections]
+    set names [list idd_na vcm_v {*}[lmap index $indices {string cat vg${index}_v}] limit_mv]
+    foreach index $indices {
+        lappend names vsd_mb${index}_mv vsd_m1s${index}_mv vsd_m2s${index}_mv
+    }
+    lappend names vsd_margin_mv k_db f_low_hz f_high_hz fc_hz
+    lappend names {*}[lmap index $indices {string cat f0_${index}_hz}] vin_uvrms
+    return $names
+}
+
+# The voltage of a net of the shaper under Xdut, in the control language:
+# ports on the bench's own nodes, inner nets through the instance.
+proc husgen::benches::shaper_probe {net} {
+    if {$net eq "VSS"} {
+        return 0
+    }
+    if {$net in $husgen::netlist::shaper_ports} {
+        return "v([string tolower $net])"
+    }
+    return "v(xdut.$net)"
+}
+
+# Bench lines of the size check after the subcircuits: the shaper from Vdd,
+# the reference drawn out of IREF, the inputs at the shaper's own VCM, and the
+# control lines of the operating point, ac and noise figures.
+proc husgen::benches::shaper_bench {sizes} {
+    variable points_per_decade
+    variable sweep_start
+    variable sweep_stop
+    set indices [dict get $sizes sections]
+    set current [format %.6g [nominal_reference $sizes [lindex $indices 0]]]
+
+    set lines [list "* device under test" \
+        "Xdut inp inn outp outn vcm iref vdd 0 shaper" \
+        "Vdd vdd 0 {vdd}" \
+        "" "* reference current" "Iref iref 0 {ptat * $current}" \
+        "" "* inputs" "Vip inp vcm dc 0 ac 0.5" "Vin inn vcm dc 0 ac 0.5 180" \
+        "" "* corner temperature for the V_SD limit" "Btemp temp 0 V={temper}" \
+        "" ".control" "set num_threads=1" "op"]
+
+    # operating point
+    lappend lines "let idd_na = -i(Vdd) * 1e9" \
+        "let limit_mv = 4e3 * 1.380649e-23 * (v(temp) + 273.15) / 1.602176634e-19" \
+        "let vcm_v = v(vcm)"
+    foreach index $indices {
+        lappend lines "let vg${index}_v = v(xdut.vg$index)"
+    }
+    set strings {}
+    foreach index $indices {
+        lassign [lmap net [husgen::netlist::shaper_nets $sizes $index] {shaper_probe $net}] - - outp outn
+        foreach half {p n} output [list $outp $outn] {
+            set source "v(xdut.xsection$index.sp$half)"
+            lappend lines "let mb${index}_$half = 1e3 * (v(vdd) - $source)" \
+                "let m1s${index}_$half = 1e3 * ($source - $output)" \
+                "let m2s${index}_$half = 1e3 * $output"
+        }
+        foreach device [list mb$index m1s$index m2s$index] {
+            lappend lines "let vsd_${device}_mv = [least ${device}_p ${device}_n]"
+            lappend strings vsd_${device}_mv
+        }
+    }
+    lappend lines "let least_mv = [lindex $strings 0]"
+    foreach name [lrange $strings 1 end] {
+        lappend lines "let least_mv = [least least_mv $name]"
+    }
+    lappend lines "let vsd_margin_mv = least_mv - limit_mv"
+    set figures [check_figures $sizes]
+    set printed [lsearch -exact $figures vsd_margin_mv]
+    lappend lines "print [lrange $figures 0 $printed]"
+
+    # ac, the whole cascade and each section on its own input
+    lappend lines "ac dec $points_per_decade $sweep_start $sweep_stop" \
+        "let gain_db = vdb(outp, outn)" \
+        {*}[band gain_db ""]
+    foreach index $indices {
+        lassign [lmap net [husgen::netlist::shaper_nets $sizes $index] {shaper_probe $net}] inp inn outp outn
+        lappend lines "let gain${index}_db = db(($outp - $outn) / ($inp - $inn))" \
+            {*}[band gain${index}_db $index] \
+            "let f0_${index}_hz = sqrt(f_low$index * f_high$index)"
+    }
+    # print writes every figure or none, so a band edge outside the sweep
+    # leaves no figure behind the failed measure.
+    lappend lines "let k_db = peak_db" "let f_low_hz = f_low" "let f_high_hz = f_high" \
+        "let fc_hz = sqrt(f_low * f_high)" \
+        "print [lrange $figures [expr {$printed + 1}] end-1]"
+
+    # ngspice ends a dec sweep on the first point past its stop, so the noise
+    # runs on a lin sweep that ends on f_high, at the step of the lower edge's
+    # decade or finer. Its onoise_total integrates each noise source on its
+    # own and comes out nan when a source's path to the output cancels, as the
+    # ladder's levels do at ff, so the spectrum of the plot before, in
+    # V/sqrt(Hz), is integrated here by trapezoids instead.
+    lappend lines "let noise_points = ceil((f_high - f_low) / (f_low * (10^(1 / $points_per_decade) - 1))) + 1" \
+        "let peak_gain = 10^(peak_db / 20)" \
+        "set peak_gain = \"\$&peak_gain\"" \
+        "noise v(outp, outn) Vip lin \$&noise_points \$&f_low \$&f_high" \
+        "setplot previous" \
+        "let density = onoise_spectrum^2" \
+        "let last = length(frequency) - 1" \
+        "let steps = (density\[0,last-1\] + density\[1,last\]) * (frequency\[1,last\] - frequency\[0,last-1\])" \
+        "let vin_uvrms = 1e6 * sqrt(mean(steps) * last / 2) / \$peak_gain" \
+        "print vin_uvrms" \
+        ".endc" "" ".end"
+    return $lines
+}
+
+# Measure lines of the peak of gain and its two edges, edge_db under the peak,
+# as peak_dbSUFFIX, f_lowSUFFIX and f_highSUFFIX.
+proc husgen::benches::band {gain suffix} {
+    variable edge_db
+    return [list "meas ac peak_db$suffix max $gain" \
+        "let edge_db$suffix = peak_db$suffix - $edge_db" \
+        "meas ac f_low$suffix when $gain=edge_db$suffix rise=1" \
+        "meas ac f_high$suffix when $gain=edge_db$suffix fall=1"]
+}
+
+# The size-check deck of the shaper at corner, standalone: the section
+# netlists, the ladder and the shaper on the schematic, and the bench.
+proc husgen::benches::shaper_check {sizes corner vdd} {
+    set lines [header "check_$corner.sp    size check of the shaper at $corner" $corner $vdd]
+    set lines [linsert $lines end-1 ".include [file join $husgen::root cells nfet_unit.spice]"]
+    set cells [lmap index [dict get $sizes sections] {husgen::netlist::section $sizes $index}]
+    lappend cells [husgen::netlist::ladder $sizes] [husgen::netlist::shaper $sizes]
+    return [join [list {*}$lines {*}$cells {*}[shaper_bench $sizes]] \n]\n
+}
+
+# Runs the size-check deck at every one of corners, dealt to jobs workers in
+# turn under folder/workerN, and returns a dict of corner and figures.
+proc husgen::benches::run_checks {sizes folder corners vdd jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "husgen: jobs of '$jobs' is not a count of workers"
+    }
+    if {![llength $corners]} {
+        error "husgen: no corner to check"
+    }
+    husgen::model::check_corners $corners
+    set seen {}
+    foreach corner $corners {
+        if {$corner in $seen} {
+            error "husgen: corner $corner is given twice"
+        }
+        lappend seen $corner
+    }
+    set texts [dict create]
+    foreach corner $corners {
+        dict set texts $corner [shaper_check $sizes $corner $vdd]
+    }
+
+    # decks
+    set decks [dict create]
+    set queues {}
+    set worker 0
+    foreach group [deal $corners $jobs] {
+        incr worker
+        set queue {}
+        foreach corner $group {
+            set path [file join [file normalize $folder] worker$worker check_$corner.sp]
+            dict set decks $corner [husgen::write_text $path [dict get $texts $corner]]
+            lappend queue $path
+        }
+        lappend queues $queue
+    }
+    husgen::model::run_decks $queues
+
+    # figures
+    set names [check_figures $sizes]
+    set result [dict create]
+    foreach corner $corners {
+        set deck [dict get $decks $corner]
+        set log [husgen::read_text [file rootname $deck].log "no ngspice log"]
+        dict set result $corner [figures $deck $log $names]
+    }
+    return $result
+}
+
+# Deals items to count workers in turn and returns one list per worker.
+proc husgen::benches::deal {items count} {
+    set groups [lrepeat $count {}]
+    set index 0
+    foreach item $items {
+        lset groups [expr {$index % $count}] end+1 $item
+        incr index
+    }
+    return $groups
 }

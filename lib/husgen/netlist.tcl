@@ -1,9 +1,10 @@
 # ==============================================================================
-# netlist.tcl    SPICE of the biquad section from a sizing dict
+# netlist.tcl    SPICE of the sections, ladder and shaper core
 # ==============================================================================
 
 namespace eval husgen::netlist {
-    variable ports {INP INN OUTP OUTN VG VB VDD VSS}
+    variable ports         {INP INN OUTP OUTN VG VB VDD VSS}
+    variable shaper_ports  {INP INN OUTP OUTN VCM IREF VDD VSS}
 }
 
 # Strings of unit devices from source to drain, each unit's well on well.
@@ -114,4 +115,69 @@ proc husgen::netlist::write_ladder {sizes folder} {
 proc husgen::netlist::write {sizes index folder} {
     set text [section $sizes $index]
     return [husgen::write_text [file join $folder section$index.spice] $text]
+}
+
+# ------------------------------------------------------------------------------
+# Shaper
+# ------------------------------------------------------------------------------
+
+# The sections in cascade on the ladder's levels, every MB gate on IREF, and
+# the mirror reference as a diode from VDD to IREF. The reference current is
+# drawn out of IREF.
+proc husgen::netlist::shaper {sizes} {
+    variable ports
+    variable shaper_ports
+    husgen::sizes::ladder $sizes
+    set indices [dict get $sizes sections]
+    set bias [dict get $sizes bias_unit]
+    set reference [list [dict get $sizes ref_series] [dict get $sizes ref_parallel]]
+    set nets [dict create VB IREF VDD VDD VSS VSS]
+
+    set lines [list "* shaper.spice    Sections in cascade on the level ladder" \
+        "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \
+        "" ".subckt shaper [join $shaper_ports]" "* sections"]
+    foreach index $indices {
+        foreach port {INP INN OUTP OUTN} net [shaper_nets $sizes $index] {
+            dict set nets $port $net
+        }
+        dict set nets VG vg$index
+        lappend lines "Xsection$index [join [lmap port $ports {dict get $nets $port}]] section$index"
+    }
+
+    lappend lines "* level ladder"
+    set levels [dict create VCM VCM VB IREF VDD VDD VSS VSS]
+    foreach index $indices {
+        dict set levels VG$index vg$index
+    }
+    lappend lines "Xladder [join [lmap port [ladder_ports $sizes] {dict get $levels $port}]] ladder"
+
+    lappend lines "* mirror reference"
+    lappend lines {*}[strings ref {*}$reference IREF VDD IREF VDD $bias]
+    lappend lines ".ends shaper"
+    return [join $lines \n]\n
+}
+
+# Nets of the shaper on the inputs and outputs of section index, as
+# {inp inn outp outn}. Section k's outputs are the inner nets outkp and outkn,
+# and the last section's are OUTP and OUTN.
+proc husgen::netlist::shaper_nets {sizes index} {
+    set indices [dict get $sizes sections]
+    set position [lsearch -exact $indices $index]
+    if {$position < 0} {
+        error "husgen: [dict get $sizes file]: no section$index"
+    }
+    if {$position == 0} {
+        set inputs {INP INN}
+    } else {
+        set before [lindex $indices [expr {$position - 1}]]
+        set inputs [list out${before}p out${before}n]
+    }
+    if {$index == [lindex $indices end]} {
+        return [list {*}$inputs OUTP OUTN]
+    }
+    return [list {*}$inputs out${index}p out${index}n]
+}
+
+proc husgen::netlist::write_shaper {sizes folder} {
+    return [husgen::write_text [file join $folder shaper.spice] [shaper $sizes]]
 }
