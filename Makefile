@@ -5,7 +5,9 @@
 HUSGEN  = bin/husgen
 SIGNOFF = signoff run signoff/shaper.toml
 
-SIZES    = specs/section_ladder.tcl
+SPEC     = specs/shaper_1khz.tcl
+MODEL    = build/model/model.tcl
+SIZES    = build/size/shaper.tcl
 SECTIONS = 1
 JOBS    ?= $(shell nproc)
 
@@ -15,21 +17,39 @@ GUARD_CELLS = pfet_unit mirror_unit
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
 .PHONY: all cells gds check-guard png test signoff check clean doc
-.PHONY: model window size netlist benches layout views
+.PHONY: model window size size-check report netlist benches layout views
 
-all: gds netlist layout
+all: gds $(SIZES) netlist layout
 
 # ------------------------------------------------------------------------------
 # Flow steps
 # ------------------------------------------------------------------------------
 
 # Steps not built yet stop here with one line from husgen.
-size views:
+views:
 	$(HUSGEN) $@
 
 # Sweeps pfet_01v8_lvt at every corner, one ngspice run per worker at a time.
+# The phony target always sweeps again; the file target only when missing.
 model:
 	$(HUSGEN) model build/model -jobs $(JOBS)
+
+$(MODEL):
+	$(HUSGEN) model build/model -jobs $(JOBS)
+
+size: $(MODEL)
+	$(HUSGEN) size $(SPEC) build/size
+
+$(SIZES): $(SPEC) $(MODEL)
+	$(HUSGEN) size $(SPEC) build/size
+
+# The sizing's second simulation, two sections with the ladder and mirror on
+# the schematic at every corner of the record, against the prediction.
+size-check: $(SIZES)
+	$(HUSGEN) size check build/size -jobs $(JOBS)
+
+report: size-check
+	tclsh tools/sizing_report.tcl build/size build/size/sizing.md
 
 window: model
 	tclsh tools/window_report.tcl build/model/model.tcl specs/section_plain.tcl specs/section_ladder.tcl \
@@ -37,18 +57,20 @@ window: model
 
 # Copies the model table and window report into doc/, where signoff's rebuilt
 # check holds them equal to the ones CI builds.
-doc: window
+doc: window report
 	cp build/model/model_table.txt doc/model_table.txt
 	cp build/model/operating_window.md doc/operating_window.md
+	cp build/size/sizing.md doc/sizing.md
 
-netlist:
-	$(HUSGEN) netlist $(SIZES) build/netlist $(SECTIONS)
+# Every section, the ladder and the shaper cell
+netlist: $(SIZES)
+	$(HUSGEN) netlist $(SIZES) build/netlist
 
 # Writes the Magic script of each section, runs it, and leaves .mag and GDS.
-layout:
+layout: $(SIZES)
 	$(HUSGEN) layout $(SIZES) build/layout $(SECTIONS)
 
-benches:
+benches: $(SIZES)
 	$(HUSGEN) benches $(SIZES) build/benches $(SECTIONS)
 
 # ------------------------------------------------------------------------------
@@ -97,7 +119,7 @@ test:
 signoff:
 	$(SIGNOFF)
 
-check: test cells gds window netlist layout benches check-guard signoff
+check: test cells gds window size report netlist layout benches check-guard signoff
 
 clean:
 	rm -rf build

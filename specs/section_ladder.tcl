@@ -2,8 +2,8 @@
 # section_ladder.tcl    Sizes of the ladder-biased sections, per section
 # ==============================================================================
 #
-# Stands in for the sizing result until the sizing step is built. M1 and M2
-# are counts of 1/1 unit pfets (units in series for length, strings in
+# The sizes of the ladder study, which the window report and the tests read.
+# M1 and M2 are counts of 1/1 unit pfets (units in series for length, strings in
 # parallel for width). MB, the mirror reference and the ladder diodes are
 # counts of the 1/8 mirror unit, and the ladder sinks of the 1/1 unit nfet.
 # Capacitors are counts of 10 x 10 um MiM units, split into two halves with

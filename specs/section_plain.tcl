@@ -2,8 +2,8 @@
 # section_plain.tcl    Sizes of the plain study sections, per section
 # ==============================================================================
 #
-# Stands in for the sizing result until the sizing step is built. Device
-# sizes are counts of 1/1 unit pfets (units in series for length, strings in
+# The sizes of the plain study, which the window report and the Eq. 11
+# comparison read. Device sizes are counts of 1/1 unit pfets (units in series for length, strings in
 # parallel for width) and capacitors are counts of 10 x 10 um MiM units, split
 # into two halves with swapped plates.
 

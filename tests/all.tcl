@@ -9,6 +9,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir [file join $root build tests tmp]
 configure -testdir [file join $root tests] -tmpdir [file join $root build tests tmp] \
     -singleproc 1 -verbose es
+# Options of the command line (-file, -match) come after, so they win.
+configure {*}$argv
 
 # tcltest leaves the exit status at zero on failures, so the hook keeps the
 # counts and the runner exits on them.

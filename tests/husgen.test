@@ -11,8 +11,8 @@ set husgen [file join $root bin husgen]
 set inputs [file join $work inputs]
 
 test husgen-unbuilt-step "a step not built yet fails with one line" -body {
-    exec tclsh [file join $root bin husgen] size 2>@1
-} -returnCodes error -match glob -result "husgen: the size step is not built yet*"
+    exec tclsh [file join $root bin husgen] views 2>@1
+} -returnCodes error -match glob -result "husgen: the views step is not built yet*"
 
 test husgen-unknown-command "an unknown command fails with one line" -body {
     exec tclsh [file join $root bin husgen] shape 2>@1

@@ -178,7 +178,7 @@ proc conclusion {window margin} {
     return "No pair of the search opens the window over the five corners, and the best\
         falls [millivolts [expr {-$margin}]] mV short. V_SG of its M1 spreads by [millivolts $spread] mV from\
         tt_cold to tt_hot, while the two limits leave [millivolts $room] mV for a device that\
-        equals its partner (from [husgen::model::rule limit_ut] U_T at 85 C up to half of VDD less [husgen::model::rule limit_ut] U_T at -20 C).\
+        equals its partner (from [husgen::sizing::rule limit_ut] U_T at 85 C up to half of VDD less [husgen::sizing::rule limit_ut] U_T at -20 C).\
         The sizing step therefore takes up remedy 2, a gate bias for M2 that raises\
         the output levels when hot."
 }
@@ -208,32 +208,32 @@ if {[catch {
         }
     }
     set all [dict keys [dict get $model corners]]
-    set best_five [husgen::model::best_plain $model $current $vdd $candidates $five]
-    set best_all [husgen::model::best_plain $model $current $vdd $candidates $all]
+    set best_five [husgen::sizing::best_plain $model $current $vdd $candidates $five]
+    set best_all [husgen::sizing::best_plain $model $current $vdd $candidates $all]
 
     set ladder_sizes [husgen::sizes::load $ladder_path]
-    set ladder_all [husgen::model::ladder_window $model $ladder_sizes $vdd]
-    set ladder_five [husgen::model::ladder_window $model $ladder_sizes $vdd $five]
+    set ladder_all [husgen::sizing::ladder_window $model $ladder_sizes $vdd]
+    set ladder_five [husgen::sizing::ladder_window $model $ladder_sizes $vdd $five]
     set ladder_unit [dict get $ladder_sizes bias_unit]
     set reference [husgen::model::size_text $ladder_unit [dict get $ladder_sizes ref_parallel] \
         [dict get $ladder_sizes ref_series]]
     set mb [dict get $ladder_all sizes sections 1 mb]
-    set reference_current [expr {[dict get $ladder_sizes i_bias] * [husgen::model::size_ratio $reference $ladder_unit]
-        / [husgen::model::size_ratio $mb $ladder_unit]}]
+    set reference_current [expr {[dict get $ladder_sizes i_bias] * [husgen::sizing::size_ratio $reference $ladder_unit]
+        / [husgen::sizing::size_ratio $mb $ladder_unit]}]
     set ratios [lmap corner $all {
         set ptat [lindex [dict get $model corners $corner] 2]
-        husgen::model::mirror_ratio $model $corner $reference $mb [expr {$reference_current * $ptat}] $ladder_unit
+        husgen::sizing::mirror_ratio $model $corner $reference $mb [expr {$reference_current * $ptat}] $ladder_unit
     }]
-    set candidates_five [husgen::model::ladder_candidates $model $ladder_sizes $vdd $densities $five]
-    set candidates_all [husgen::model::ladder_candidates $model $ladder_sizes $vdd $densities $all]
+    set candidates_five [husgen::sizing::ladder_candidates $model $ladder_sizes $vdd $densities $five]
+    set candidates_all [husgen::sizing::ladder_candidates $model $ladder_sizes $vdd $densities $all]
 
-    set plain_window [husgen::model::window $model $current \
+    set plain_window [husgen::sizing::window $model $current \
         [dict get $plain m1] [dict get $plain m2] [dict get $plain mb] $vdd]
-    set study_window [husgen::model::window $model [dict get $study current] \
+    set study_window [husgen::sizing::window $model [dict get $study current] \
         [dict get $study m1] [dict get $study m2] [dict get $study mb] $vdd]
-    set five_window [husgen::model::window $model $current \
+    set five_window [husgen::sizing::window $model $current \
         [lindex $best_five 0] [lindex $best_five 1] [dict get $plain mb] $vdd $five]
-    set all_window [husgen::model::window $model $current \
+    set all_window [husgen::sizing::window $model $current \
         [lindex $best_all 0] [lindex $best_all 1] [dict get $plain mb] $vdd]
 } message]} {
     puts stderr $message
@@ -246,7 +246,7 @@ set plain_built "M1 [built_from [dict get $plain m1] pfet_unit], M2 [built_from 
     and MB [built_from [dict get $plain mb] pfet_unit]"
 set least_all [lindex [dict get $ladder_all least] 0]
 set least_five [lindex [dict get $ladder_five least] 0]
-set held "every device keeps V_SD of at least [husgen::model::rule limit_ut] U_T"
+set held "every device keeps V_SD of at least [husgen::sizing::rule limit_ut] U_T"
 if {$least_all >= 0} {
     set ladder_state "$held at every corner"
 } elseif {$least_five >= 0} {
@@ -264,15 +264,15 @@ and specs/$ladder_name (make window). Do not edit by hand. -->
 
 Every M1 and M2 of the cascade runs with V_SD equal to its own V_SG, because the
 output level of a section is the input level of the next and VCM copies it.
-Both must keep V_SG of at least [husgen::model::rule limit_ut] U_T, which binds hot and fast. Under the stack of
+Both must keep V_SG of at least [husgen::sizing::rule limit_ut] U_T, which binds hot and fast. Under the stack of
 a section, MB is left with V_SD = VDD - V_SG1 - V_SG2, which must also be at least
-[husgen::model::rule limit_ut] U_T and binds cold and slow. VDD is $vdd V. Each MB carries I_B, which follows absolute
+[husgen::sizing::rule limit_ut] U_T and binds cold and slow. VDD is $vdd V. Each MB carries I_B, which follows absolute
 temperature from its value at 27 C.
 
 Every V_SG below is read off the device model of build/model/model.tcl (`husgen model
 build/model`, sweeps at V_SD = [husgen::model::rule vsd] V) for strings as they are tiled, either of the
 1/1 unit pfet or of the 1/8 mirror unit. Each size is given as W/L in um with the unit it is built from. A
-diode whose V_SG falls under [husgen::model::rule limit_ut] U_T is out of saturation and in fact needs more V_SG
+diode whose V_SG falls under [husgen::sizing::rule limit_ut] U_T is out of saturation and in fact needs more V_SG
 than the model gives, so a negative V_SG margin is larger than it reads, but its sign
 holds. Margins are in volts, and a negative margin is a miss.
 
@@ -302,7 +302,7 @@ I_B = [format %.3g [expr {[dict get $study current] * 1e9}]] nA. With the diode 
 M1 and M2 were searched over every string length of the 1/1 unit pfet in the model and [join [lrange $widths 0 end-1] {, }] or [lindex $widths end]\
 strings, with MB at [dict get $plain mb] and I_B at [format %.3g [expr {$current * 1e9}]] nA. The search keeps the pair\
 whose least margin over the corners is largest, trying pairs of fewer units first\
-and taking a larger pair only where it gains more than [millivolts [husgen::model::rule margin_tie]] mV (`husgen::model::best_plain`).
+and taking a larger pair only where it gains more than [millivolts [husgen::sizing::rule margin_tie]] mV (`husgen::sizing::best_plain`).
 
 | corners searched | M1 | M2 | least margin (mV) |
 |---|---|---|---|
@@ -339,13 +339,13 @@ cannot hold is clipped at VSS (0 V) by its nfet sink. In section s the source of
 SP = IN + V_SG(M1) and the output at OUT = VG_s + V_SG(M2), where IN is VCM for section 1\
 and the output of section 1 for section 2. MB is then left with V_SD = VDD - SP, M1 with\
 SP - OUT and M2 with OUT. M1, M2 and MB carry I_B. The model holds V_SD at\
-[husgen::model::rule vsd] V, so a device near or under [husgen::model::rule limit_ut] U_T is not modelled well, and a\
-negative margin shows a miss but not its size (`husgen::model::ladder_window`).
+[husgen::model::rule vsd] V, so a device near or under [husgen::sizing::rule limit_ut] U_T is not modelled well, and a\
+negative margin shows a miss but not its size (`husgen::sizing::ladder_window`).
 
 Note that strings of different lengths do not mirror in the ratio of their W/L. MB of\
 $mb mirrored from the $reference reference ([built_from $reference $ladder_unit]) carries\
 [format %.3f [tcl::mathfunc::min {*}$ratios]] to [format %.3f [tcl::mathfunc::max {*}$ratios]] of I_B over the corners in the model\
-(`husgen::model::mirror_ratio`), while the tables below take I_B.
+(`husgen::sizing::mirror_ratio`), while the tables below take I_B.
 
 The levels at each corner are given in the following table.
 
@@ -355,7 +355,7 @@ The V_SD of each device (V) is given in the following table.
 
 [devices_table $ladder_all vsd]
 
-The margins of V_SD over [husgen::model::rule limit_ut] U_T (V) are given in the following table.
+The margins of V_SD over [husgen::sizing::rule limit_ut] U_T (V) are given in the following table.
 
 [devices_table $ladder_all margins]
 
@@ -365,7 +365,7 @@ so $ladder_state.
 
 The density of the ladder diode sets how far the levels sit under VDD, so it is a sizing\
 variable. The following table gives the least margin for each candidate diode, with the\
-other sizes of specs/$ladder_name (`husgen::model::ladder_candidates`).
+other sizes of specs/$ladder_name (`husgen::sizing::ladder_candidates`).
 
 [candidates_table $candidates_five $candidates_all $ladder_unit]
 

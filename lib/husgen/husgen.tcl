@@ -211,6 +211,9 @@ source [file join [file dirname [info script]] layout.tcl]
 source [file join [file dirname [info script]] equations.tcl]
 source [file join [file dirname [info script]] benches.tcl]
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] response.tcl]
+source [file join [file dirname [info script]] sizing.tcl]
 source [file join [file dirname [info script]] main.tcl]
 
 package provide husgen 0.1

@@ -7,8 +7,9 @@ namespace eval husgen {
   cells FOLDER              draw the leaf cells into FOLDER
   gds MAG GDS ?FOLDER...?   write the GDS of a Magic cell, subcells in FOLDERs
   guard GDS...              check that every pfet sits in a contacted n-tap ring
-  netlist SIZES FOLDER ?N...?   write the SPICE of sections N (default all)
-                                and of the ladder where SIZES has one
+  netlist SIZES FOLDER ?N...?   write the SPICE of sections N (default all),
+                                of the ladder where SIZES has one, and of the
+                                shaper cell when every section is written
   layout SIZES FOLDER ?N...?    tile sections N in Magic, .mag and GDS
   benches SIZES FOLDER ?N...?   write the ngspice decks of sections N
   model FOLDER ?-kit K? ?-jobs N? ?-corners C? ?-lengths L? ?-ratios R? ?-series S? ?-mirror M?
@@ -17,8 +18,14 @@ namespace eval husgen {
   model window ?-model FILE? ?-vdd V? I_B M1 M2 MB
                             V_SG and margins of a section stack, sizes as W/L
                             of 1/1 unit strings (for example 2/16)
+  size SPEC FOLDER ?-model FILE?
+                            choose every size of the shaper of SPEC from the
+                            device model, write FOLDER/shaper.tcl and the record
+  size check FOLDER ?-jobs N?
+                            run the sizing's second simulation at the five corners
+                            and compare it with the prediction
   help                      this text}
-    variable unbuilt {size views}
+    variable unbuilt {views}
 }
 
 proc husgen::main {arguments} {
@@ -69,10 +76,16 @@ proc husgen::main {arguments} {
                 }
                 if {$command eq "netlist" && [dict exists $sizes ladder]} {
                     puts "husgen: wrote [netlist::write_ladder $sizes $folder]"
+                    if {[lsort $indices] eq [lsort [dict get $sizes sections]]} {
+                        puts "husgen: wrote [netlist::write_shaper $sizes $folder]"
+                    }
                 }
             }
             model {
                 model_command $rest made
+            }
+            size {
+                size_command $rest made
             }
             help - "" {
                 puts $usage
@@ -132,7 +145,7 @@ proc husgen::model_command {arguments made_name} {
         check_count "model window" $rest 4 4
         set settings [dict merge {-model build/model/model.tcl -vdd 0.6} $options]
         set model [model::load [dict get $settings -model]]
-        puts [model::window_text [model::window $model {*}$rest [dict get $settings -vdd]]]
+        puts [sizing::window_text [sizing::window $model {*}$rest [dict get $settings -vdd]]]
         return
     }
     lassign [options $arguments {-kit -jobs -corners -lengths -ratios -series -mirror}] options rest
@@ -146,5 +159,51 @@ proc husgen::model_command {arguments made_name} {
     set made [new_folder [lindex $rest 0]]
     foreach written [model::build [lindex $rest 0] $options] {
         puts "husgen: wrote $written"
+    }
+}
+
+proc husgen::size_command {arguments made_name} {
+    upvar 1 $made_name made
+    if {[lindex $arguments 0] eq "check"} {
+        lassign [options [lrange $arguments 1 end] {-jobs}] options rest
+        check_count "size check" $rest 1 1
+        set folder [lindex $rest 0]
+        set jobs [dict get [dict merge {-jobs 2} $options] -jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "husgen: -jobs $jobs is not a count of workers"
+        }
+        set sizes [sizes::load [file join $folder shaper.tcl]]
+        set record [sizes::read_dict [file join $folder sizing.tcl]]
+        set corners $sizing::five
+        set simulated [benches::run_checks $sizes [file join $folder check] $corners \
+            [dict get $record spec vdd] $jobs]
+        puts "husgen: wrote [sizing::write_check $simulated $folder]"
+        foreach line [sizing::compare_text $record $simulated] {
+            puts $line
+        }
+        set missed [sizing::compare $record $simulated]
+        if {[llength $missed]} {
+            lassign [lindex $missed 0] corner figure want got
+            error [format "husgen: the size check misses %s at %s: %.4g simulated against %.4g predicted" \
+                $figure $corner $got $want]
+        }
+        return
+    }
+    lassign [options $arguments {-model}] options rest
+    check_count size $rest 2 2
+    lassign $rest path folder
+    set spec [spec::load $path]
+    set model [model::load [dict get [dict merge {-model build/model/model.tcl} $options] -model]]
+    if {[dict get $model kit] ne [dict get $spec kit]} {
+        error "husgen: $path: kit [dict get $spec kit] is not the model's kit [dict get $model kit]"
+    }
+    set record [sizing::size $spec $model]
+    set made [new_folder $folder]
+    foreach written [sizing::write $record $folder] {
+        puts "husgen: wrote $written"
+    }
+    foreach miss [dict get $record targets] {
+        lassign $miss field corner value bound
+        puts [format "husgen: target %s missed at %s (%.4g against %g)" $field $corner $value $bound]
     }
 }

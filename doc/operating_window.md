@@ -53,7 +53,7 @@ The least V_SG margin is -273 mV (at ff_hot) and the least V_SD margin of MB is 
 
 ## 4 Best plain sizing
 
-M1 and M2 were searched over every string length of the 1/1 unit pfet in the model and 1, 2, 3, 4, 5, 6, 8 or 10 strings, with MB at 2/16 and I_B at 0.79 nA. The search keeps the pair whose least margin over the corners is largest, trying pairs of fewer units first and taking a larger pair only where it gains more than 1 mV (`husgen::model::best_plain`).
+M1 and M2 were searched over every string length of the 1/1 unit pfet in the model and 1, 2, 3, 4, 5, 6, 8 or 10 strings, with MB at 2/16 and I_B at 0.79 nA. The search keeps the pair whose least margin over the corners is largest, trying pairs of fewer units first and taking a larger pair only where it gains more than 1 mV (`husgen::sizing::best_plain`).
 
 | corners searched | M1 | M2 | least margin (mV) |
 |---|---|---|---|
@@ -102,9 +102,9 @@ The sizes of specs/section_ladder.tcl bias M2 of each section from a ladder of d
 | M1 of section 2 | 4/2 | 4 strings of 2 units of the 1/1 unit pfet |
 | M2 of section 2 | 4/2 | 4 strings of 2 units of the 1/1 unit pfet |
 
-Each ladder diode carries I_B/4 with its well on its own source. VCM and the M2 gate levels VG1 and VG2 sit one, two and three diodes under VDD, and a level that the diodes cannot hold is clipped at VSS (0 V) by its nfet sink. In section s the source of M1 sits at SP = IN + V_SG(M1) and the output at OUT = VG_s + V_SG(M2), where IN is VCM for section 1 and the output of section 1 for section 2. MB is then left with V_SD = VDD - SP, M1 with SP - OUT and M2 with OUT. M1, M2 and MB carry I_B. The model holds V_SD at 0.2 V, so a device near or under 4 U_T is not modelled well, and a negative margin shows a miss but not its size (`husgen::model::ladder_window`).
+Each ladder diode carries I_B/4 with its well on its own source. VCM and the M2 gate levels VG1 and VG2 sit one, two and three diodes under VDD, and a level that the diodes cannot hold is clipped at VSS (0 V) by its nfet sink. In section s the source of M1 sits at SP = IN + V_SG(M1) and the output at OUT = VG_s + V_SG(M2), where IN is VCM for section 1 and the output of section 1 for section 2. MB is then left with V_SD = VDD - SP, M1 with SP - OUT and M2 with OUT. M1, M2 and MB carry I_B. The model holds V_SD at 0.2 V, so a device near or under 4 U_T is not modelled well, and a negative margin shows a miss but not its size (`husgen::sizing::ladder_window`).
 
-Note that strings of different lengths do not mirror in the ratio of their W/L. MB of 2/16 mirrored from the 1/32 reference (4 units of the 1/8 mirror unit in series) carries 0.904 to 0.924 of I_B over the corners in the model (`husgen::model::mirror_ratio`), while the tables below take I_B.
+Note that strings of different lengths do not mirror in the ratio of their W/L. MB of 2/16 mirrored from the 1/32 reference (4 units of the 1/8 mirror unit in series) carries 0.904 to 0.924 of I_B over the corners in the model (`husgen::sizing::mirror_ratio`), while the tables below take I_B.
 
 The levels at each corner are given in the following table.
 
@@ -144,7 +144,7 @@ The margins of V_SD over 4 U_T (V) are given in the following table.
 
 The least margin is -189 mV (MB of section 2 at ss_cold) over the seven corners and +1 mV (M2 of section 2 at ff) over the five corners of the specification, so every device keeps V_SD of at least 4 U_T at the five corners and the crossings miss.
 
-The density of the ladder diode sets how far the levels sit under VDD, so it is a sizing variable. The following table gives the least margin for each candidate diode, with the other sizes of specs/section_ladder.tcl (`husgen::model::ladder_candidates`).
+The density of the ladder diode sets how far the levels sit under VDD, so it is a sizing variable. The following table gives the least margin for each candidate diode, with the other sizes of specs/section_ladder.tcl (`husgen::sizing::ladder_candidates`).
 
 | diode W/L (um) | built as | least margin, five corners (mV) | where | least margin, seven corners (mV) | where |
 |---|---|---|---|---|---|
