@@ -61,7 +61,13 @@ The findings below are numbered as in the first review of the plan.
      - high
      - Mirror reference and VCM replica at I_B/4, so the shaper draws about
        4.9 I_B, with C2 and I_B sized together at tt 85 C.
-     - not built yet (sizing, supply_current and input_noise at tt_hot)
+     - in part: the sizing step takes C2 from the fewest MiM units whose
+       predicted noise meets the 100 uVrms target at tt_hot, with I_B from
+       the centre frequency. The chosen C2 of 2 units and I_B of 0.801 nA
+       give 92.1 uVrms and 4.72 nA at tt_hot after extraction in the
+       prediction, and 99.4 uVrms and 4.73 nA on the schematic in ngspice
+       (doc/sizing.md, run of 2026-12-23). supply_current and input_noise
+       are not built yet
    * - R7
      - With remedy 2, M1 of section 1 keeps only about 1.85 U_T of V_SD at
        tt 85 C.
@@ -83,17 +89,22 @@ The findings below are numbered as in the first review of the plan.
      - MB at 2/4 spreads fc with a sigma near 11 %, and 30 samples pass with a
        chance of about 0.4.
      - high
-     - MB and the mirror reference get at least 32 um2 of gate each. The unit
-       pfet of 1/1 builds MB at 2/16 and the reference at 1/32 from 32 units
-       each.
-     - not built yet (centre_frequency_mc, make mc)
+     - MB and the mirror reference get at least 32 um2 of gate each. The
+       sizing step (husgen::sizing::bias_strings) builds MB at 2/16 from two
+       strings of two 1/8 mirror units and the reference at 1/32 from four,
+       32 um2 each.
+     - in part: tests/sizing.test holds the choice at 32 um2 and a larger
+       one at 33 um2; centre_frequency_mc and make mc are not built yet
    * - R10
      - Pair offsets decay through two high-pass poles and need about four time
        constants, up to 2.8 ms at C1/C2 = 15.
      - high
      - The sizing bounds C1/C2 near 14 at 1 kHz and counts M1 and M2 area in
        the start-up time.
-     - not built yet (start_up_mc)
+     - in part: the sizing refuses a gain target that needs C1/C2 over 14
+       (tests/sizing.test, 14 taken and 14.01 refused, and a -1 dB target
+       refused) and chose C1/C2 = 10. M1 and M2 area is not counted in the
+       start-up time, and start_up_mc is not built yet
    * - R11
      - Inside 8 nA the dynamic range comes to about 43 to 44 dB, under the
        45 dB stretch row.
@@ -218,17 +229,26 @@ cases below. The figures are in the design equations report
        the 25 % of the centre-frequency row.
      - high
      - gm takes n from the slope of the string's V_SG curve at the leg
-       current (husgen::model::n_at), which brings f0 within 1.8 %.
-     - tests/equations.test, f0, Q and K of ngspice within 10 % of Eq. 11
+       current (husgen::model::n_at), which brings f0 within 1.8 %. The
+       sizing step takes gm the same way for I_B and every figure.
+     - tests/equations.test, f0, Q and K of ngspice within 10 % of Eq. 11;
+       the sizing's predicted fc against the size-check deck at the five
+       corners, 1.5 to 2.1 % over it (doc/sizing.md Section 5, run of
+       2026-12-23), held within 10 % at tt and tt_hot by tests/sizing.test
    * - E2
      - The simulated peak gain of a section is 4.7 % under K of Eq. 11
        (-1.24 dB against -0.83 dB), which is 0.8 dB over two sections.
        Neither MB's output conductance nor the device capacitances cause
        it, and the rest was not traced.
      - low
-     - The sizing step budgets the midband gain row from the bench, not
-       from Eq. 11 alone.
-     - not built yet (sizing step)
+     - The sizing step budgets the midband gain with the output
+       conductance of M1, M2 and MB, read at each string's own V_SD from
+       the drain sweeps of the device model, which the architecture's
+       Section 2 found to carry 93 to 97 % of the loss.
+     - the predicted K of the chosen sizes against the size-check deck, 0.01
+       to 0.15 dB apart at the five corners (doc/sizing.md Section 5, run of
+       2026-12-23), held within 0.5 dB at tt and tt_hot by
+       tests/sizing.test
 
 5 Findings of the third review
 ------------------------------
@@ -284,8 +304,9 @@ in the section report (doc/section.md).
        17.909 um2 for the unit pfet, so MB of a section takes 327 um2 of
        units where 32 unit pfets take 573 um2, and the 16 mirror units of
        the ladder take 654 um2 where 128 unit pfets would take 2292 um2.
-       section1 is 10192 um2 with 30 MiM units (run of 2026-12-23). The
-       precharge replica and the area row are not built yet
+       section1 of the sizes the sizing chose is 8305 um2 with 22 MiM
+       units (run of 2026-12-23). The precharge replica and the area row
+       are not built yet
    * - L4
      - At the ff 85 C crossing the study draws 26 % more than the count of
        the supply budget, because the reference diode sits at a V_SD of
@@ -293,5 +314,11 @@ in the section report (doc/section.md).
      - low
      - I_B is sized against the simulated current at the crossings, and
        the reference sees the V_SD of MB.
-     - not built yet (sizing step, shaper mirror); the section bench shows
-       the mirror error at 27 C, 10 % under 2 I_B
+     - in part: the sizing predicts the supply current with each MB at its
+       own V_SD against the diode reference, and refuses an I_B whose
+       supply passes the limit at a crossing. At the chosen 0.801 nA it
+       predicts 4.90 nA at ff_hot, where the size-check deck draws
+       4.94 nA (run of 2026-12-23), and tests/sizing.test holds both
+       crossings under 8 nA and a limit just under the prediction refused. The reference
+       held at the V_SD of MB is not built yet (shaper mirror); the
+       section bench shows the mirror error at 27 C, 10 % under 2 I_B

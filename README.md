@@ -24,8 +24,12 @@ strings of the unit pfet and of the mirror unit at seven corners, fits n and
 I_D0, and measures the operating window of the plain section stack and of
 the ladder-biased sections (doc/device_model.md, doc/operating_window.md). The single-branch paper's equations are in
 husgen::equations, tested on the paper's own figures and, for Eq. 11, against
-ngspice .ac of section 1 (doc/equations.md). The sizing step, the shaper top
-and its benches are not built yet. signoff/pending lists every row, cell,
+ngspice .ac of section 1 (doc/equations.md). The sizing step chooses I_B, every
+string, the ladder and the capacitors from the 1 kHz specification and the
+device model, and its predicted figures are compared with ngspice on the two
+sections with the ladder and the mirror reference (doc/sizing.md). Section 1
+signed off in CI is the one the sizing chose. The shaper top with its start
+pull-down and its benches are not built yet. signoff/pending lists every row, cell,
 bench, view and fault of the specification that is not built or not met, and
 CI prints it.
 
@@ -35,21 +39,29 @@ On a fresh machine with the tools below, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes the GDS of the leaf cells under build/gds, the netlists of section 1 and the level ladder under build/netlist, and the layout of section 1 under build/layout |
-| `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps and the window report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
+| `make` | writes the GDS of the leaf cells under build/gds, runs the device sweeps (build/model) and the sizing of specs/shaper_1khz.tcl (build/size), then writes the netlists of both sections, the level ladder and the shaper cell under build/netlist and the layout of section 1 under build/layout |
+| `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps, the window report, the sizing, its second simulation and report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what
 is missing. Other targets are `make cells` (redraw the leaf cells into
 build/cells), `make model` (the device sweeps under build/model, JOBS
-ngspice runs at a time), `make window` (the window report), `make doc` (copies
-the model table and the window report into doc/), `make netlist`, `make
-layout`, `make benches`, `make check-guard`, `make png` (pictures of the leaf
-cells and sections for doc/), `make test` and `make signoff`. `husgen model
+ngspice runs at a time), `make window` (the window report), `make size` (the
+sizing into build/size/shaper.tcl and its record build/size/sizing.tcl),
+`make size-check` (the two sections with the ladder and the mirror reference
+on the schematic at the five corners, against the prediction), `make report`
+(the sizing report), `make doc` (copies the model table, the window report
+and the sizing report into doc/), `make netlist`, `make layout`, `make
+benches`, `make check-guard`, `make png` (pictures of the leaf cells and
+sections for doc/), `make test` and `make signoff`. `husgen model
 window I_B M1 M2 MB` prints the window of other sizes, given as W/L of unit
-strings (2/16 is two strings of 16 units). The sizing file is
-specs/section_ladder.tcl, set by SIZES in the Makefile, and the sections
-built are set by SECTIONS. specs/section_plain.tcl keeps the plain sizes with
-the diode tie, which the Eq. 11 comparison of the tests uses.
+strings (2/16 is two strings of 16 units). `husgen size SPEC
+FOLDER` sizes the shaper of another specification from build/model/model.tcl.
+The specification is specs/shaper_1khz.tcl, set by SPEC in the Makefile, the
+sizing file that the netlist, layout and bench steps read is build/size/shaper.tcl
+(SIZES), and the sections laid out are set by SECTIONS. specs/section_plain.tcl
+keeps the plain sizes with the diode tie, which the Eq. 11 comparison of the
+tests uses, and specs/section_ladder.tcl the sizes of the ladder study, which
+the window report and the tests use.
 
 ## 3 Tools
 
@@ -81,12 +93,12 @@ The repository is laid out as follows.
 |---|---|
 | bin/husgen | command-line entry |
 | lib/husgen/ | the Tcl package |
-| specs/ | specifications, such as the 1 kHz shaper (read by the sizing step, not built yet), and the per-section sizes of the plain and ladder studies |
+| specs/ | the specification of the 1 kHz shaper, which the sizing step reads, and the per-section sizes of the plain and ladder studies |
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
-| tools/ | GDS writer, guard-ring check, layout pictures, window report and remeasure.py |
-| doc/ | leaf cells, section, device model and its table, operating window, design review table, study reports |
+| tools/ | GDS writer, guard-ring check, layout pictures, window report, sizing report and remeasure.py |
+| doc/ | leaf cells, section, device model and its table, operating window, sizing, design review table, study reports |
 | build/ | everything generated, ignored by git |
 
 signoff/shaper.limits.toml is an exact copy of the locked specification table

@@ -30,18 +30,17 @@ The ports of section1 are listed below in the order of the netlist.
 
 ## 2 Sizes
 
-Until the sizing step exists, the sizes are held per section in
-specs/section_ladder.tcl. They are those of the ladder study in the
-architecture (Section 2), with the ladder's diodes set from the device model
-as described in Section 5. The table gives section 1, and section 2 is the
-same.
+The sizes are chosen by the sizing step from the 1 kHz specification
+(`husgen size specs/shaper_1khz.tcl build/size`, doc/sizing.md), which writes
+them per section to build/size/shaper.tcl. The table gives section 1, and
+section 2 is the same.
 
 | device | W/L (um) | built as | units per half |
 |---|---|---|---|
 | M1 | 4/2 | 4 strings of 2 unit pfets | 8 |
-| M2 | 4/2 | 4 strings of 2 unit pfets | 8 |
+| M2 | 3/2 | 3 strings of 2 unit pfets | 6 |
 | MB | 2/16 | 2 strings of 2 mirror units | 4 |
-| C1 | 5.77 pF | 2 halves of 14 MiM units, plates swapped | 14 |
+| C1 | 4.12 pF | 2 halves of 10 MiM units, plates swapped | 10 |
 | C2 | 0.41 pF | 2 halves of 1 MiM unit, plates swapped | 1 |
 
 The ladder and the mirror are built as follows. Every diode, the reference
@@ -54,13 +53,13 @@ and the feed carry I_B/4.
 | sink reference and each sink | 1/4 | 4 nfet units in series |
 | ladder diode | 1/16 | 2 mirror units in series, well on its own source |
 
-I_B is 0.9 nA at 27 C and follows absolute temperature. The ladder study ran
-at 0.8 nA on the schematic, but the drawn section runs 14 % lower in f0 than
-its schematic (803 against 934 Hz at 0.8 nA, tt), so I_B was raised until the
-corners of the extracted section sit in the middle of the 750 to 1250 Hz band.
-The plain sizes of the first section (M1 and M2 of 1/2, MB of 2/16 from 1/1
-units, C1 of 20 units, M2 gate at VSS) stay in specs/section_plain.tcl for
-comparison.
+I_B is 0.801 nA at 27 C and follows absolute temperature. The sizing puts
+the predicted centre frequency of the cascade after extraction at 1000 Hz
+between its lowest and highest corner. The sizes of the ladder study
+(M1 and M2 of 4/2, C1 of 28 units, I_B of 0.9 nA), with which the section was
+first signed off, stay in specs/section_ladder.tcl, and the plain sizes of
+the first section (M1 and M2 of 1/2, MB of 2/16 from 1/1 units, C1 of 20
+units, M2 gate at VSS) in specs/section_plain.tcl.
 
 ## 3 Layout
 
@@ -75,13 +74,13 @@ The rows are stacked from the bottom in this order.
 | rows | contents | common centroid |
 |---|---|---|
 | 1 | 8 mirror units, MB strings of the halves in the order P N N P | in x |
-| 1 | 16 M2 units in the order P N N P, four times | in x |
+| 1 | 12 M2 units in the order P N N P, three times | in x |
 | 1 | 16 M1 units in the order P N N P, four times | in x |
-| 4 | 30 MiM units on an 8 x 4 grid, two slots empty | C1 halves in x and y, C2 halves mirrored |
+| 3 | 22 MiM units on an 8 x 3 grid, two slots empty | C1 halves in x and y, C2 halves mirrored |
 
 Every MB well is on VDD, so the MB strings share one row and abut. The tiler
 puts all MB strings in one row, or each in its own row, whichever comes
-nearer the width of the M1 and M2 rows (99.7 um against 98.6 um here, while
+nearer the width of the widest pair row (99.7 um against 98.6 um of M1 here, while
 the plain sizes keep one 87.4 um row per 16-unit string). Every unit has one
 orientation, so that source and drain run the same way in every unit, and
 keeps its own n-tap ring. Units whose wells share a net abut and their wells
@@ -112,10 +111,10 @@ as a miss.
 
 ## 4 Sign-off
 
-The section passed signoff's drc, lvs and pex with no errors, and its 40
-pfets (32 unit pfets and 8 mirror units) passed the guard-ring check
+The section passed signoff's drc, lvs and pex with no errors, and its 36
+pfets (28 unit pfets and 8 mirror units) passed the guard-ring check
 (`make check`, run of 2026-12-23). signoff reports a layout area of
-10192 um2. The planted fault m1_source_gate_short routes the source net of
+8305 um2. The planted fault m1_source_gate_short routes the source net of
 each P-half M1 unit that starts a string up its gate stub, and lvs fails on
 it.
 
@@ -141,23 +140,31 @@ or more at every corner. The deck then prints k_db as the peak of the
 differential gain and f0_hz as the geometric mean of the two -3 dB edges.
 
 The figures below were printed on the extracted section by
-`signoff run signoff/shaper.toml --only drawn,spec` (run of 2026-12-23, I_B
-of 0.9 nA). The rows section_f0, section_gain and section_current are the
-project's own stretch rows and gate nothing.
+`make check` (signoff run of 2026-12-23, I_B of 0.801 nA). The rows
+section_f0, section_gain and section_current are the project's own stretch
+rows and gate nothing.
 
 | corner | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 899.0 | -1.03 | 1.622 | 0.329 | 0.068 | 129.9 | 260.2 | 209.9 | 103.5 | 26.4 |
-| ss | 809.1 | -1.00 | 1.612 | 0.242 | 0.008 | 122.5 | 233.5 | 244.0 | 103.5 | 19.0 |
-| ff | 1005.9 | -1.09 | 1.632 | 0.417 | 0.236 | 135.5 | 183.3 | 281.1 | 103.5 | 32.1 |
-| tt_cold | 836.5 | -1.00 | 1.342 | 0.232 | 0.005 | 119.8 | 227.3 | 253.0 | 87.3 | 32.5 |
-| tt_hot | 947.5 | -1.21 | 1.962 | 0.445 | 0.292 | 141.8 | 157.0 | 301.0 | 123.5 | 18.4 |
+| tt | 959.0 | -1.16 | 1.444 | 0.335 | 0.077 | 129.0 | 246.0 | 225.0 | 103.5 | 25.6 |
+| ss | 862.2 | -1.14 | 1.436 | 0.247 | 0.009 | 121.7 | 226.4 | 251.9 | 103.5 | 18.2 |
+| ff | 1077.3 | -1.27 | 1.453 | 0.422 | 0.246 | 134.5 | 166.9 | 298.7 | 103.5 | 31.0 |
+| tt_cold | 892.4 | -1.10 | 1.196 | 0.237 | 0.005 | 118.9 | 221.4 | 259.7 | 87.3 | 31.6 |
+| tt_hot | 1016.6 | -1.50 | 1.747 | 0.451 | 0.304 | 140.4 | 138.6 | 320.8 | 123.5 | 15.2 |
 
-Every row is met at the five corners. The least V_SD margin is that of MB at
-tt_hot (18.4 mV) and at ss (19.0 mV). The section draws 10 % under 2 I_B
-times ptat, because the reference diode sits at a V_SD of about 0.3 V where
-MB sits at 0.12 to 0.14 V. The mirror that holds the reference at the V_SD of
-MB comes with the shaper top.
+Every row is met at the five corners. The least V_SD margin is that of M1 at
+tt_hot (15.2 mV) and of MB at ss (18.2 mV). The sizing predicted f0 of
+section 1 after extraction 2.8 to 3.1 % over these figures (986.6 Hz against
+959.0 Hz at tt), because its prediction leaves out the capacitance of the
+devices. The section draws 10 % under 2 I_B times ptat, because the
+reference diode sits at a V_SD of about 0.3 V where MB sits at 0.12 to
+0.14 V. The mirror that holds the reference at the V_SD of MB comes with the
+shaper top.
+
+The ladder study's sizes (M1 and M2 of 4/2, C1 of 28 units, I_B of 0.9 nA)
+gave f0 of 809.1 to 1005.9 Hz and k_db of -1.00 to -1.21 dB on their
+extracted section (run of 2026-12-23, before the sizing step), with the
+least V_SD margin 18.4 mV (MB at tt_hot).
 
 The plain sizes gave the figures below on their extracted section (run of
 2026-12-22, I_B of 0.79 nA). f0 missed at ss and tt_cold, where MB was in
@@ -188,12 +195,12 @@ decks and moves them to the crossing's temperature and PTAT scale.
 
 | crossing | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 755.7 | -1.12 | 1.335 | 0.143 | 0.000 | 109.8 | 145.8 | 344.4 | 87.3 | 22.6 |
-| ff_hot | 1167.1 | -2.38 | 2.039 | 0.528 | 0.457 | 147.7 | 82.8 | 369.4 | 123.5 | -40.7 |
+| ss_cold | 805.9 | -1.25 | 1.189 | 0.148 | 0.001 | 108.9 | 140.5 | 350.5 | 87.3 | 21.6 |
+| ff_hot | 1302.3 | -3.24 | 1.830 | 0.533 | 0.466 | 144.7 | 67.9 | 387.3 | 123.5 | -55.5 |
 
-At ss_cold every row holds, with f0 only 5.7 Hz over 750 Hz. At ff_hot M1
-keeps 82.8 mV of V_SD against 123.5 mV, and k_db falls to -2.38 dB under the
--2 dB of section_gain. A ladder diode needs only 72 mV of V_SG there, so
-VCM - VG1, which sets V_SD of M1, falls under 4 U_T, as the architecture
-expects of this crossing (Section 2). Both misses are listed in
-signoff/pending.
+At ss_cold every row holds. At ff_hot M1 keeps 67.9 mV of V_SD against
+123.5 mV, k_db falls to -3.24 dB under the -2 dB of section_gain and f0
+rises to 1302.3 Hz over the 1250 Hz of section_f0. A ladder diode needs
+only about 67 mV of V_SG there, so VCM - VG1, which sets V_SD of M1, falls
+under 4 U_T, as the architecture expects of this crossing (Section 2). The
+misses are listed in signoff/pending.
