@@ -87,6 +87,21 @@ test sizing-better-tie "within the tie margin the fewer units win in either orde
     list [husgen::sizing::better {0.0120 30} {0.0115 10}] [husgen::sizing::better {0.0115 10} {0.0120 30}]
 } -result {0 1}
 
+test sizing-better-choice-margin "of two shortlisted choices the larger margin wins in either order" -body {
+    list [husgen::sizing::better_choice {0.015 30 a {} 12.0} {0.012 10 b {} 9.0}] \
+        [husgen::sizing::better_choice {0.012 10 b {} 9.0} {0.015 30 a {} 12.0}]
+} -result {1 0}
+
+test sizing-better-choice-ratio "within the tie margin the lesser C1/C2 wins in either order" -body {
+    list [husgen::sizing::better_choice {0.0120 30 a {} 9.0} {0.0125 10 b {} 12.0}] \
+        [husgen::sizing::better_choice {0.0125 10 b {} 12.0} {0.0120 30 a {} 9.0}]
+} -result {1 0}
+
+test sizing-better-choice-units "at equal margin and C1/C2 the fewer units win in either order" -body {
+    list [husgen::sizing::better_choice {0.0120 10 a {} 9.0} {0.0120 30 b {} 9.005}] \
+        [husgen::sizing::better_choice {0.0120 30 b {} 9.005} {0.0120 10 a {} 9.0}]
+} -result {1 0}
+
 test sizing-rank "rank orders by margin step, then units" -body {
     lsort -command husgen::sizing::rank {{0.0031 20 a} {0.0120 30 b} {0.0125 10 c} {0.0031 8 d}}
 } -result {{0.0125 10 c} {0.0120 30 b} {0.0031 8 d} {0.0031 20 a}}

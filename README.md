@@ -21,8 +21,10 @@ project's own binding row operating_point holds every V_SD of the section
 over 4 U_T there (doc/section.md). A planted short of M1's source to its
 gate guards its layout. The device model step sweeps pfet_01v8_lvt and
 strings of the unit pfet and of the mirror unit at seven corners, fits n and
-I_D0, and measures the operating window of the plain section stack and of
-the ladder-biased sections (doc/device_model.md, doc/operating_window.md). The single-branch paper's equations are in
+I_D0, sweeps every string again at ten drain voltages for its output
+conductance and diode V_SG, and measures the operating window of the plain
+section stack and of the ladder-biased sections (doc/device_model.md,
+doc/operating_window.md). The single-branch paper's equations are in
 husgen::equations, tested on the paper's own figures and, for Eq. 11, against
 ngspice .ac of section 1 (doc/equations.md). The sizing step chooses I_B, every
 string, the ladder and the capacitors from the 1 kHz specification and the
@@ -107,9 +109,9 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 208 s (run of 2026-12-23,
-with the device sweeps of the unit pfet and mirror unit strings at seven
-corners, the ladder-biased section 1 and its bench at five corners, and the
-Eq. 11 comparison with its own runs). The run of 2026-12-22, before the
-mirror unit and the ladder, took 165 s.
+empty HOME, held to 2 cores with taskset, took 341 s for `make check` (run
+of 2026-12-23, with the drain sweeps of every string, the sizing and its
+second simulation at five corners, and the sizing test's own model and runs
+at tt and tt_hot). Before the sizing step the same run took 208 s, and the
+run of 2026-12-22, before the mirror unit and the ladder, 165 s.
 Before the device model step it took 89 s, and the leaf cells alone 73 s.
