@@ -464,4 +464,29 @@ test response-predicted-noise "the ladder sections' input noise is within 1.5 ti
     expr {$ratio > 1 / 1.5 && $ratio < 1.5}
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Noise factors
+# ------------------------------------------------------------------------------
+
+# Each device's drain noise scales by its own factor (noiseb, noise1, noise2),
+# so factors of one half halve the output noise power, and a factor on one
+# device alone leaves the other two untouched.
+test response-noise-factors "factors of one half halve the noise power" -body {
+    set values {gm1 2e-8 gm2 2e-8 gds1 4e-10 gds2 6e-10 gdsb 1e-10 c1 4e-12 c2 4e-13 current 8e-10}
+    set half [dict merge $values {noiseb 0.5 noise1 0.5 noise2 0.5}]
+    expr {abs([husgen::response::noise $half 1000] / [husgen::response::noise $values 1000] - 0.5) < 1e-12}
+} -result 1
+
+test response-noise-factor-one "a factor on M2 alone moves only M2's share" -body {
+    set values {gm1 2e-8 gm2 2e-8 gds1 0 gds2 0 gdsb 0 c1 4e-12 c2 4e-13 current 8e-10}
+    set none [husgen::response::noise [dict merge $values {noise2 0}] 1000]
+    set all [husgen::response::noise $values 1000]
+    set double [husgen::response::noise [dict merge $values {noise2 2}] 1000]
+    expr {abs(($double - $none) / ($all - $none) - 2) < 1e-9}
+} -result 1
+
+test response-noise-factor-negative "a negative factor is refused" -body {
+    husgen::response::noise {gm1 2e-8 gm2 2e-8 gds1 0 gds2 0 gdsb 0 c1 4e-12 c2 4e-13 current 8e-10 noise1 -1} 1000
+} -returnCodes error -match glob -result "husgen: noise1 of '-1' in the section is negative"
+
 cleanupTests

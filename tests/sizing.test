@@ -79,6 +79,10 @@ test sizing-worst-greatest "the greatest figure is found in either order" -body 
         [husgen::sizing::worst {ff {fc 1130} tt {fc 1000}} fc max]
 } -result {{1130 ff} {1130 ff}}
 
+test sizing-worst-sense "a sense other than min or max is refused" -body {
+    husgen::sizing::worst {tt {fc 1000}} fc least
+} -returnCodes error -result "husgen: the worst of a figure is its min or max, not 'least'"
+
 test sizing-better-margin "the larger margin wins in either order" -body {
     list [husgen::sizing::better {0.012 30} {0.008 10}] [husgen::sizing::better {0.008 10} {0.012 30}]
 } -result {1 0}

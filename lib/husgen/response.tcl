@@ -93,7 +93,8 @@ proc husgen::response::power_gain {parameters w} {
 # its half's transimpedance, so the output is twice the sum over one half.
 proc husgen::response::output_noise {parameters w} {
     variable charge
-    # Flicker noise is left out, so this is the white floor alone.
+    # Flicker noise has no term of its own, so a factor can hold it only at
+    # the frequency where the factor was measured.
     lassign $parameters gm1 gm2 gds1 gds2 gdsb c1p c2p current noiseb noise1 noise2
     lassign [nodes $parameters $w] a_re a_im d_re d_im
     set paths [expr {$noiseb * ($gm1 + $gds1) ** 2 + $noise1 * ($gdsb * $gdsb + ($w * $c1p) ** 2)

@@ -323,7 +323,7 @@ proc husgen::sizing::bias_strings {unit area share} {
 # Operating point
 # ------------------------------------------------------------------------------
 
-# The model device and string count of a sizing's string.
+# The model's device of a string of series units of unit.
 proc husgen::sizing::device {unit series} {
     return [husgen::model::unit_device $unit $series]
 }
@@ -342,7 +342,7 @@ proc husgen::sizing::swept {model vsd} {
 
 # Levels and branch currents of the ladder at corner. Level k sits k diodes
 # under VDD. Where k diodes at the branch current need more than VDD, the sink
-# leaves the triode and the level sits at VSS with the current that k diodes
+# falls into triode and the level sits at VSS with the current that k diodes
 # pass across VDD.
 proc husgen::sizing::ladder_levels {model sizes vdd corner feed} {
     set ladder [husgen::sizes::ladder $sizes]
@@ -394,7 +394,7 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
     set share [husgen::sizes::reference_share $sizes $first]
     set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
 
-    # reference diode; the ladder's feed is a copy of it, taken at its current
+    # reference diode, with the ladder's feed taken at its current
     set reference [expr {$bias * $share}]
     set ref_device [device $unit [dict get $sizes ref_series]]
     set vsg_ref [husgen::model::diode_vsg $model $corner $ref_device \
@@ -433,7 +433,7 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
         }
     }
 
-    # supply: the legs, the reference, the ladder's feed and its branches
+    # supply of the legs, the reference, the ladder's feed and its branches
     set idd [expr {$reference * 2}]
     dict for {index leg} $legs {
         set idd [expr {$idd + 2 * $leg}]
@@ -626,6 +626,9 @@ proc husgen::sizing::check_ratio {ratio what} {
 # The worst of figure over rows (a dict of corner and figure dict), as
 # {value corner}: the least, or the greatest with sense max.
 proc husgen::sizing::worst {rows figure sense} {
+    if {$sense ni {min max}} {
+        error "husgen: the worst of a figure is its min or max, not '$sense'"
+    }
     set result {}
     dict for {corner row} $rows {
         set value [dict get $row $figure]
