@@ -163,15 +163,16 @@ proc capacitors_table {attempts} {
     return [join $lines \n]
 }
 
-proc misses_text {misses what} {
+# A sentence on the misses of a group at a set of corners.
+proc misses_text {misses group where} {
     if {![llength $misses]} {
-        return "Every $what is met."
+        return "Every $group is met $where."
     }
     set items [lmap miss $misses {
         lassign $miss field corner value bound
         format "%s at %s (%.4g against %g)" $field $corner $value $bound
     }]
-    return "Missed ([llength $items]): [join $items {, }]."
+    return "The ${group}s missed $where are [join $items {, }]."
 }
 
 proc femto {name} {
@@ -318,7 +319,7 @@ the crossings ss_cold and ff_hot.
 
 [figures_table [dict get $record extracted] $all]
 
-[misses_text [dict get $record targets] target] [misses_text [dict get $record crossing_limits] {limit at the crossings}]
+[misses_text [dict get $record targets] target {at the five corners}] [misses_text [dict get $record crossing_limits] limit {at the crossings}]
 
 The following table gives the levels and the margin of V_SD over [husgen::sizing::rule limit_ut] U_T of every MB, M1 and M2\
 (mV), which extraction does not change in the prediction.
