@@ -44,7 +44,7 @@ $(SIZES): $(SPEC) $(MODEL)
 	$(HUSGEN) size $(SPEC) build/size
 
 # The sizing's second simulation, two sections with the ladder and mirror on
-# the schematic at every corner of the record, against the prediction.
+# the schematic at the five corners, against the prediction.
 size-check: $(SIZES)
 	$(HUSGEN) size check build/size -jobs $(JOBS)
 

@@ -66,7 +66,7 @@ test sizing-ratio-bound-past "C1/C2 just over 14 is refused" -body {
 } -returnCodes error -result "husgen: the gain needs C1/C2 of 14.01, over the start-up bound of 14 (review R10)"
 
 # ------------------------------------------------------------------------------
-# Worst, better and rank
+# Worst, choice and rank
 # ------------------------------------------------------------------------------
 
 test sizing-worst-least "the least figure is found in either order" -body {
@@ -82,14 +82,6 @@ test sizing-worst-greatest "the greatest figure is found in either order" -body 
 test sizing-worst-sense "a sense other than min or max is refused" -body {
     husgen::sizing::worst {tt {fc 1000}} fc least
 } -returnCodes error -result "husgen: the worst of a figure is its min or max, not 'least'"
-
-test sizing-better-margin "the larger margin wins in either order" -body {
-    list [husgen::sizing::better {0.012 30} {0.008 10}] [husgen::sizing::better {0.008 10} {0.012 30}]
-} -result {1 0}
-
-test sizing-better-tie "within the tie margin the fewer units win in either order" -body {
-    list [husgen::sizing::better {0.0120 30} {0.0115 10}] [husgen::sizing::better {0.0115 10} {0.0120 30}]
-} -result {0 1}
 
 test sizing-better-choice-margin "of two shortlisted choices the larger margin wins in either order" -body {
     list [husgen::sizing::better_choice {0.015 30 a {} 12.0} {0.012 10 b {} 9.0}] \
@@ -126,6 +118,16 @@ test sizing-bias-strings-more "33 um2 needs more units, the reference a quarter 
             [expr {$ref_series * $ref_parallel >= $mb_series * $mb_parallel}]
     }
 } -result {1 0.25 1}
+
+# The sizing's MiM unit at each capacitor class against .ac of the unit at
+# tt, ss (high) and ff (low), with the passives that signoff's corners take.
+test sizing-mim-classes "the MiM unit of each capacitor class is the simulated one within 0.1 %" -body {
+    lmap corner {tt ss ff} {
+        set unit [dict get [husgen::benches::simulate [file join $work mim] mim_$corner \
+            [husgen::benches::unit_capacitance $corner] c_unit] c_unit]
+        within $unit [husgen::sizing::unit_capacitance $corner] 1e-3
+    }
+} -result {1 1 1}
 
 test sizing-noise-factor "the noise factor follows temperature and clamps at the table's ends" -body {
     lmap temp {27 56 85 125 -40} {format %.4f [husgen::sizing::noise_factor pfet_unit 2 $temp]}

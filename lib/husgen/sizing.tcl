@@ -88,10 +88,7 @@ proc husgen::sizing::window {model current m1 m2 mb vdd {corners {}}} {
     set hot {}
     set cold {}
     foreach corner $corners {
-        if {![dict exists $model corners $corner]} {
-            error "husgen: the model has no corner $corner"
-        }
-        lassign [dict get $model corners $corner] process temp ptat
+        lassign [corner_values $model $corner] process temp ptat
         set bias [expr {$current * $ptat}]
         set vsg1 [husgen::model::string_vsg $model $corner $m1 $bias]
         set vsg2 [husgen::model::string_vsg $model $corner $m2 $bias]
@@ -140,10 +137,7 @@ proc husgen::sizing::best_plain {model current vdd candidates corners} {
     set vsg [dict create]
     foreach size $candidates {
         foreach corner $corners {
-            if {![dict exists $model corners $corner]} {
-                error "husgen: the model has no corner $corner"
-            }
-            set ptat [lindex [dict get $model corners $corner] 2]
+            set ptat [lindex [corner_values $model $corner] 2]
             dict set vsg $size $corner [husgen::model::string_vsg $model $corner $size [expr {$current * $ptat}]]
         }
     }
@@ -210,10 +204,7 @@ proc husgen::sizing::ladder_window {model sizes vdd {corners {}}} {
     set rows [dict create]
     set least {}
     foreach corner $corners {
-        if {![dict exists $model corners $corner]} {
-            error "husgen: the model has no corner $corner"
-        }
-        lassign [dict get $model corners $corner] process temp ptat
+        lassign [corner_values $model $corner] process temp ptat
         set bias [expr {$current * $ptat}]
         set share [expr {$bias * [husgen::sizes::reference_share $sizes [lindex [dict get $sizes sections] 0]]}]
         set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
@@ -323,11 +314,6 @@ proc husgen::sizing::bias_strings {unit area share} {
 # Operating point
 # ------------------------------------------------------------------------------
 
-# The model's device of a string of series units of unit.
-proc husgen::sizing::device {unit series} {
-    return [husgen::model::unit_device $unit $series]
-}
-
 proc husgen::sizing::corner_values {model corner} {
     if {![dict exists $model corners $corner]} {
         error "husgen: the model has no corner $corner"
@@ -347,7 +333,7 @@ proc husgen::sizing::swept {model vsd} {
 proc husgen::sizing::ladder_levels {model sizes vdd corner feed} {
     set ladder [husgen::sizes::ladder $sizes]
     set unit [dict get $sizes bias_unit]
-    set diode [device $unit [dict get $ladder diode_series]]
+    set diode [husgen::model::unit_device $unit [dict get $ladder diode_series]]
     set parallel [dict get $ladder diode_parallel]
     set vsg [husgen::model::diode_vsg $model $corner $diode [expr {$feed / $parallel}]]
     set levels [dict create]
@@ -396,7 +382,7 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
 
     # reference diode, with the ladder's feed taken at its current
     set reference [expr {$bias * $share}]
-    set ref_device [device $unit [dict get $sizes ref_series]]
+    set ref_device [husgen::model::unit_device $unit [dict get $sizes ref_series]]
     set vsg_ref [husgen::model::diode_vsg $model $corner $ref_device \
         [expr {$reference / [dict get $sizes ref_parallel]}]]
     set ladder [ladder_levels $model $sizes $vdd $corner $reference]
@@ -414,12 +400,12 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
         set vsg [dict create]
         foreach index [dict get $sizes sections] {
             set values [husgen::sizes::section $sizes $index]
-            set mb [device $unit [dict get $values mb_series]]
+            set mb [husgen::model::unit_device $unit [dict get $values mb_series]]
             set leg [expr {[dict get $values mb_parallel] * [husgen::model::current_at_drain $model $corner \
                 $mb $vsg_ref [swept $model [dict get $vsd mb$index]]]}]
             dict set legs $index $leg
             foreach name {m1 m2} {
-                set string [device pfet_unit [dict get $values ${name}_series]]
+                set string [husgen::model::unit_device pfet_unit [dict get $values ${name}_series]]
                 dict set vsg ${name}s$index [husgen::model::vsg_at_drain $model $corner $string \
                     [expr {$leg / [dict get $values ${name}_parallel]}] \
                     [swept $model [dict get $vsd ${name}s$index]]]
@@ -493,7 +479,7 @@ proc husgen::sizing::section_values {model sizes point index extracted} {
     set leg [dict get $point legs $index]
     set result [dict create current $leg]
     foreach {name unit key} [list m1 pfet_unit m1s m2 pfet_unit m2s mb [dict get $sizes bias_unit] mb] {
-        set string [device $unit [dict get $values ${name}_series]]
+        set string [husgen::model::unit_device $unit [dict get $values ${name}_series]]
         set current [expr {$leg / [dict get $values ${name}_parallel]}]
         set n [husgen::model::n_at $model $corner $string $current]
         set gm [husgen::equations::gm $leg $n $temp]
@@ -545,15 +531,18 @@ proc husgen::sizing::noise_factor {cell count temp} {
     }
 }
 
-# Predicted figures at corner: the operating point with fc, K, the section
+# Predicted figures of an operating point: the point with fc, K, the section
 # centre frequencies and the input noise of the cascade.
-proc husgen::sizing::predict {model sizes vdd corner {extracted 0}} {
-    set point [operating_point $model $sizes $vdd $corner]
+proc husgen::sizing::figures {model sizes point extracted} {
     set sections [lmap index [dict get $sizes sections] {
         section_values $model $sizes $point $index $extracted
     }]
     set figures [husgen::response::cascade $sections]
     return [dict merge $point [dict create sections $sections] $figures]
+}
+
+proc husgen::sizing::predict {model sizes vdd corner {extracted 0}} {
+    return [figures $model $sizes [operating_point $model $sizes $vdd $corner] $extracted]
 }
 
 # ------------------------------------------------------------------------------
@@ -571,7 +560,7 @@ proc husgen::sizing::bias_current {model sizes vdd fc} {
     for {set step 0} {$step < [rule steps]} {incr step} {
         set point [operating_point $model $sizes $vdd tt]
         set leg [dict get $point legs 1]
-        set string [device pfet_unit [dict get $values m1_series]]
+        set string [husgen::model::unit_device pfet_unit [dict get $values m1_series]]
         set n [husgen::model::n_at $model tt $string [expr {$leg / [dict get $values m1_parallel]}]]
         set wanted [leg_current $fc $c1 $c2 $n 27]
         dict set sizes i_bias [expr {[dict get $sizes i_bias] * $wanted / $leg}]
@@ -659,26 +648,20 @@ proc husgen::sizing::units_of {choice} {
     }
 }
 
-# The better of two results {margin units ...}: the larger margin, and of two
-# within the tie margin the one of fewer units.
-proc husgen::sizing::better {one other} {
-    if {![llength $other]} {
-        return 1
+# Operating points at corners, as a dict of corner and point.
+proc husgen::sizing::points {model sizes vdd corners} {
+    set result [dict create]
+    foreach corner $corners {
+        dict set result $corner [operating_point $model $sizes $vdd $corner]
     }
-    lassign $one margin units
-    lassign $other other_margin other_units
-    if {abs($margin - $other_margin) <= [rule margin_tie]} {
-        return [expr {$units < $other_units}]
-    }
-    return [expr {$margin > $other_margin}]
+    return $result
 }
 
-# The least margin of a full operating point over corners, as
-# {margin corner device}.
-proc husgen::sizing::least_margin {model sizes vdd corners} {
+# The least margin of operating points or predictions (a dict of corner and
+# point), as {margin corner device}.
+proc husgen::sizing::least_of {points} {
     set least {}
-    foreach corner $corners {
-        set point [operating_point $model $sizes $vdd $corner]
+    dict for {corner point} $points {
         lassign [dict get $point least] margin device
         if {![llength $least] || $margin < [lindex $least 0]} {
             set least [list $margin $corner $device]
@@ -731,8 +714,9 @@ proc husgen::sizing::search_window {model sizes vdd gain corners} {
         set choice [lindex $entry 2]
         dict set sizes ladder diode_series [dict get $choice diode_series]
         set trial [set_sections $sizes [dict remove $choice diode_series]]
-        set least [least_margin $model $trial $vdd $corners]
-        set ratio [gain_ratio $model $trial $vdd $gain $corners]
+        set points [points $model $trial $vdd $corners]
+        set least [least_of $points]
+        set ratio [gain_ratio $model $trial $points $gain]
         set result [list [lindex $least 0] [units_of $choice] $choice $least $ratio]
         lappend shortlist $result
         if {$ratio <= [rule ratio_max] && [better_choice $result $best]} {
@@ -776,22 +760,21 @@ proc husgen::sizing::rank {one other} {
     return [expr {[lindex $one 1] - [lindex $other 1]}]
 }
 
-# Figures after extraction at corners, as a dict of corner and prediction.
-proc husgen::sizing::predictions {model sizes vdd corners extracted} {
-    set rows [dict create]
-    foreach corner $corners {
-        dict set rows $corner [predict $model $sizes $vdd $corner $extracted]
+# Predicted figures at corners, as a dict of corner and prediction, from the
+# operating points when they are given.
+proc husgen::sizing::predictions {model sizes vdd corners extracted {points {}}} {
+    if {![dict size $points]} {
+        set points [points $model $sizes $vdd $corners]
     }
-    return $rows
+    return [dict map {corner point} $points {figures $model $sizes $point $extracted}]
 }
 
-# C1/C2 that the gain target needs at the worst of corners, from the output
-# conductance of the present point after extraction.
-proc husgen::sizing::gain_ratio {model sizes vdd gain corners} {
+# C1/C2 that the gain target needs at the worst of operating points (a dict
+# of corner and point), from their output conductance after extraction.
+proc husgen::sizing::gain_ratio {model sizes points gain} {
     set k [expr {pow(10, $gain / (20.0 * [rule sections]))}]
     set ratio 0
-    foreach corner $corners {
-        set point [operating_point $model $sizes $vdd $corner]
+    dict for {corner point} $points {
         foreach index [dict get $sizes sections] {
             set values [section_values $model $sizes $point $index 1]
             dict with values {
@@ -822,7 +805,7 @@ proc husgen::sizing::choose_capacitors {model sizes spec corners} {
     set gain [dict get $spec targets gain_db]
     set noise [dict get $spec targets noise_uv]
     set supply [dict get $spec targets idd_na]
-    set ratio [gain_ratio $model $sizes $vdd $gain $corners]
+    set ratio [gain_ratio $model $sizes [points $model $sizes $vdd $corners] $gain]
     check_ratio $ratio "[dict get $spec file]: targets gain_db of $gain dB"
 
     set attempts {}
@@ -835,8 +818,8 @@ proc husgen::sizing::choose_capacitors {model sizes spec corners} {
             set rows [predictions $model $trial $vdd $corners 1]
             lassign [worst $rows k_db min] k_worst k_corner
             lassign [worst $rows idd max] idd_worst idd_corner
-            set least [least_margin $model $trial $vdd $corners]
-            set hot [dict get [predict $model $trial $vdd tt_hot 1] vin_uvrms]
+            set least [least_of $rows]
+            set hot [dict get $rows tt_hot vin_uvrms]
             lappend attempts [dict create c1_units $c1 c2_units $c2 i_bias [dict get $trial i_bias] \
                 k_db $k_worst k_corner $k_corner noise_uv $hot idd_na [expr {$idd_worst * 1e9}] \
                 least $least]
@@ -948,12 +931,14 @@ proc husgen::sizing::size {spec model} {
     }
 
     # checks
-    set least [least_margin $model $sizes $vdd $five]
-    check_window $spec $least
     set all [concat $five $crossings]
-    set schematic [predictions $model $sizes $vdd $all 0]
-    set extracted [predictions $model $sizes $vdd $all 1]
+    set points [points $model $sizes $vdd $all]
+    set schematic [predictions $model $sizes $vdd $all 0 $points]
+    set extracted [predictions $model $sizes $vdd $all 1 $points]
     set five_rows [dict filter $extracted script {corner row} {expr {$corner in $five}}]
+    set crossing_rows [dict filter $extracted script {corner row} {expr {$corner in $crossings}}]
+    set least [least_of $five_rows]
+    check_window $spec $least
     set missed [misses $spec limits $five_rows]
     if {[llength $missed]} {
         lassign [lindex $missed 0] field corner value bound
@@ -983,9 +968,8 @@ proc husgen::sizing::size {spec model} {
         all [best_plain $model [dict get $sizes i_bias] $vdd $candidates $all]]
 
     return [dict create spec $spec sizes $sizes schematic $schematic extracted $extracted \
-        least $least crossing_least [least_margin $model $sizes $vdd $crossings] \
-        targets [misses $spec targets $five_rows] crossing_limits [misses $spec limits \
-            [dict filter $extracted script {corner row} {expr {$corner in $crossings}}]] \
+        least $least crossing_least [least_of $crossing_rows] \
+        targets [misses $spec targets $five_rows] crossing_limits [misses $spec limits $crossing_rows] \
         rounds $rounds shortlist [dict get $search shortlist] \
         capacitors [dict get $capacitors attempts] plain $plain]
 }
