@@ -121,18 +121,6 @@ proc husgen::model::unit_device {unit count} {
 # Decks
 # ------------------------------------------------------------------------------
 
-# One string of count mirror units from source to drain, wells on the source.
-proc husgen::model::mirror_string {prefix count gate source drain} {
-    set lines {}
-    set from $source
-    for {set unit 1} {$unit <= $count} {incr unit} {
-        set to [expr {$unit == $count ? $drain : "${prefix}_1_$unit"}]
-        lappend lines [format "X%s_1_%02d %s %s %s %s mirror_unit" $prefix $unit $to $gate $from $source]
-        set from $to
-    }
-    return $lines
-}
-
 # One deck a corner: the gate sweeps every device at once, each drain on a
 # source of its own so that each current can be read. The strings are then
 # swept again at each other V_SD of drains, each sweep to a raw file of its own.
@@ -159,17 +147,12 @@ proc husgen::model::deck {corner devices library cells raw} {
         }
         lappend lines "* $device"
         lappend lines [format "Vd%d d%d 0 %g" $index $index [expr {-[rule vsd]}]]
-        switch -- [dict get $values kind] {
-            pfet {
-                lappend lines [format "X%d d%d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=%g l=%g" \
-                    $index $index [dict get $values w] [dict get $values l]]
-            }
-            string {
-                lappend lines {*}[husgen::netlist::strings x$index [dict get $values series] 1 g 0 d$index 0]
-            }
-            mirror {
-                lappend lines {*}[mirror_string x$index [dict get $values series] g 0 d$index]
-            }
+        if {[dict get $values kind] eq "pfet"} {
+            lappend lines [format "X%d d%d g 0 0 sky130_fd_pr__pfet_01v8_lvt w=%g l=%g" \
+                $index $index [dict get $values w] [dict get $values l]]
+        } else {
+            lappend lines {*}[husgen::netlist::strings x$index [dict get $values series] 1 g 0 d$index 0 \
+                [dict get $values unit]]
         }
         lappend vectors "i(vd$index)"
     }
