@@ -232,6 +232,15 @@ test sizing-cli-garbled-model "a garbled model file fails with one line and writ
         [string match "husgen: *garbled_model.tcl*" $message] [file exists $folder]
 } -result {1 1 1 0}
 
+test sizing-cli-check-no-record "a size check of a folder whose record lacks a part fails with one line" -body {
+    set folder [file join $work cli_record]
+    file mkdir $folder
+    file copy -force [file join $root specs section_ladder.tcl] [file join $folder shaper.tcl]
+    husgen::write_text [file join $folder sizing.tcl] "spec {vdd 0.6}\nsizes {}\n"
+    set status [catch {exec tclsh $husgen size check $folder 2>@1} message]
+    list $status [string trim [regsub {child process exited abnormally} $message {}]]
+} -match glob -result {1 {husgen: */cli_record/sizing.tcl: no schematic, not a record written by husgen size}}
+
 test sizing-cli-bad-spec "a bad specification fails with one line and writes nothing" -body {
     set folder [file join $work cli_spec]
     set status [catch {exec tclsh $husgen size [file join $root tests cases spec nokit.tcl] $folder \
@@ -290,6 +299,19 @@ test sizing-spec-crossing-current "I_B holds the supply limit at the crossings (
     lmap corner {ss_cold ff_hot} {
         expr {[dict get [record] extracted $corner idd] * 1e9 <= [dict get $spec limits idd_na]}
     }
+} -result {1 1}
+
+test sizing-noise-step "a noise target just under the chosen figure at tt_hot takes more capacitance" -body {
+    set sizes [dict get [record] sizes]
+    set hot [dict get [record] extracted tt_hot vin_uvrms]
+    set tight $spec
+    dict set tight targets noise_uv [format %.1f [expr {$hot - 1}]]
+    set result [husgen::sizing::choose_capacitors [model] $sizes $tight {tt ss ff tt_cold tt_hot}]
+    set chosen [dict get $result sizes]
+    set last [lindex [dict get $result attempts] end]
+    list [expr {[dict get $chosen section1 c1_units] * [dict get $chosen section1 c2_units]
+            > [dict get $sizes section1 c1_units] * [dict get $sizes section1 c2_units]}] \
+        [expr {[dict get $last noise_uv] <= [dict get $tight targets noise_uv]}]
 } -result {1 1}
 
 test sizing-gm-leg "gm of M1 is its leg current over n U_T, with n at that current (review E1)" -body {

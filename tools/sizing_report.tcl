@@ -197,14 +197,8 @@ proc noise_range {} {
 # ------------------------------------------------------------------------------
 
 if {[catch {
-    set record [husgen::sizes::read_dict [file join $folder sizing.tcl]]
+    set record [husgen::sizing::load_record [file join $folder sizing.tcl]]
     set simulated [husgen::sizes::read_dict [file join $folder check.tcl]]
-    foreach key {spec sizes schematic extracted least crossing_least targets crossing_limits
-            rounds shortlist capacitors plain} {
-        if {![dict exists $record $key]} {
-            error "sizing_report: [file join $folder sizing.tcl] has no $key"
-        }
-    }
 } message]} {
     puts stderr $message
     exit 1

@@ -173,7 +173,7 @@ proc husgen::size_command {arguments made_name} {
             error "husgen: -jobs $jobs is not a count of workers"
         }
         set sizes [sizes::load [file join $folder shaper.tcl]]
-        set record [sizes::read_dict [file join $folder sizing.tcl]]
+        set record [sizing::load_record [file join $folder sizing.tcl]]
         set corners $sizing::five
         set simulated [benches::run_checks $sizes [file join $folder check] $corners \
             [dict get $record spec vdd] $jobs]

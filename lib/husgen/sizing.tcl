@@ -1009,6 +1009,18 @@ proc husgen::sizing::sizes_text {record} {
     return [join $lines \n]\n
 }
 
+# Reads a sizing record written by write and checks that it holds each part.
+proc husgen::sizing::load_record {path} {
+    set record [husgen::sizes::read_dict $path]
+    foreach key {spec sizes schematic extracted least crossing_least targets crossing_limits
+            rounds shortlist capacitors plain} {
+        if {![dict exists $record $key]} {
+            error "husgen: $path: no $key, not a record written by husgen size"
+        }
+    }
+    return $record
+}
+
 # Writes folder/shaper.tcl and folder/sizing.tcl, the record, and returns
 # their paths.
 proc husgen::sizing::write {record folder} {
