@@ -19,7 +19,7 @@ LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 .PHONY: all cells gds check-guard png test signoff check clean doc
 .PHONY: model window size size-check report netlist benches layout views
 
-all: gds $(SIZES) netlist layout
+all: gds $(SIZES) netlist layout benches
 
 # ------------------------------------------------------------------------------
 # Flow steps
@@ -40,7 +40,8 @@ $(MODEL):
 size: $(MODEL)
 	$(HUSGEN) size $(SPEC) build/size
 
-$(SIZES): $(SPEC) $(MODEL)
+# The sizes follow the sizing code too, so a patched copy is sized again.
+$(SIZES): $(SPEC) $(MODEL) $(wildcard lib/husgen/*.tcl)
 	$(HUSGEN) size $(SPEC) build/size
 
 # The sizing's second simulation, two sections with the ladder and mirror on
@@ -70,8 +71,9 @@ netlist: $(SIZES)
 layout: $(SIZES)
 	$(HUSGEN) layout $(SIZES) build/layout $(SECTIONS)
 
+# The decks of every section and the shaper's ac bench
 benches: $(SIZES)
-	$(HUSGEN) benches $(SIZES) build/benches $(SECTIONS)
+	$(HUSGEN) benches $(SIZES) build/benches
 
 # ------------------------------------------------------------------------------
 # Leaf cells

@@ -168,7 +168,7 @@ test netlist-shaper-ports "the shaper's ports, title and writer line" -body {
         [regexp -line {^\* shaper\.spice    \S} $text] \
         [regexp -line {^\* Written by husgen netlist from section_ladder\.tcl, do not edit by hand\.$} $text] \
         [regexp -line {^\.ends shaper$} $text]
-} -result {{{.subckt shaper INP INN OUTP OUTN VCM IREF VDD VSS}} 1 1 1}
+} -result {{{.subckt shaper INP INN OUTP OUTN VCM IREF PRE VDD VSS}} 1 1 1}
 
 test netlist-shaper-cascade "section 1 drives section 2, each on its own level and VB on IREF" -body {
     regexp -all -inline -line {^Xsection.*$} [husgen::netlist::shaper $ladder]
@@ -180,8 +180,8 @@ test netlist-shaper-ladder "one ladder sets VCM and every section's level from I
 
 # Mirror reference of the ladder sizes: one string of 4 mirror units, a
 # diode from VDD to IREF with every well on VDD.
-test netlist-shaper-reference "the reference is a diode string of the bias unit from VDD to IREF" -body {
-    regexp -all -inline -line {^Xref_.*$} [husgen::netlist::shaper $ladder]
+test netlist-shaper-reference "the shaper's reference is a diode string of the bias unit from VDD to IREF" -body {
+    regexp -all -inline -line {^X(?:ref|hold)_.*$} [husgen::netlist::shaper $ladder]
 } -result {{Xref_1_01 ref_1_1 IREF VDD VDD mirror_unit} {Xref_1_02 ref_1_2 IREF ref_1_1 VDD mirror_unit} {Xref_1_03 ref_1_3 IREF ref_1_2 VDD mirror_unit} {Xref_1_04 IREF IREF ref_1_3 VDD mirror_unit}}
 
 # Other counts: the reference is 2 strings of 24 unit pfets.
@@ -192,6 +192,52 @@ test netlist-shaper-reference-other "a reference of other counts is built from t
         [regexp -all -line {^Xref_\d_24 IREF IREF ref_\d_23 VDD pfet_unit$} $text] \
         [regexp -all -line {^Xref_\d_01 ref_\d_1 IREF VDD VDD pfet_unit$} $text]
 } -result {48 2 2}
+
+test netlist-reference-diode "the diode is the reference's default" -body {
+    list [expr {[husgen::netlist::reference $ladder] eq [husgen::netlist::reference $ladder diode]}] \
+        [lindex [husgen::netlist::reference $ladder] 0]
+} -result {1 {* mirror reference}}
+
+# Held, the ladder sizes' reference ends on hold. Its share of an MB leg is
+# (1/32) / (2/16) = 0.25, so the replica is 4 x 0.25 = 1 string of M1's 2
+# units from hold to IREF, gate on VCM and well on hold.
+test netlist-reference-held "the held reference sits on a replica of M1 between hold and IREF" -body {
+    husgen::netlist::reference $ladder held
+} -result {{* mirror reference held at the V_SD of MB} {Xref_1_01 ref_1_1 IREF VDD VDD mirror_unit} {Xref_1_02 ref_1_2 IREF ref_1_1 VDD mirror_unit} {Xref_1_03 ref_1_3 IREF ref_1_2 VDD mirror_unit} {Xref_1_04 hold IREF ref_1_3 VDD mirror_unit} {Xhold_1_01 hold_1_1 VCM hold hold pfet_unit} {Xhold_1_02 IREF VCM hold_1_1 hold pfet_unit}}
+
+# Other counts: a share of (2/24) / (3/8) = 0.222 of section 1's leg, so M1's
+# 3 strings give 0.67 replica strings, rounded to one string of M1's single
+# unit.
+test netlist-reference-held-other "a held reference of other counts rounds its replica" -body {
+    set sizes [husgen::sizes::load [file join $root tests cases benches section_other.tcl]]
+    set lines [husgen::netlist::reference $sizes held]
+    list [llength [lsearch -all -regexp $lines {^Xref_\d_\d+ \S+ IREF \S+ VDD pfet_unit$}]] \
+        [llength [lsearch -all -regexp $lines {^Xref_\d_24 hold IREF ref_\d_23 VDD pfet_unit$}]] \
+        [lsearch -all -inline -glob $lines Xhold_*]
+} -result {48 2 {{Xhold_1_01 IREF VCM hold hold pfet_unit}}}
+
+# Replica strings at a share of 0.25 for other M1 counts of section 1:
+# 7 x 0.25 = 1.75 rounds up, 5 x 0.25 = 1.25 down and 1 x 0.25 = 0.25 to
+# nothing, which is raised to one string. Section 2 keeps its M1 of 4
+# strings of 2, which the replica must not follow.
+foreach {parallel strings} {7 2 5 1 1 1} {
+    test netlist-reference-replica-$parallel "an M1 of $parallel strings gives a replica of $strings" -body {
+        set sizes $ladder
+        dict set sizes section1 m1_parallel $parallel
+        dict set sizes section1 m1_series 3
+        set lines [husgen::netlist::reference $sizes held]
+        list [llength [lsearch -all -regexp $lines {^Xhold_\d+_\d+ \S+ VCM \S+ hold pfet_unit$}]] \
+            [llength [lsearch -all -regexp $lines {^Xhold_\d+_03 IREF VCM hold_\d+_2 hold pfet_unit$}]]
+    } -result [list [expr {3 * $strings}] $strings]
+}
+
+test netlist-reference-unknown "a reference variant that doesn't exist is refused with one line" -body {
+    husgen::netlist::reference $ladder mirror
+} -returnCodes error -result "husgen: mirror reference 'mirror' is not diode or held"
+
+test netlist-shaper-start "the shaper places the start pull-down on PRE and IREF" -body {
+    regexp -all -inline -line {^X\S+ .* start$} [husgen::netlist::shaper $ladder]
+} -result {{Xstart PRE IREF VDD VSS start}}
 
 # A third section, copied from the second, sits between out2 and the outputs.
 test netlist-shaper-three "a third section takes its input from the second's inner outputs" -body {
@@ -215,11 +261,11 @@ test netlist-shaper-no-multiplier "no shaper instance carries m=" -body {
     regexp -nocase {\sm=} [husgen::netlist::shaper $ladder]
 } -result 0
 
-test netlist-shaper-written "write_shaper writes shaper.spice and returns its path" -body {
+test netlist-shaper-written "write_shaper writes the shaper file and returns its path" -body {
     set folder [file join $work shaper]
     set path [husgen::netlist::write_shaper $ladder $folder]
     list [expr {$path eq [file join $folder shaper.spice]}] \
-        [expr {[read_text $path] eq [husgen::netlist::shaper $ladder]}]
+        [expr {[read_text $path] eq [husgen::netlist::shaper_file $ladder]}]
 } -result {1 1}
 
 test netlist-shaper-no-ladder "a sizing without a ladder is refused with one line" -body {
@@ -228,6 +274,103 @@ test netlist-shaper-no-ladder "a sizing without a ladder is refused with one lin
     list $code [string match "husgen: */section_plain.tcl: no ladder" $message] \
         [llength [split $message \n]] [file exists $folder]
 } -result {1 1 1 0}
+
+# ------------------------------------------------------------------------------
+# Start pull-down
+# ------------------------------------------------------------------------------
+
+set start [husgen::netlist::start $ladder]
+
+test netlist-start-ports "the start pull-down's ports, title and writer line" -body {
+    list [regexp -line -inline {^\.subckt start .*$} $start] \
+        [regexp -line {^\* start\.spice    \S} $start] \
+        [regexp -line {^\* Written by husgen netlist from section_ladder\.tcl, do not edit by hand\.$} $start] \
+        [regexp -all -line {^\.ends start$} $start]
+} -result {{{.subckt start PRE VB VDD VSS}} 1 1 1}
+
+test netlist-start-devices "every device of the start pull-down in order" -body {
+    regexp -all -inline -line {^X.*$} $start
+} -result {{Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {Xpull VB kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xsense_1_01 sense_1_1 VB VDD VDD mirror_unit} {Xsense_1_02 sense_top VB sense_1_1 VDD mirror_unit} {Xenable sense_top PRE sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xdiode sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclear kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58}}
+
+# The kit's layouts put 0.29 um of diffusion beside the gate, so each kit
+# transistor's ad and as are W x 0.29 and pd and ps are 2 (W + 0.29).
+test netlist-start-diffusion "the diffusion of every kit transistor follows its width" -body {
+    set result {}
+    foreach line [regexp -all -inline -line {^X\S+ .* sky130_fd_pr__[np]fet_\S+ .*$} $start] {
+        set values [dict create]
+        foreach field [lsearch -all -inline [split $line] *=*] {
+            lassign [split $field =] key value
+            dict set values $key $value
+        }
+        dict with values {
+            set area [expr {$w * 0.29}]
+            set perimeter [expr {2 * ($w + 0.29)}]
+            lappend result [expr {abs($ad - $area) < 1e-9 && abs($as - $area) < 1e-9
+                && abs($pd - $perimeter) < 1e-9 && abs($ps - $perimeter) < 1e-9}]
+        }
+    }
+    return $result
+} -result {1 1 1 1 1}
+
+test netlist-start-clamp-well "the clamp's well is on PRE, not on a supply" -body {
+    lmap line [regexp -all -inline -line {^X\S+ .* sky130_fd_pr__pfet_01v8_lvt .*$} $start] {
+        lrange [split $line] 0 4
+    }
+} -result {{Xclamp VSS kick kick PRE}}
+
+# Two 1/8 mirror units in series give the 1/16 sense string.
+test netlist-start-sense "the VB sense is one string of two mirror units from VDD, gate on VB" -body {
+    set lines [regexp -all -inline -line {^X\S+ .* (?:pfet|mirror|nfet)_unit$} $start]
+    list [llength $lines] [llength [regexp -all -inline -line {^Xsense_1_0\d \S+ VB \S+ VDD mirror_unit$} $start]] \
+        [regexp -line {^Xsense_1_01 \S+ VB VDD } $start] [regexp -line {^Xsense_1_02 sense_top } $start]
+} -result {2 2 1 1}
+
+test netlist-start-no-multiplier "no start instance carries m=" -body {
+    regexp -nocase {\sm\s*=} $start
+} -result 0
+
+test netlist-start-same "the start pull-down is the same for other sizes but its writer line" -body {
+    set other [husgen::netlist::start [husgen::sizes::load [file join $root tests cases benches section_other.tcl]]]
+    expr {[lrange [split $other \n] 2 end] eq [lrange [split $start \n] 2 end]}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Shaper file
+# ------------------------------------------------------------------------------
+
+set shaper_file [husgen::netlist::shaper_file $ladder]
+
+test netlist-file-order "the shaper file holds the shaper, each section, the ladder and the start pull-down" -body {
+    list [lmap {- name} [regexp -all -inline -line {^\.subckt (\S+) } $shaper_file] {set name}] \
+        [lmap {- name} [regexp -all -inline -line {^\.ends (\S+)$} $shaper_file] {set name}]
+} -result {{shaper section1 section2 ladder start} {shaper section1 section2 ladder start}}
+
+test netlist-file-parts "each part of the shaper file is the writer's own text" -body {
+    set parts [list [husgen::netlist::shaper $ladder] [husgen::netlist::section $ladder 1] \
+        [husgen::netlist::section $ladder 2] [husgen::netlist::ladder $ladder] \
+        [husgen::netlist::start $ladder]]
+    expr {$shaper_file eq [join $parts \n]}
+} -result 1
+
+# Every cell placed in the file is one of its own subcircuits, a leaf cell
+# or a device of the kit.
+test netlist-file-closed "every cell placed in the shaper file is defined or a leaf" -body {
+    set defined [lmap {- name} [regexp -all -inline -line {^\.subckt (\S+) } $shaper_file] {set name}]
+    set placed {}
+    foreach line [regexp -all -inline -line {^X.*$} $shaper_file] {
+        lappend placed [lindex [lsearch -all -inline -not [split $line] *=*] end]
+    }
+    lsearch -all -inline -not -regexp [lsort -unique $placed] \
+        "^([join $defined |]|pfet_unit|mirror_unit|nfet_unit|mim_unit|sky130_fd_pr__\\S+)\$"
+} -result {}
+
+test netlist-file-no-multiplier "no instance of the shaper file carries m=" -body {
+    regexp -nocase {\sm\s*=} $shaper_file
+} -result 0
+
+test netlist-file-no-ladder "a sizing without a ladder has no shaper file" -body {
+    husgen::netlist::shaper_file $plain
+} -returnCodes error -match glob -result "husgen: */section_plain.tcl: no ladder"
 
 # ------------------------------------------------------------------------------
 # Bad sizing files

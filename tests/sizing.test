@@ -98,6 +98,62 @@ test sizing-better-choice-units "at equal margin and C1/C2 the fewer units win i
         [husgen::sizing::better_choice {0.0120 30 b {} 9.005} {0.0120 10 a {} 9.0}]
 } -result {1 0}
 
+test sizing-order-choices "the ranked window results put the better first from either order" -body {
+    set one {0.015 30 a {0.015 tt mb1} 12.0}
+    set other {0.012 10 b {0.012 tt mb1} 9.0}
+    list [lmap result [lsort -command husgen::sizing::order_choices [list $one $other]] {lindex $result 2}] \
+        [lmap result [lsort -command husgen::sizing::order_choices [list $other $one]] {lindex $result 2}] \
+        [husgen::sizing::order_choices $one $one]
+} -result {{a b} {a b} 0}
+
+# A stand-in for the capacitor choice that fails for the choices of M1 of
+# one unit in series, so the walk over the ranked results can be followed.
+proc feasible_walk {ranked} {
+    rename husgen::sizing::choose_capacitors real_choose_capacitors
+    proc husgen::sizing::choose_capacitors {model sizes spec corners} {
+        if {[dict get $sizes section1 m1_series] == 1} {
+            error "husgen: no capacitors for M1 of [dict get $sizes section1 m1_parallel]/1"
+        }
+        return [dict create sizes $sizes ratio 10 attempts {}]
+    }
+    set sizes [husgen::sizes::load [file join $::root specs section_ladder.tcl]]
+    set spec [dict create file shaper.tcl]
+    set code [catch {husgen::sizing::first_feasible {} $sizes $spec $ranked} result]
+    rename husgen::sizing::choose_capacitors {}
+    rename real_choose_capacitors husgen::sizing::choose_capacitors
+    return [list $code $result]
+}
+
+proc walk_result {margin m1_series m1_parallel} {
+    set choice [dict create m1_series $m1_series m1_parallel $m1_parallel m2_series 2 m2_parallel 4 \
+        diode_series 2]
+    return [list $margin 10 $choice [list $margin tt mb1] 10.0]
+}
+
+test sizing-first-feasible-next "a choice whose capacitors fail gives way to the next in rank" -body {
+    lassign [feasible_walk [list [walk_result 0.016 1 2] [walk_result 0.014 2 4]]] code result
+    lassign $result choice least capacitors
+    list $code [dict get $choice m1_series] [dict get $choice m1_parallel] [lindex $least 0] \
+        [dict get $capacitors sizes section1 m1_parallel] [dict get $capacitors sizes ladder diode_series]
+} -result {0 2 4 0.014 4 2}
+
+test sizing-first-feasible-first "the first choice is kept when its capacitors are found" -body {
+    lassign [feasible_walk [list [walk_result 0.016 2 6] [walk_result 0.014 2 4]]] code result
+    list $code [dict get [lindex $result 0] m1_parallel]
+} -result {0 6}
+
+test sizing-first-feasible-none "when every choice fails the first one's failure is raised" -body {
+    feasible_walk [list [walk_result 0.016 1 2] [walk_result 0.014 1 4]]
+} -result {1 {husgen: no capacitors for M1 of 2/1}}
+
+test sizing-first-feasible-closed "a closed window ends the walk before its choice is tried" -body {
+    feasible_walk [list [walk_result 0.016 1 2] [walk_result -0.001 2 4]]
+} -result {1 {husgen: no capacitors for M1 of 2/1}}
+
+test sizing-first-feasible-empty "no window result at all is refused with one line" -body {
+    feasible_walk {}
+} -result {1 {husgen: shaper.tcl: no window result to choose capacitors for}}
+
 test sizing-rank "rank orders by margin step, then units" -body {
     lsort -command husgen::sizing::rank {{0.0031 20 a} {0.0120 30 b} {0.0125 10 c} {0.0031 8 d}}
 } -result {{0.0125 10 c} {0.0120 30 b} {0.0031 8 d} {0.0031 20 a}}

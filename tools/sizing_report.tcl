@@ -259,9 +259,10 @@ Each step is a procedure of husgen::sizing and reads the device model at every\
 corner. V_SG, gds/gm and the diode V_SG come from the drain sweeps of each string\
 at its own current and V_SD, and gm from n at the leg current (design review E1).
 
-- Operating point. The reference diode sets VB, and each MB carries the current\
-  that its string passes at VB and its own V_SD, so the mirror error is in every\
-  leg. The ladder levels sit one, two and three diode V_SG under VDD, each diode at\
+- Operating point. The reference sets VB as a diode would, and each MB carries the\
+  current that its string passes at VB and its own V_SD, so the mirror error is in\
+  every leg. The shaper holds the reference at the V_SD of section 1's MB instead,\
+  which the second simulation of Section 5 includes. The ladder levels sit one, two and three diode V_SG under VDD, each diode at\
   the reference current, and a level that the diodes can't hold sits at VSS with\
   the current of its diodes across VDD. The stack and the leg currents are solved\
   in [husgen::sizing::rule steps] passes. The supply current is both legs of each section, the\

@@ -273,16 +273,27 @@ proc husgen::benches::figures {deck output names} {
 # Size check of the shaper
 # ------------------------------------------------------------------------------
 
-# Names of the figures the size-check deck prints, in the order printed.
-proc husgen::benches::check_figures {sizes} {
+# Names of the figures the ac bench prints, in the order printed: the
+# operating point, then the cascade's band, each section's centre frequency
+# and the second section's over the first's.
+proc husgen::benches::ac_figures {sizes} {
     set indices [dict get $sizes sections]
     set names [list idd_na vcm_v {*}[lmap index $indices {string cat vg${index}_v}] limit_mv]
     foreach index $indices {
         lappend names vsd_mb${index}_mv vsd_m1s${index}_mv vsd_m2s${index}_mv
     }
     lappend names vsd_margin_mv k_db f_low_hz f_high_hz fc_hz
-    lappend names {*}[lmap index $indices {string cat f0_${index}_hz}] vin_uvrms
+    lappend names {*}[lmap index $indices {string cat f0_${index}_hz}]
+    if {[llength $indices] > 1} {
+        lappend names f0_ratio
+    }
     return $names
+}
+
+# Names of the figures the size-check deck prints: the ac bench's and the
+# input noise.
+proc husgen::benches::check_figures {sizes} {
+    return [list {*}[ac_figures $sizes] vin_uvrms]
 }
 
 # The voltage of a net of the shaper under Xdut, in the control language:
@@ -297,19 +308,27 @@ proc husgen::benches::shaper_probe {net} {
     return "v(xdut.$net)"
 }
 
-# Bench lines of the size check after the subcircuits: the shaper from Vdd,
-# the reference drawn out of IREF, the inputs at the shaper's own VCM, and the
-# control lines of the operating point, ac and noise figures.
-proc husgen::benches::shaper_bench {sizes} {
+# IREF at 27 C, the quarter of I_B that the logger's bias generator delivers.
+# It is taken from I_B, not from the reference's strings, so a wrong mirror
+# ratio in the sizing shows in the currents.
+proc husgen::benches::shaper_reference {sizes} {
+    return [expr {[dict get $sizes i_bias] * $husgen::sizes::reference_fraction}]
+}
+
+# Bench lines of the ac bench after the subcircuits: the shaper from Vdd with
+# PRE low, the reference drawn out of IREF, the inputs at the shaper's own
+# VCM, and the control lines of the operating point and ac figures, up to
+# and without .endc.
+proc husgen::benches::shaper_ac {sizes} {
     variable points_per_decade
     variable sweep_start
     variable sweep_stop
     set indices [dict get $sizes sections]
-    set current [format %.6g [nominal_reference $sizes [lindex $indices 0]]]
+    set current [format %.6g [shaper_reference $sizes]]
 
     set lines [list "* device under test" \
-        "Xdut inp inn outp outn vcm iref vdd 0 shaper" \
-        "Vdd vdd 0 {vdd}" \
+        "Xdut inp inn outp outn vcm iref pre vdd 0 shaper" \
+        "Vdd vdd 0 {vdd}" "Vpre pre 0 0" \
         "" "* reference current" "Iref iref 0 {ptat * $current}" \
         "" "* inputs" "Vip inp vcm dc 0 ac 0.5" "Vin inn vcm dc 0 ac 0.5 180" \
         "" "* corner temperature for the V_SD limit" "Btemp temp 0 V={temper}" \
@@ -341,7 +360,7 @@ proc husgen::benches::shaper_bench {sizes} {
         lappend lines "let least_mv = [least least_mv $name]"
     }
     lappend lines "let vsd_margin_mv = least_mv - limit_mv"
-    set figures [check_figures $sizes]
+    set figures [ac_figures $sizes]
     set printed [lsearch -exact $figures vsd_margin_mv]
     lappend lines "print [lrange $figures 0 $printed]"
 
@@ -355,11 +374,37 @@ proc husgen::benches::shaper_bench {sizes} {
             {*}[band gain${index}_db $index] \
             "let f0_${index}_hz = sqrt(f_low$index * f_high$index)"
     }
+    if {[llength $indices] > 1} {
+        lassign $indices first second
+        lappend lines "let f0_ratio = f0_${second}_hz / f0_${first}_hz"
+    }
     # print writes every figure or none, so a band edge outside the sweep
     # leaves no figure behind the failed measure.
     lappend lines "let k_db = peak_db" "let f_low_hz = f_low" "let f_high_hz = f_high" \
         "let fc_hz = sqrt(f_low * f_high)" \
-        "print [lrange $figures [expr {$printed + 1}] end-1]"
+        "print [lrange $figures [expr {$printed + 1}] end]"
+    return $lines
+}
+
+# The ac bench of the shaper as signoff runs it, which supplies the models,
+# the corner's parameters and the cells.
+proc husgen::benches::ac {sizes} {
+    husgen::sizes::ladder $sizes
+    set lines [list "* ac.sp    ac bench of the shaper" \
+        "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
+        "" {*}[shaper_ac $sizes] ".endc" "" ".end"]
+    return [join $lines \n]\n
+}
+
+proc husgen::benches::write_ac {sizes folder} {
+    return [husgen::write_text [file join $folder ac.sp] [ac $sizes]]
+}
+
+# Bench lines of the size check after the subcircuits: the ac bench and the
+# input noise over the cascade's band.
+proc husgen::benches::shaper_bench {sizes} {
+    variable points_per_decade
+    set lines [shaper_ac $sizes]
 
     # ngspice ends a dec sweep on the first point past its stop, so the noise
     # runs on a lin sweep that ends on f_high, at the step of the lower edge's
@@ -396,9 +441,8 @@ proc husgen::benches::band {gain suffix} {
 proc husgen::benches::shaper_check {sizes corner vdd} {
     set lines [header "check_$corner.sp    size check of the shaper at $corner" $corner $vdd]
     set lines [linsert $lines end-1 ".include [file join $husgen::root cells nfet_unit.spice]"]
-    set cells [lmap index [dict get $sizes sections] {husgen::netlist::section $sizes $index}]
-    lappend cells [husgen::netlist::ladder $sizes] [husgen::netlist::shaper $sizes]
-    return [join [list {*}$lines {*}$cells {*}[shaper_bench $sizes]] \n]\n
+    set cells [husgen::netlist::shaper_file $sizes]
+    return [join [list {*}$lines $cells {*}[shaper_bench $sizes]] \n]\n
 }
 
 # Runs the size-check deck at every one of corners, dealt to jobs workers in

@@ -11,7 +11,8 @@ namespace eval husgen {
                                 of the ladder where SIZES has one, and of the
                                 shaper cell when every section is written
   layout SIZES FOLDER ?N...?    tile sections N in Magic, .mag and GDS
-  benches SIZES FOLDER ?N...?   write the ngspice decks of sections N
+  benches SIZES FOLDER ?N...?   write the ngspice decks of sections N, and the
+                                shaper's ac bench when every section is written
   model FOLDER ?-kit K? ?-jobs N? ?-corners C? ?-lengths L? ?-ratios R? ?-series S? ?-mirror M?
                             sweep pfet_01v8_lvt, strings of the unit pfet (S units)
                             and of the mirror unit (M units), fit n and I_D0
@@ -74,11 +75,15 @@ proc husgen::main {arguments} {
                         puts "husgen: wrote $written"
                     }
                 }
+                set whole [expr {[lsort $indices] eq [lsort [dict get $sizes sections]]}]
                 if {$command eq "netlist" && [dict exists $sizes ladder]} {
                     puts "husgen: wrote [netlist::write_ladder $sizes $folder]"
-                    if {[lsort $indices] eq [lsort [dict get $sizes sections]]} {
+                    if {$whole} {
                         puts "husgen: wrote [netlist::write_shaper $sizes $folder]"
                     }
+                }
+                if {$command eq "benches" && [dict exists $sizes ladder] && $whole} {
+                    puts "husgen: wrote [benches::write_ac $sizes $folder]"
                 }
             }
             model {

@@ -4,7 +4,8 @@
 
 namespace eval husgen::netlist {
     variable ports         {INP INN OUTP OUTN VG VB VDD VSS}
-    variable shaper_ports  {INP INN OUTP OUTN VCM IREF VDD VSS}
+    variable shaper_ports  {INP INN OUTP OUTN VCM IREF PRE VDD VSS}
+    variable start_ports   {PRE VB VDD VSS}
 }
 
 # Strings of unit devices from source to drain, each unit's well on well.
@@ -118,19 +119,49 @@ proc husgen::netlist::write {sizes index folder} {
 }
 
 # ------------------------------------------------------------------------------
+# Start pull-down
+# ------------------------------------------------------------------------------
+
+# PRE's rising edge couples onto the gate of the pull-down, which drags VB
+# from near VDD towards VSS. The sense string turns on once VB is well below
+# its operating point and its nfet mirror clears the kick node, so the kick
+# ends on VB itself and VB settles from below. The sense branch runs only
+# while PRE is high. The clamp's well is on PRE, so when PRE falls and pushes
+# the kick node below VSS no junction of the clamp is forward biased.
+proc husgen::netlist::start {sizes} {
+    variable start_ports
+    set nfet sky130_fd_pr__nfet_01v8
+    set short "w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    set long  "w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    set lines [list "* start.spice    Start pull-down on VB from the rising edge of PRE" \
+        "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \
+        "" ".subckt start [join $start_ports]" \
+        "* edge coupling and pull-down" \
+        "Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4" \
+        "Xpull VB kick VSS VSS $nfet $short" \
+        "* VB sense, enabled by PRE, and its mirror"]
+    lappend lines {*}[strings sense 2 1 VB VDD sense_top VDD mirror_unit]
+    lappend lines "Xenable sense_top PRE sense VSS $nfet $short" \
+        "Xdiode sense sense VSS VSS $nfet $long" \
+        "Xclear kick sense VSS VSS $nfet $long" \
+        "* clamp of the kick node when PRE falls" \
+        "Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
+        ".ends start"
+    return [join $lines \n]\n
+}
+
+# ------------------------------------------------------------------------------
 # Shaper
 # ------------------------------------------------------------------------------
 
-# The sections in cascade on the ladder's levels, every MB gate on IREF, and
-# the mirror reference as a diode from VDD to IREF. The reference current is
-# drawn out of IREF.
+# The sections in cascade on the ladder's levels, every MB gate on IREF, the
+# mirror reference and the start pull-down. The reference current is drawn
+# out of IREF.
 proc husgen::netlist::shaper {sizes} {
     variable ports
     variable shaper_ports
     husgen::sizes::ladder $sizes
     set indices [dict get $sizes sections]
-    set bias [dict get $sizes bias_unit]
-    set reference [list [dict get $sizes ref_series] [dict get $sizes ref_parallel]]
     set nets [dict create VB IREF VDD VDD VSS VSS]
 
     set lines [list "* shaper.spice    Sections in cascade on the level ladder" \
@@ -151,10 +182,35 @@ proc husgen::netlist::shaper {sizes} {
     }
     lappend lines "Xladder [join [lmap port [ladder_ports $sizes] {dict get $levels $port}]] ladder"
 
-    lappend lines "* mirror reference"
-    lappend lines {*}[strings ref {*}$reference IREF VDD IREF VDD $bias]
+    lappend lines {*}[reference $sizes] "* start pull-down" "Xstart PRE IREF VDD VSS start"
     lappend lines ".ends shaper"
     return [join $lines \n]\n
+}
+
+# The mirror reference: a diode string from VDD to IREF, or held, its drain
+# one M1 V_SG over VCM as section 1's MB sees it, set by a replica of M1 at
+# the reference's share of M1's strings (at least one) whose drain is IREF.
+# The shaper takes the diode, which spreads the leg current over the corners
+# no more than the held reference (doc/studies/mirror_reference.md).
+proc husgen::netlist::reference {sizes {variant diode}} {
+    set series [dict get $sizes ref_series]
+    set parallel [dict get $sizes ref_parallel]
+    set bias [dict get $sizes bias_unit]
+    switch -- $variant {
+        diode {
+            return [list "* mirror reference" {*}[strings ref $series $parallel IREF VDD IREF VDD $bias]]
+        }
+        held {
+            set first [lindex [dict get $sizes sections] 0]
+            set values [husgen::sizes::section $sizes $first]
+            set share [husgen::sizes::reference_share $sizes $first]
+            set replica [expr {max(1, int(round([dict get $values m1_parallel] * $share)))}]
+            return [list "* mirror reference held at the V_SD of MB" \
+                {*}[strings ref $series $parallel IREF VDD hold VDD $bias] \
+                {*}[strings hold [dict get $values m1_series] $replica VCM hold IREF hold]]
+        }
+    }
+    error "husgen: mirror reference '$variant' is not diode or held"
 }
 
 # Nets of the shaper on the inputs and outputs of section index, as
@@ -178,6 +234,13 @@ proc husgen::netlist::shaper_nets {sizes index} {
     return [list {*}$inputs out${index}p out${index}n]
 }
 
+# The shaper followed by every subcircuit that it places but the leaf cells,
+# so that the file holds the whole schematic.
+proc husgen::netlist::shaper_file {sizes} {
+    set cells [lmap index [dict get $sizes sections] {section $sizes $index}]
+    return [join [list [shaper $sizes] {*}$cells [ladder $sizes] [start $sizes]] \n]
+}
+
 proc husgen::netlist::write_shaper {sizes folder} {
-    return [husgen::write_text [file join $folder shaper.spice] [shaper $sizes]]
+    return [husgen::write_text [file join $folder shaper.spice] [shaper_file $sizes]]
 }

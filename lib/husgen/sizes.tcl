@@ -13,6 +13,9 @@ namespace eval husgen::sizes {
 
     # Cells that MB, the mirror reference and the ladder diodes are strung from
     variable bias_units   {pfet_unit mirror_unit}
+
+    # IREF over I_B, as the logger's bias generator delivers it
+    variable reference_fraction 0.25
 }
 
 # Reads a Tcl dict file whose comment lines start with #.

@@ -380,7 +380,10 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
     set share [husgen::sizes::reference_share $sizes $first]
     set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
 
-    # reference diode, with the ladder's feed taken at its current
+    # The reference is taken as a diode, though the shaper holds it at the
+    # V_SD of the first MB. Taken at that V_SD in the model, the legs carry
+    # 1.2 % more at tt and 4 % less at ff_hot, so the supply at the crossings
+    # is not underrated here.
     set reference [expr {$bias * $share}]
     set ref_device [husgen::model::unit_device $unit [dict get $sizes ref_series]]
     set vsg_ref [husgen::model::diode_vsg $model $corner $ref_device \
@@ -709,7 +712,7 @@ proc husgen::sizing::search_window {model sizes vdd gain corners} {
 
     # full operating point and gain ratio of the shortlist
     set shortlist {}
-    set best {}
+    set eligible {}
     foreach entry [lrange $screened 0 [rule shortlist]-1] {
         set choice [lindex $entry 2]
         dict set sizes ladder diode_series [dict get $choice diode_series]
@@ -719,15 +722,28 @@ proc husgen::sizing::search_window {model sizes vdd gain corners} {
         set ratio [gain_ratio $model $trial $points $gain]
         set result [list [lindex $least 0] [units_of $choice] $choice $least $ratio]
         lappend shortlist $result
-        if {$ratio <= [rule ratio_max] && [better_choice $result $best]} {
-            set best $result
+        if {$ratio <= [rule ratio_max]} {
+            lappend eligible $result
         }
     }
-    if {![llength $best]} {
-        set best [lindex [lsort -real -index 4 $shortlist] 0]
+    if {[llength $eligible]} {
+        set ranked [lsort -command husgen::sizing::order_choices $eligible]
+    } else {
+        set ranked [lrange [lsort -real -index 4 $shortlist] 0 0]
     }
+    set best [lindex $ranked 0]
     return [dict create choice [lindex $best 2] least [lindex $best 3] ratio [lindex $best 4] \
-        shortlist $shortlist]
+        ranked $ranked shortlist $shortlist]
+}
+
+proc husgen::sizing::order_choices {one other} {
+    if {[better_choice $one $other]} {
+        return -1
+    }
+    if {[better_choice $other $one]} {
+        return 1
+    }
+    return 0
 }
 
 # The better of two shortlisted results {margin units choice least ratio}:
@@ -854,7 +870,7 @@ proc husgen::sizing::choose_capacitors {model sizes spec corners} {
 proc husgen::sizing::start {spec} {
     variable sink
     set unit mirror_unit
-    set share 0.25
+    set share $husgen::sizes::reference_fraction
     set bias [bias_strings $unit [rule gate_area] $share]
     set sizes [dict create i_bias 1e-9 bias_unit $unit \
         ref_series [dict get $bias ref_series] ref_parallel [dict get $bias ref_parallel] \
@@ -904,6 +920,35 @@ proc husgen::sizing::misses {spec group rows} {
     return $result
 }
 
+# The first of the ranked window results whose capacitors meet the targets,
+# as {choice least capacitors}. The window's gain ratio is taken at the I_B
+# of the round before, so a choice whose capacitors can't meet the targets
+# gives way to the next in rank. A closed window ends the walk, and when no
+# choice is left the first one's failure is raised.
+proc husgen::sizing::first_feasible {model sizes spec ranked} {
+    variable five
+    set failure {}
+    foreach result $ranked {
+        lassign $result - - choice least
+        if {[lindex $least 0] < 0} {
+            break
+        }
+        set trial $sizes
+        dict set trial ladder diode_series [dict get $choice diode_series]
+        set trial [set_sections $trial [dict remove $choice diode_series]]
+        if {![catch {choose_capacitors $model $trial $spec $five} capacitors]} {
+            return [list $choice $least $capacitors]
+        }
+        if {![llength $failure]} {
+            set failure $capacitors
+        }
+    }
+    if {![llength $failure]} {
+        error "husgen: [dict get $spec file]: no window result to choose capacitors for"
+    }
+    error $failure
+}
+
 # Sizes the shaper of spec from the device model. Returns the sizing record:
 # the sizes, the predicted figures per corner on the schematic and after
 # extraction, the attempts and the checks.
@@ -920,13 +965,11 @@ proc husgen::sizing::size {spec model} {
     for {set round 0} {$round < [rule rounds]} {incr round} {
         set search [search_window $model $sizes $vdd [dict get $spec targets gain_db] $five]
         check_window $spec [dict get $search least]
-        set choice [dict get $search choice]
-        dict set sizes ladder diode_series [dict get $choice diode_series]
-        set sizes [set_sections $sizes [dict remove $choice diode_series]]
-        set capacitors [choose_capacitors $model $sizes $spec $five]
+
+        lassign [first_feasible $model $sizes $spec [dict get $search ranked]] choice least capacitors
         set sizes [dict get $capacitors sizes]
         lappend rounds [dict create i_bias [dict get $sizes i_bias] choice $choice \
-            least [dict get $search least] ratio [dict get $capacitors ratio] \
+            least $least ratio [dict get $capacitors ratio] \
             c1_units [dict get $sizes section1 c1_units] c2_units [dict get $sizes section1 c2_units]]
     }
 
