@@ -33,16 +33,23 @@ The findings below are numbered as in the first review of the plan.
      - high
      - Circuit faults go into the per-section sizing values or wiring that the
        netlist writer and the layout tiler both read, with build = "make".
-     - in part: the sizing file holds its values per section and the
-       netlist writer and the layout tiler both read them; the circuit
-       faults are not built yet
+     - the faults c1_section2_halved and mirror_ratio_doubled, which patch
+       the sizing's writer of the per-section sizing file with
+       build = "make", so the netlists, the section layout and the benches
+       are all built from the faulted sizes. Both are caught on the
+       shaper's schematic (signoff run of 2026-12-23). LVS under a circuit
+       fault is not exercised until the shaper is laid out
    * - R3
      - Halving C1 of section 2 moves the cascade fc by 1.22, inside the
        centre-frequency row at tt.
      - medium
      - The ac bench prints f0_ratio and the own binding row section_match holds
        it between 0.9 and 1.1.
-     - not built yet (ac bench, section_match, C1 fault)
+     - section_match on the shaper's schematic, met at the five corners
+       (1.005 to 1.030), and the fault c1_section2_halved, caught by
+       section_match with f0_ratio of 1.418 to 1.454 (signoff run of
+       2026-12-23). The row is judged after extraction once the shaper is
+       laid out
    * - R4
      - Eq. 8 as printed lies 6 U_T below Eq. 6 and never binds.
      - medium
@@ -66,25 +73,31 @@ The findings below are numbered as in the first review of the plan.
        the centre frequency. The chosen C2 of 2 units and I_B of 0.801 nA
        give 92.1 uVrms and 4.72 nA at tt_hot after extraction in the
        prediction, and 99.4 uVrms and 4.73 nA on the schematic in ngspice
-       (doc/sizing.md, run of 2026-12-23). supply_current and input_noise
-       are not built yet
+       (doc/sizing.md, run of 2026-12-23). supply_current is met on the
+       shaper's schematic at the five corners, 2.928 to 4.776 nA (signoff
+       run of 2026-12-23), and input_noise is not built yet
    * - R7
      - With remedy 2, M1 of section 1 keeps only about 1.85 U_T of V_SD at
        tt 85 C.
      - high
      - Three levels from a replica V_SG, each at least 4 U_T - V_SG above the
        next at 85 C.
-     - in part: `husgen model window` gives V_SG of M1 and M2 and V_SD of MB
-       against 4 U_T at every corner from the device model
-       (doc/operating_window.md); the own operating-point check on the benches
-       is not built yet
+     - `husgen model window` gives V_SG of M1 and M2 and V_SD of MB against
+       4 U_T at every corner from the device model
+       (doc/operating_window.md). The project's own rows
+       section_operating_point (section1 after extraction) and
+       operating_point (both sections of the shaper, on its schematic
+       until it is laid out) hold every V_SD over 4 U_T at the five
+       corners
    * - R8
      - A deck that defaults ptat to 1 runs tt_hot at the 27 C current and
        passes a failing supply row.
      - high
      - Every deck applies IREF as {ptat} times nominal with no default.
-     - in part: the section ac bench, whose tests benches-ptat and
-       benches-no-ptat hold the rule; the shaper benches are not built yet
+     - the section ac bench and the shaper's ac bench, which drives IREF as
+       {ptat} times I_B/4 with no default; the tests benches-ptat,
+       benches-no-ptat, benches-check-ptat and benches-ac-ptat hold the
+       rule
    * - R9
      - MB at 2/4 spreads fc with a sigma near 11 %, and 30 samples pass with a
        chance of about 0.4.
@@ -274,8 +287,16 @@ in the section report (doc/section.md).
        3.21 ms.
      - high
      - A start pull-down on VB, driven by a short pulse derived from the
-       rising edge of PRE.
-     - not built yet (start pull-down, startup bench)
+       rising edge of PRE. The kick couples PRE's edge onto an nfet_01v8
+       on VB and ends on VB itself through a sense mirror, so no START port
+       is needed (doc/shaper.md Section 5).
+     - in part: outside CI, VB is within 1 mV in 0.41 to 0.43 ms and VB,
+       VG1, VG2 and VCM with 1 pF within their bands in 0.64 to 0.71 ms at
+       the five corners, against 0.76 to 1.81 ms without the kick, and a
+       16.3 mV offset at ss and tt_cold settles in 1.53 and 1.41 ms against
+       2.90 and 2.98 ms (doc/studies/start_pulldown.md, run of
+       2026-12-23). The negative swing of the kick node when PRE falls
+       (-0.39 to -0.70 V) is open, and the startup bench is not built yet
    * - L2
      - Built from 1/1 units the ladder raises the device count from 176 to
        420 and doubles the time of a transient, and the operating point
@@ -314,11 +335,19 @@ in the section report (doc/section.md).
      - low
      - I_B is sized against the simulated current at the crossings, and
        the reference sees the V_SD of MB.
-     - in part: the sizing predicts the supply current with each MB at its
-       own V_SD against the diode reference, and refuses an I_B whose
-       supply passes the limit at a crossing. At the chosen 0.801 nA it
-       predicts 4.90 nA at ff_hot, where the size-check deck draws
-       4.94 nA (run of 2026-12-23), and tests/sizing.test holds both
-       crossings under 8 nA and a limit just under the prediction refused. The reference
-       held at the V_SD of MB is not built yet (shaper mirror); the
-       section bench shows the mirror error at 27 C, 10 % under 2 I_B
+     - the sizing predicts the supply current with each MB at its own V_SD
+       against the diode reference, and refuses an I_B whose supply passes
+       the limit at a crossing. At the chosen 0.801 nA it predicts 4.90 nA
+       at ff_hot, where the shaper draws 5.015 nA on its schematic with the
+       start pull-down (doc/studies/shaper_crossings.tcl, run of
+       2026-12-23), and tests/sizing.test holds both crossings under 8 nA
+       and a limit just under the prediction refused. A reference held at
+       the V_SD of MB by a replica of M1 was built and measured against the
+       diode at the five corners and ff_hot (doc/studies/mirror_reference.md,
+       run of 2026-12-23). It is not kept, because the V_SD part of the
+       mirror error is only 1.3 to 1.6 points at tt, the replica runs out of
+       V_SD at ff_hot (11.7 mV), and with ff_hot the diode spreads the leg
+       current less (10.3 against 11.2 points) and draws less (5.015
+       against 5.128 nA). About 8 points of the error at tt come from the
+       4-unit stack of the reference against the 2-unit strings of MB,
+       which the sizing's model includes

@@ -290,7 +290,7 @@ test netlist-start-ports "the start pull-down's ports, title and writer line" -b
 
 test netlist-start-devices "every device of the start pull-down in order" -body {
     regexp -all -inline -line {^X.*$} $start
-} -result {{Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {Xpull VB kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xsense_1_01 sense_1_1 VB VDD VDD mirror_unit} {Xsense_1_02 sense_top VB sense_1_1 VDD mirror_unit} {Xenable sense_top PRE sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xdiode sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclear kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58}}
+} -result {{Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {Xpull VB kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xsense_1_01 sense_top VB VDD VDD mirror_unit} {Xenable sense_top PRE sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xdiode sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclear kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58}}
 
 # The kit's layouts put 0.29 um of diffusion beside the gate, so each kit
 # transistor's ad and as are W x 0.29 and pd and ps are 2 (W + 0.29).
@@ -318,12 +318,11 @@ test netlist-start-clamp-well "the clamp's well is on PRE, not on a supply" -bod
     }
 } -result {{Xclamp VSS kick kick PRE}}
 
-# Two 1/8 mirror units in series give the 1/16 sense string.
-test netlist-start-sense "the VB sense is one string of two mirror units from VDD, gate on VB" -body {
+# One 1/8 mirror unit is the sense string.
+test netlist-start-sense "the VB sense is one mirror unit from VDD to sense_top, gate on VB" -body {
     set lines [regexp -all -inline -line {^X\S+ .* (?:pfet|mirror|nfet)_unit$} $start]
-    list [llength $lines] [llength [regexp -all -inline -line {^Xsense_1_0\d \S+ VB \S+ VDD mirror_unit$} $start]] \
-        [regexp -line {^Xsense_1_01 \S+ VB VDD } $start] [regexp -line {^Xsense_1_02 sense_top } $start]
-} -result {2 2 1 1}
+    list [llength $lines] [regexp -line {^Xsense_1_01 sense_top VB VDD VDD mirror_unit$} $start]
+} -result {1 1}
 
 test netlist-start-no-multiplier "no start instance carries m=" -body {
     regexp -nocase {\sm\s*=} $start

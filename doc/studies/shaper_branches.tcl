@@ -53,7 +53,10 @@ foreach level [list vcm {*}[lmap index [dict get $sizes sections] {string cat vg
     lappend branches "ladder [string toupper $level]" $devices
 }
 lappend branches "start sense string" [list xstart.xsense_1_01.$pfet]
-lappend branches "start pull-down on VB" [list xstart.xpull.$nfet]
+
+# The pull-down's leakage leaves VB, so the reference carries it from VDD
+# and it is printed but left out of the sum.
+set inside [list "start pull-down on VB (in the reference)" [list xstart.xpull.$nfet]]
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -63,7 +66,7 @@ set corners {tt ss ff tt_cold tt_hot ff_hot}
 set names {}
 set lines {}
 set count 0
-foreach {name devices} $branches {
+foreach {name devices} [concat $branches $inside] {
     incr count
     lappend names branch$count
     set terms [lmap device $devices {string cat "abs(@m.xdut.$device\[id\])"}]
@@ -86,13 +89,13 @@ foreach corner $corners {
 puts "| branch (nA) | [join $corners { | }] |"
 puts "|---[string repeat {|---} [llength $corners]]|"
 set count 0
-foreach {name devices} $branches {
+foreach {name devices} [concat $branches $inside] {
     incr count
     puts "| $name | [join [lmap corner $corners {format %.4f [dict get $results $corner branch$count]}] { | }] |"
 }
 set sums [lmap corner $corners {
     set sum 0.0
-    foreach name $names {
+    foreach name [lrange $names 0 end-1] {
         set sum [expr {$sum + [dict get $results $corner $name]}]
     }
     format %.4f $sum

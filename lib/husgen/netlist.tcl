@@ -140,7 +140,7 @@ proc husgen::netlist::start {sizes} {
         "Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4" \
         "Xpull VB kick VSS VSS $nfet $short" \
         "* VB sense, enabled by PRE, and its mirror"]
-    lappend lines {*}[strings sense 2 1 VB VDD sense_top VDD mirror_unit]
+    lappend lines {*}[strings sense 1 1 VB VDD sense_top VDD mirror_unit]
     lappend lines "Xenable sense_top PRE sense VSS $nfet $short" \
         "Xdiode sense sense VSS VSS $nfet $long" \
         "Xclear kick sense VSS VSS $nfet $long" \

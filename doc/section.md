@@ -135,8 +135,8 @@ temperature (limit_mv) and the least V_SD of the MB, M1 and M2 strings of
 either half (vsd_mb_mv, vsd_m1_mv, vsd_m2_mv) at the operating point. Every
 string of a half shares its two end nets with the others, so the two halves
 give the V_SD of every string. vsd_margin_mv is the least of the three less
-limit_mv, and the project's own binding row operating_point holds it at 0 mV
-or more at every corner. The deck then prints k_db as the peak of the
+limit_mv, and the project's own binding row section_operating_point holds it
+at 0 mV or more at every corner. The deck then prints k_db as the peak of the
 differential gain and f0_hz as the geometric mean of the two -3 dB edges.
 
 The figures below were printed on the extracted section by
@@ -156,10 +156,12 @@ Every row is met at the five corners. The least V_SD margin is that of M1 at
 tt_hot (15.2 mV) and of MB at ss (18.2 mV). The sizing predicted f0 of
 section 1 after extraction 2.8 to 3.1 % over these figures (986.6 Hz against
 959.0 Hz at tt), because its prediction leaves out the capacitance of the
-devices. The section draws 10 % under 2 I_B times ptat, because the
-reference diode sits at a V_SD of about 0.3 V where MB sits at 0.12 to
-0.14 V. The mirror that holds the reference at the V_SD of MB comes with the
-shaper top.
+devices. The section draws 10 % under 2 I_B times ptat. About 8 points of
+this come from the 4-unit stack of the reference against the 2-unit strings
+of MB and 1.3 to 1.6 points from the reference diode's V_SD of about 0.3 V
+against MB's 0.12 to 0.14 V (doc/studies/mirror_reference.md). A reference
+held at the V_SD of MB was tried on the shaper and not kept (doc/shaper.md
+Section 3).
 
 The ladder study's sizes (M1 and M2 of 4/2, C1 of 28 units, I_B of 0.9 nA)
 gave f0 of 809.1 to 1005.9 Hz and k_db of -1.00 to -1.21 dB on their

@@ -47,7 +47,7 @@ MB and the reference each have 32 um2 of gate, at least the 32 um2 of design rev
 
 Each step is a procedure of husgen::sizing and reads the device model at every corner. V_SG, gds/gm and the diode V_SG come from the drain sweeps of each string at its own current and V_SD, and gm from n at the leg current (design review E1).
 
-- Operating point. The reference diode sets VB, and each MB carries the current that its string passes at VB and its own V_SD, so the mirror error is in every leg. The ladder levels sit one, two and three diode V_SG under VDD, each diode at the reference current, and a level that the diodes can't hold sits at VSS with the current of its diodes across VDD. The stack and the leg currents are solved in 4 passes. The supply current is both legs of each section, the reference, the ladder's copy of it and the three level branches.
+- Operating point. The reference sets VB as a diode would, and each MB carries the current that its string passes at VB and its own V_SD, so the mirror error is in every leg. The shaper holds the reference at the V_SD of section 1's MB instead, which the second simulation of Section 5 includes. The ladder levels sit one, two and three diode V_SG under VDD, each diode at the reference current, and a level that the diodes can't hold sits at VSS with the current of its diodes across VDD. The stack and the leg currents are solved in 4 passes. The supply current is both legs of each section, the reference, the ladder's copy of it and the three level branches.
 - Window. Every M1 and M2 of up to 8 strings of 1, 2, 3 units and every ladder diode of 1 to 6 mirror units is screened with the window of the 0.2 V sweeps at the five corners. The best 24 are judged on the full operating point, and of those whose gain target needs C1/C2 of 14 or less, the one with the largest least margin of V_SD over 4 U_T is kept. Margins within 1.0 mV count as equal, and of two equal the one whose gain needs the lesser C1/C2 is kept, then the one of fewer units. M1 and M2 take an even count of units, which the tiler's common centroid needs.
 - Capacitors. C1/C2 follows from the gain target with the output conductance, K = r / (r (gm2 + gds1 + gds2) / gm1 + 1 + gds1 / gm1) for r = C1/C2 (architecture Section 2), at the worst corner. C2 is then taken from the fewest MiM units up, each with the least even C1 from that ratio whose gain meets the target at every corner and whose noise meets it at tt_hot, both after extraction. More capacitance only raises I_B, so a pair whose supply passes its target or whose window closes ends the search.
 - I_B. Eq. 11 with gm from n at the leg current puts f0 at the centre frequency with the capacitance that extraction adds, taken from the extracted section1 of C1 of 20 and C2 of 2 units: 13 fF per MiM unit on each capacitor and 20 fF more between the outputs, floating, and 5 fF per MiM unit of C1 at each M1 source and 60 fF at each output, to ground. I_B is then scaled so that the lowest and highest fc after extraction over the five corners sit equally far from the centre frequency.
@@ -125,11 +125,11 @@ Each predicted figure is compared with ngspice on the two sections with the ladd
 
 | corner | fc (Hz) | K (dB) | noise (uVrms) | I_DD (nA) | VCM (V) | VG1 (V) | VG2 (V) | least V_SD margin (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1123.5 / 1121.7 | -2.21 / -2.24 | 82.8 / 83.7 | 3.764 / 3.798 | 0.334 / 0.334 | 0.069 / 0.075 | 0.000 / 0.007 | +25.7 / +25.6 |
-| ss | 986.6 / 985.5 | -2.15 / -2.09 | 77.6 / 78.9 | 3.549 / 3.596 | 0.245 / 0.245 | 0.000 / 0.009 | 0.000 / 0.001 | +16.8 / +7.1 |
-| ff | 1294.2 / 1283.3 | -2.44 / -2.46 | 90.1 / 90.2 | 3.930 / 3.966 | 0.424 / 0.423 | 0.248 / 0.247 | 0.072 / 0.079 | +23.2 / +31.2 |
-| tt_cold | 1037.7 / 1037.6 | -1.82 / -1.97 | 70.4 / 73.1 | 2.940 / 2.974 | 0.235 / 0.236 | 0.000 / 0.005 | 0.000 / 0.000 | +13.7 / +7.8 |
-| tt_hot | 1187.1 / 1196.1 | -2.69 / -2.82 | 98.7 / 99.3 | 4.721 / 4.834 | 0.452 / 0.450 | 0.304 / 0.301 | 0.156 / 0.154 | +15.6 / +16.4 |
+| tt | 1123.5 / 1107.0 | -2.21 / -2.24 | 82.8 / 83.7 | 3.764 / 3.749 | 0.334 / 0.335 | 0.069 / 0.076 | 0.000 / 0.007 | +25.7 / +25.5 |
+| ss | 986.6 / 968.5 | -2.15 / -2.09 | 77.6 / 78.9 | 3.549 / 3.537 | 0.245 / 0.246 | 0.000 / 0.009 | 0.000 / 0.001 | +16.8 / +8.4 |
+| ff | 1294.2 / 1270.9 | -2.44 / -2.45 | 90.1 / 90.2 | 3.930 / 3.928 | 0.424 / 0.423 | 0.248 / 0.248 | 0.072 / 0.081 | +23.2 / +31.8 |
+| tt_cold | 1037.7 / 1021.3 | -1.82 / -1.97 | 70.4 / 73.1 | 2.940 / 2.928 | 0.235 / 0.236 | 0.000 / 0.005 | 0.000 / 0.000 | +13.7 / +8.8 |
+| tt_hot | 1187.1 / 1181.7 | -2.69 / -2.83 | 98.7 / 99.3 | 4.721 / 4.776 | 0.452 / 0.451 | 0.304 / 0.302 | 0.156 / 0.156 | +15.6 / +15.8 |
 
 At tt and tt_hot the check holds fc within 10 %, K within 0.5 dB and each level within 15 mV of the prediction, and `husgen size check` fails otherwise.
 
