@@ -84,6 +84,9 @@ proc make_pair {sizes text variant} {
     if {![regexp {\nIref iref 0 \{ptat \* ([^\}]+)\}} $text line current]} {
         error "husgen: the shaper deck has no Iref line"
     }
+    if {![string is double -strict $current]} {
+        error "husgen: the shaper deck's Iref current '$current' is not a number"
+    }
     set doubled [format %.6g [expr {2 * $current}]]
     return [string map [list $line "\nIref iref 0 {ptat * $doubled}"] $text]
 }
@@ -208,6 +211,12 @@ proc read_run {sizes path} {
 # against I_B at the corner and its copy error against the current the
 # reference carries, both in percent, and the replica's V_SD.
 proc legs {sizes corner variant figures} {
+    husgen::model::check_corners [list $corner]
+    foreach name [list vb_v vsd_ref_mv ref_na {*}[lmap name [string_names $sizes] {string cat ${name}_na}]] {
+        if {![dict exists $figures $name]} {
+            error "husgen: the figures of $variant at $corner have no $name"
+        }
+    }
     lassign [dict get $husgen::model::corners $corner] - - ptat
     set bias [expr {$ptat * [dict get $sizes i_bias] * 1e9}]
     lassign [reference_strings $sizes $variant] series parallel
@@ -306,10 +315,18 @@ proc summary {results indices variant corners} {
     set currents {}
     set missing {}
     foreach corner $corners {
+        if {![dict exists $results [list $variant $corner]]} {
+            error "husgen: no run of $variant at $corner"
+        }
         set figures [dict get $results [list $variant $corner]]
         if {![dict size $figures]} {
             lappend missing $corner
             continue
+        }
+        foreach name [list idd_na {*}[lmap index $indices {string cat error$index}]] {
+            if {![dict exists $figures $name]} {
+                error "husgen: the run of $variant at $corner has no $name"
+            }
         }
         foreach index $indices {
             lappend errors [dict get $figures error$index]

@@ -198,9 +198,37 @@ V_SD margin over every MB, M1 and M2 string of both sections, the peak gain
 K, the geometric mean fc of the -3 dB edges, each section's own centre
 frequency from its own transfer function, and f0_ratio, section 2's over
 section 1's. The figures below are signoff's on the schematic at the five
-corners (RUN).
+corners (`make check` of 2026-12-23).
 
-AC
+The following table gives the figures of the rows.
+
+| corner | idd_na (nA) | fc_hz (Hz) | k_db (dB) | f0_ratio | vsd_margin_mv (mV) |
+|---|---|---|---|---|---|
+| tt | 3.749 | 1107.0 | -2.24 | 1.0262 | 25.5 |
+| ss | 3.539 | 973.9 | -2.09 | 1.0077 | 13.1 |
+| ff | 3.931 | 1265.2 | -2.45 | 1.0303 | 30.9 |
+| tt_cold | 2.928 | 1021.3 | -1.97 | 1.0051 | 8.8 |
+| tt_hot | 4.776 | 1181.7 | -2.83 | 1.0214 | 15.8 |
+
+The levels and each section's centre frequency of the same runs are given
+below.
+
+| corner | VCM (V) | VG1 (V) | VG2 (V) | 4 U_T (mV) | f0 of section 1 (Hz) | f0 of section 2 (Hz) |
+|---|---|---|---|---|---|---|
+| tt | 0.335 | 0.076 | 0.007 | 103.5 | 1092.9 | 1121.5 |
+| ss | 0.247 | 0.009 | 0.001 | 103.5 | 970.2 | 977.6 |
+| ff | 0.422 | 0.246 | 0.078 | 103.5 | 1246.7 | 1284.4 |
+| tt_cold | 0.236 | 0.005 | 0.000 | 87.3 | 1018.6 | 1023.8 |
+| tt_hot | 0.451 | 0.302 | 0.156 | 123.5 | 1169.4 | 1194.4 |
+
+supply_current, midband_gain, section_match and operating_point are met on
+the schematic at the five corners. The least V_SD margin is that of MB of
+section 2 at tt_cold (8.8 mV). Section 2 runs 0.5 to 3.0 % above section 1,
+because section 1's outputs carry the gates of section 2's M1 and, at most
+corners, section 2's MB sits at a higher V_SD and carries more current. The mismatch
+rows of the ac bench run at 30 samples at tt on the schematic, and every
+sample meets them (supply 3.531 to 4.123 nA, fc 1042.1 to 1207.3 Hz, K
+-2.276 to -2.209 dB).
 
 The centre frequency misses its 1250 Hz limit on the schematic at ff. The
 schematic carries no wiring capacitance, and the sizing centres fc after
