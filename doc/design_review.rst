@@ -107,7 +107,9 @@ The findings below are numbered as in the first review of the plan.
        strings of two 1/8 mirror units and the reference at 1/32 from four,
        32 um2 each.
      - in part: tests/sizing.test holds the choice at 32 um2 and a larger
-       one at 33 um2; centre_frequency_mc and make mc are not built yet
+       one at 33 um2, and centre_frequency_mc runs at 30 samples on the
+       shaper's schematic, met from 1042.1 to 1207.3 Hz at tt (signoff run
+       of 2026-12-23). make mc and the extracted shaper are not built yet
    * - R10
      - Pair offsets decay through two high-pass poles and need about four time
        constants, up to 2.8 ms at C1/C2 = 15.
@@ -161,7 +163,9 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - The port table gives PRE's rise at enable and its latest release,
        about 1.0 ms at C1/C2 near 10 and 0.3 ms near 14, and the startup
        bench runs at the earliest and the latest release.
-     - not built yet (port table, startup bench)
+     - in part: the shaper's port table (doc/shaper.md Section 1) gives
+       PRE's rise at enable; its latest release and the startup bench are
+       not built yet
    * - S3
      - VCM is charged by a quarter-current replica with no stated load. The
        case holds for 3 pF at 27 C, where VCM needs 3.5 to 4.6 ms, and not
@@ -171,7 +175,10 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - medium
      - The port table limits the VCM load to 1 pF, and the startup bench
        loads VCM with it and measures VCM settling within the 3 ms.
-     - not built yet (VCM replica, startup bench)
+     - in part: the shaper's port table limits the VCM load to 1 pF, and
+       with 1 pF VCM settles within 5 mV in 0.64 to 0.71 ms at the five
+       corners outside CI (doc/studies/start_pulldown.md, run of
+       2026-12-23); the startup bench is not built yet
 
 3 Findings of the device model step
 -----------------------------------

@@ -273,7 +273,9 @@ at its own current and V_SD, and gm from n at the leg current (design review E1)
   of those whose gain target needs C1/C2 of [husgen::sizing::rule ratio_max] or less, the one with the\
   largest least margin of V_SD over [husgen::sizing::rule limit_ut] U_T is kept. Margins within\
   [mv [husgen::sizing::rule margin_tie]] mV count as equal, and of two equal the one whose gain needs the\
-  lesser C1/C2 is kept, then the one of fewer units. M1 and M2 take an even count\
+  lesser C1/C2 is kept, then the one of fewer units. The gain's C1/C2 is taken\
+  at the I_B of the round before, so a choice whose capacitors can't meet the\
+  targets gives way to the next in this order. M1 and M2 take an even count\
   of units, which the tiler's common centroid needs.
 - Capacitors. C1/C2 follows from the gain target with the output conductance,\
   K = r / (r (gm2 + gds1 + gds2) / gm1 + 1 + gds1 / gm1) for r = C1/C2 (architecture\

@@ -123,9 +123,9 @@ proc husgen::netlist::write {sizes index folder} {
 # ------------------------------------------------------------------------------
 
 # PRE's rising edge couples onto the gate of the pull-down, which drags VB
-# from near VDD towards VSS. The sense string turns on once VB is well below
-# its operating point and its nfet mirror clears the kick node, so the kick
-# ends on VB itself and VB settles from below. The sense branch runs only
+# from near VDD towards VSS. The sense string, gated by VB, conducts once VDD
+# has risen well above the held VB, and its nfet mirror clears the kick node,
+# so the kick ends on VB itself and VB settles from below. The sense branch runs only
 # while PRE is high. The clamp's well is on PRE, so when PRE falls and pushes
 # the kick node below VSS no junction of the clamp is forward biased.
 proc husgen::netlist::start {sizes} {
@@ -190,8 +190,9 @@ proc husgen::netlist::shaper {sizes} {
 # The mirror reference: a diode string from VDD to IREF, or held, its drain
 # one M1 V_SG over VCM as section 1's MB sees it, set by a replica of M1 at
 # the reference's share of M1's strings (at least one) whose drain is IREF.
-# The shaper takes the diode, which spreads the leg current over the corners
-# no more than the held reference (doc/studies/mirror_reference.md).
+# The shaper takes the diode, which spreads the leg current less than the
+# held reference once ff_hot is counted, and draws less
+# (doc/studies/mirror_reference.md).
 proc husgen::netlist::reference {sizes {variant diode}} {
     set series [dict get $sizes ref_series]
     set parallel [dict get $sizes ref_parallel]

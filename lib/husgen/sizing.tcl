@@ -380,10 +380,7 @@ proc husgen::sizing::operating_point {model sizes vdd corner} {
     set share [husgen::sizes::reference_share $sizes $first]
     set limit [expr {[rule limit_ut] * [husgen::equations::thermal_voltage $temp]}]
 
-    # The reference is taken as a diode, though the shaper holds it at the
-    # V_SD of the first MB. Taken at that V_SD in the model, the legs carry
-    # 1.2 % more at tt and 4 % less at ff_hot, so the supply at the crossings
-    # is not underrated here.
+    # reference diode, with the ladder's feed taken at its current
     set reference [expr {$bias * $share}]
     set ref_device [husgen::model::unit_device $unit [dict get $sizes ref_series]]
     set vsg_ref [husgen::model::diode_vsg $model $corner $ref_device \

@@ -35,7 +35,7 @@ The sizing step chooses every size from specs/shaper_1khz.tcl (doc/sizing.md).
 The two sections are the same, and I_B is 0.801 nA at 27 C, following
 absolute temperature. The parts are built from the leaf cells as follows.
 
-| part | W/L (um) | built as |
+| part | W/L (um) or capacitance | built as |
 |---|---|---|
 | M1, each half of each section | 4/2 | 4 strings of 2 unit pfets |
 | M2, each half of each section | 3/2 | 3 strings of 2 unit pfets |
@@ -66,8 +66,11 @@ by W/L. The leg currents run 6 to 12 % under I_B at the five corners, and the
 sizing's model includes this error, because it takes each MB string's
 current at the diode's V_SG and MB's own V_SD. About 8 points of the error at
 tt come from the 4-unit stack of the reference against the 2-unit strings of
-MB, whose inner units sit above their VDD wells, and 1.3 to 1.6 points from
-the V_SD of the diode against that of MB.
+MB, and 1.3 to 1.6 points from the V_SD of the diode against that of MB. A
+string of more units carries more than its W/L gives against a shorter one,
+so 2 units carry 1.83 times what 4 carry at the same V_SG and V_SD of 0.13 V
+at tt, not twice (`ngspice -b doc/studies/string_stack.sp`, run of
+2026-12-23).
 
 A reference held at the V_SD of section 1's MB, by a replica of M1 from VCM
 at the reference's share of the leg current, was compared with the diode
@@ -94,13 +97,11 @@ Section 6.
 
 ## 4 Branch currents
 
-The supply current divides over the branches as below, at the operating
-point with PRE low (`tclsh doc/studies/shaper_branches.tcl`, run of
-2026-12-23, the size-check deck's operating point on the schematic). The
-pull-down's leakage leaves VB and is carried by the reference, so it is given
-but not added.
-
-The following table gives the current of each branch in nA.
+The following table gives the current of each branch at the operating point
+with PRE low (`tclsh doc/studies/shaper_branches.tcl`, run of 2026-12-23,
+the size-check deck's operating point on the schematic). The pull-down's
+leakage leaves VB and is carried by the reference, so it is given but not
+added.
 
 | branch (nA) | tt | ss | ff | tt_cold | tt_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -118,8 +119,8 @@ The following table gives the current of each branch in nA.
 | sum of the branches | 3.7454 | 3.5334 | 3.9248 | 2.9250 | 4.7732 | 5.0121 |
 | idd_na of the deck | 3.7491 | 3.5368 | 3.9284 | 2.9283 | 4.7760 | 5.0154 |
 
-The branches add up to 3 pA less than the supply current at every corner,
-which is the leakage of the devices that are not listed. At ss and tt_cold
+The branches add up to about 3 pA less than the supply current at every
+corner, which flows through devices that are not listed. At ss and tt_cold
 the ladder runs out of room, and the VG1 and VG2 branches carry only what
 their diodes pass across the level at VSS.
 

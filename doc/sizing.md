@@ -48,7 +48,7 @@ MB and the reference each have 32 um2 of gate, at least the 32 um2 of design rev
 Each step is a procedure of husgen::sizing and reads the device model at every corner. V_SG, gds/gm and the diode V_SG come from the drain sweeps of each string at its own current and V_SD, and gm from n at the leg current (design review E1).
 
 - Operating point. The reference sets VB as a diode would, and each MB carries the current that its string passes at VB and its own V_SD, so the mirror error is in every leg. The shaper holds the reference at the V_SD of section 1's MB instead, which the second simulation of Section 5 includes. The ladder levels sit one, two and three diode V_SG under VDD, each diode at the reference current, and a level that the diodes can't hold sits at VSS with the current of its diodes across VDD. The stack and the leg currents are solved in 4 passes. The supply current is both legs of each section, the reference, the ladder's copy of it and the three level branches.
-- Window. Every M1 and M2 of up to 8 strings of 1, 2, 3 units and every ladder diode of 1 to 6 mirror units is screened with the window of the 0.2 V sweeps at the five corners. The best 24 are judged on the full operating point, and of those whose gain target needs C1/C2 of 14 or less, the one with the largest least margin of V_SD over 4 U_T is kept. Margins within 1.0 mV count as equal, and of two equal the one whose gain needs the lesser C1/C2 is kept, then the one of fewer units. M1 and M2 take an even count of units, which the tiler's common centroid needs.
+- Window. Every M1 and M2 of up to 8 strings of 1, 2, 3 units and every ladder diode of 1 to 6 mirror units is screened with the window of the 0.2 V sweeps at the five corners. The best 24 are judged on the full operating point, and of those whose gain target needs C1/C2 of 14 or less, the one with the largest least margin of V_SD over 4 U_T is kept. Margins within 1.0 mV count as equal, and of two equal the one whose gain needs the lesser C1/C2 is kept, then the one of fewer units. The gain's C1/C2 is taken at the I_B of the round before, so a choice whose capacitors can't meet the targets gives way to the next in this order. M1 and M2 take an even count of units, which the tiler's common centroid needs.
 - Capacitors. C1/C2 follows from the gain target with the output conductance, K = r / (r (gm2 + gds1 + gds2) / gm1 + 1 + gds1 / gm1) for r = C1/C2 (architecture Section 2), at the worst corner. C2 is then taken from the fewest MiM units up, each with the least even C1 from that ratio whose gain meets the target at every corner and whose noise meets it at tt_hot, both after extraction. More capacitance only raises I_B, so a pair whose supply passes its target or whose window closes ends the search.
 - I_B. Eq. 11 with gm from n at the leg current puts f0 at the centre frequency with the capacitance that extraction adds, taken from the extracted section1 of C1 of 20 and C2 of 2 units: 13 fF per MiM unit on each capacitor and 20 fF more between the outputs, floating, and 5 fF per MiM unit of C1 at each M1 source and 60 fF at each output, to ground. I_B is then scaled so that the lowest and highest fc after extraction over the five corners sit equally far from the centre frequency.
 - Figures. fc, K, the centre frequency of each section and the input noise come from the nodal equations of each section with gm, gds and the capacitors (husgen::response). The noise is the drain noise of MB, M1 and M2 of each string, 2 q I_D times the factor that the kit's models give that string at 1 kHz (0.271 to 0.504 for strings of 2 to 4 units from -20 to 85 C, doc/studies/string_noise.tcl), integrated over the -3 dB band and divided by the midband gain. The MiM unit is taken at the capacitor class of each corner, as signoff runs it.
