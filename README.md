@@ -114,9 +114,10 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 341 s for `make check` (run
-of 2026-12-23, with the drain sweeps of every string, the sizing and its
-second simulation at five corners, and the sizing test's own model and runs
-at tt and tt_hot). Before the sizing step the same run took 208 s, and the
+empty HOME, held to 2 cores with taskset, took 319 s for `make check` (run
+of 2026-12-23, with the shaper top, its ac bench at the five corners and at
+30 mismatch samples on the schematic, the seven planted faults and the
+tests' own model and runs of the shaper at tt). Before the shaper top two
+such runs took 327 and 341 s. Before the sizing step it took 208 s, and the
 run of 2026-12-22, before the mirror unit and the ladder, 165 s.
 Before the device model step it took 89 s, and the leaf cells alone 73 s.
