@@ -14,14 +14,10 @@ lappend auto_path [file join $root lib]
 package require husgen
 
 if {$argc > 1} {
-    puts stderr "usage: tclsh doc/studies/mirror_reference.tcl ?SIZES?"
+    puts stderr "husgen: usage: tclsh doc/studies/mirror_reference.tcl ?SIZES?"
     exit 1
 }
 set source [expr {$argc ? [lindex $argv 0] : [file join $root build size shaper.tcl]}]
-if {![file isfile $source]} {
-    puts stderr "husgen: sizing file $source does not exist"
-    exit 1
-}
 
 if {[catch {husgen::sizes::load $source} fault]} {
     puts stderr $fault
@@ -172,17 +168,13 @@ foreach variant $pairs {
     lappend runs [list $variant tt]
 }
 
-set queues [lrepeat $jobs {}]
 set decks [dict create]
-set position 0
 foreach run $runs {
     lassign $run variant corner
     set path [file join $work decks ${variant}_$corner.sp]
-    husgen::write_text $path [deck $sizes $corner $variant]
-    dict set decks $run $path
-    lset queues [expr {$position % $jobs}] end+1 $path
-    incr position
+    dict set decks $run [husgen::write_text $path [deck $sizes $corner $variant]]
 }
+set queues [husgen::benches::deal [dict values $decks] $jobs]
 
 # A deck whose operating point fails still leaves its log, and its row is
 # listed as having no figures.

@@ -14,6 +14,9 @@ namespace eval husgen::benches {
 
     # Resistor and capacitor class of the corners that are not nominal
     variable rescaps {ss high ff low ss_cold high ff_hot low}
+
+    # 4 U_T at the temperature of the run, the V_SD limit of every string
+    variable limit_line {let limit_mv = 4e3 * 1.380649e-23 * (v(temp) + 273.15) / 1.602176634e-19}
 }
 
 # Reference current at 27 C, which is I_B scaled by the W/L of the reference
@@ -126,8 +129,8 @@ proc husgen::benches::ladder {sizes} {
 # 4 U_T at the temperature of the run. Each half's strings share their ends,
 # so the two halves give every string.
 proc husgen::benches::operating_point {index} {
-    set lines [list "let idd_na = -i(Vdd) * 1e9" \
-        "let limit_mv = 4e3 * 1.380649e-23 * (v(temp) + 273.15) / 1.602176634e-19" \
+    variable limit_line
+    set lines [list "let idd_na = -i(Vdd) * 1e9" $limit_line \
         "let vcm_v = v(vcm)" "let vg_v = v(vg$index)"]
     foreach {device high low} {mb vdd sp m1 sp out m2 out 0} {
         set name vsd_${device}_mv
@@ -270,7 +273,7 @@ proc husgen::benches::figures {deck output names} {
 }
 
 # ------------------------------------------------------------------------------
-# Size check of the shaper
+# ac bench and size check of the shaper
 # ------------------------------------------------------------------------------
 
 # Names of the figures the ac bench prints, in the order printed: the
@@ -323,6 +326,7 @@ proc husgen::benches::shaper_ac {sizes} {
     variable points_per_decade
     variable sweep_start
     variable sweep_stop
+    variable limit_line
     set indices [dict get $sizes sections]
     set current [format %.6g [shaper_reference $sizes]]
 
@@ -335,9 +339,7 @@ proc husgen::benches::shaper_ac {sizes} {
         "" ".control" "set num_threads=1" "op"]
 
     # operating point
-    lappend lines "let idd_na = -i(Vdd) * 1e9" \
-        "let limit_mv = 4e3 * 1.380649e-23 * (v(temp) + 273.15) / 1.602176634e-19" \
-        "let vcm_v = v(vcm)"
+    lappend lines "let idd_na = -i(Vdd) * 1e9" $limit_line "let vcm_v = v(vcm)"
     foreach index $indices {
         lappend lines "let vg${index}_v = v(xdut.vg$index)"
     }

@@ -674,7 +674,8 @@ proc husgen::sizing::least_of {points} {
 # needs no more C1/C2 than the start-up bound. Every candidate is screened
 # with the window of the model's 0.2 V sweeps, and the best of them are
 # judged on the full operating point with the gain ratio of gain_db. Returns
-# the choice with its least margin and gain ratio, and the shortlist.
+# the shortlist and, best first, those of it whose gain ratio is in bound
+# (the one of least ratio when none is).
 proc husgen::sizing::search_window {model sizes vdd gain corners} {
     variable widths
     variable lengths
@@ -728,9 +729,7 @@ proc husgen::sizing::search_window {model sizes vdd gain corners} {
     } else {
         set ranked [lrange [lsort -real -index 4 $shortlist] 0 0]
     }
-    set best [lindex $ranked 0]
-    return [dict create choice [lindex $best 2] least [lindex $best 3] ratio [lindex $best 4] \
-        ranked $ranked shortlist $shortlist]
+    return [dict create ranked $ranked shortlist $shortlist]
 }
 
 proc husgen::sizing::order_choices {one other} {
@@ -961,7 +960,7 @@ proc husgen::sizing::size {spec model} {
     set rounds {}
     for {set round 0} {$round < [rule rounds]} {incr round} {
         set search [search_window $model $sizes $vdd [dict get $spec targets gain_db] $five]
-        check_window $spec [dict get $search least]
+        check_window $spec [lindex [dict get $search ranked] 0 3]
 
         lassign [first_feasible $model $sizes $spec [dict get $search ranked]] choice least capacitors
         set sizes [dict get $capacitors sizes]
