@@ -71,7 +71,10 @@ proc husgen::model::check_corners {names} {
 proc husgen::model::devices {lengths ratios series {mirror {}}} {
     set devices [dict create]
     foreach l $lengths {
-        if {![string is double -strict $l] || $l < [rule l_min]} {
+        if {![string is double -strict $l]} {
+            error "husgen: L of '$l' is not a length in um"
+        }
+        if {$l < [rule l_min]} {
             error "husgen: L of $l um is under the [rule l_min] um minimum of pfet_01v8_lvt"
         }
         foreach ratio $ratios {
