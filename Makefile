@@ -11,8 +11,8 @@ SIZES    = build/size/shaper.tcl
 SECTIONS = 1
 JOBS    ?= $(shell nproc)
 
-LEAF_CELLS  = pfet_unit mirror_unit mim_unit
-GUARD_CELLS = pfet_unit mirror_unit
+LEAF_CELLS  = pfet_unit mirror_unit mim_unit nfet_unit precharge_switch
+GUARD_CELLS = pfet_unit mirror_unit nfet_unit precharge_switch
 
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
@@ -115,7 +115,8 @@ png: $(LEAF_GDS) layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+# The start-up tests run the bench on the sizes that the flow chose.
+test: $(SIZES)
 	tclsh tests/all.tcl
 
 signoff:

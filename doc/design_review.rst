@@ -26,7 +26,12 @@ The findings below are numbered as in the first review of the plan.
      - high
      - The startup bench adds a case with charge left on every floating
        capacitor. A fault that still passes stays in as a listed miss.
-     - not built yet (startup bench, precharge fault)
+     - the power-cycle cases of the startup bench (P2, P3) and the fault
+       precharge_gates_off, which ties every switch gate to VSS. On the
+       shaper's schematic it leaves 60 to 213 mV across a capacitor at
+       PRE's fall, so precharge_residual fails at the five corners, and
+       start_up fails at tt, ss and tt_cold (3.31 to 4.21 ms, doc/shaper.md
+       Section 7, run of 2026-12-23)
    * - R2
      - A circuit fault planted in the netlist writer alone fails LVS and leaves
        the extracted figures unchanged.
@@ -46,7 +51,7 @@ The findings below are numbered as in the first review of the plan.
      - The ac bench prints f0_ratio and the own binding row section_match holds
        it between 0.9 and 1.1.
      - section_match on the shaper's schematic, met at the five corners
-       (1.005 to 1.030), and the fault c1_section2_halved, caught by
+       (1.005 to 1.031), and the fault c1_section2_halved, caught by
        section_match with f0_ratio of 1.418 to 1.454 (signoff run of
        2026-12-23). The row is judged after extraction once the shaper is
        laid out
@@ -108,7 +113,7 @@ The findings below are numbered as in the first review of the plan.
        32 um2 each.
      - in part: tests/sizing.test holds the choice at 32 um2 and a larger
        one at 33 um2, and centre_frequency_mc runs at 30 samples on the
-       shaper's schematic, met from 1042.1 to 1207.3 Hz at tt (signoff run
+       shaper's schematic, met from 1031.1 to 1194.5 Hz at tt (signoff run
        of 2026-12-23). make mc and the extracted shaper are not built yet
    * - R10
      - Pair offsets decay through two high-pass poles and need about four time
@@ -118,8 +123,9 @@ The findings below are numbered as in the first review of the plan.
        the start-up time.
      - in part: the sizing refuses a gain target that needs C1/C2 over 14
        (tests/sizing.test, 14 taken and 14.01 refused, and a -1 dB target
-       refused) and chose C1/C2 = 10. M1 and M2 area is not counted in the
-       start-up time, and start_up_mc is not built yet
+       refused) and chose C1/C2 = 10. start_up_mc runs the startup bench at
+       30 samples at tt on the shaper's schematic, 0.639 to 2.449 ms (run of
+       2026-12-23). M1 and M2 area is not counted in the start-up time
    * - R11
      - Inside 8 nA the dynamic range comes to about 43 to 44 dB, under the
        45 dB stretch row.
@@ -130,10 +136,11 @@ The findings below are numbered as in the first review of the plan.
 2 Cases of the second review
 ----------------------------
 
-A second reading of the plan raised three start-up cases. Each was run as a
-short study on two plain sections at tt 27 C (tt 85 C for VCM) with ideal
-sources and, for case 2, ideal precharge switches. The figures and commands
-are in the start-up case study, doc/studies/startup_cases.md.
+A second reading of the plan raised three start-up cases. Each was first
+run as a short study on two plain sections with ideal sources. Those studies
+are retired, because the startup bench of the shaper (doc/shaper.md
+Section 7) runs every case on the shaper itself, with its mirror, ladder,
+start pull-down and precharge switches.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +161,10 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - The residual case of the startup bench uses the largest overload
        residual found by simulation, at least 150 mV on every capacitor in
        the slowest sign, and the 3 ms limit stays.
-     - not built yet (startup bench, precharge fault)
+     - the power cycle with the input railed replaced the applied residual
+       (P3). It leaves 60 to 213 mV across a capacitor when the switches are
+       dead, and start_up and precharge_residual fail under the fault
+       precharge_gates_off (doc/shaper.md Section 7, run of 2026-12-23)
    * - S2
      - PRE has no timing, and the pair offsets start to decay only at its
        release. The case holds in part: with 18 mV per section a 1 ms PRE
@@ -163,9 +173,11 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - The port table gives PRE's rise at enable and its latest release,
        about 1.0 ms at C1/C2 near 10 and 0.3 ms near 14, and the startup
        bench runs at the earliest and the latest release.
-     - in part: the shaper's port table (doc/shaper.md Section 1) gives
-       PRE's rise at enable; its latest release and the startup bench are
-       not built yet
+     - the port table (doc/shaper.md Section 1) gives PRE's rise at enable
+       and its fall 0.06 to 0.5 ms after it. The latest release was found
+       with the startup bench, where 0.5 ms leaves 0.49 ms at ss on the
+       schematic (doc/studies/pre_release.tcl, run of 2026-12-23), and the
+       bench runs both releases at the five corners in CI
    * - S3
      - VCM is charged by a quarter-current replica with no stated load. The
        case holds for 3 pF at 27 C, where VCM needs 3.5 to 4.6 ms, and not
@@ -175,10 +187,10 @@ are in the start-up case study, doc/studies/startup_cases.md.
      - medium
      - The port table limits the VCM load to 1 pF, and the startup bench
        loads VCM with it and measures VCM settling within the 3 ms.
-     - in part: the shaper's port table limits the VCM load to 1 pF, and
-       with 1 pF VCM settles within 5 mV in 0.64 to 0.71 ms at the five
-       corners outside CI (doc/studies/start_pulldown.md, run of
-       2026-12-23); the startup bench is not built yet
+     - the port table limits the VCM load to 1 pF, and the startup bench
+       loads VCM with 1 pF in every case. The early release, before VCM has
+       settled, takes 0.22 to 0.35 ms at the five corners (run of
+       2026-12-23)
 
 3 Findings of the device model step
 -----------------------------------
@@ -297,13 +309,20 @@ in the section report (doc/section.md).
        rising edge of PRE. The kick couples PRE's edge onto an nfet_01v8
        on VB and ends on VB itself through a sense mirror, so no START port
        is needed (doc/shaper.md Section 5).
-     - in part: outside CI, VB is within 1 mV in 0.41 to 0.43 ms and VB,
-       VG1, VG2 and VCM with 1 pF within their bands in 0.64 to 0.71 ms at
-       the five corners, against 0.76 to 1.81 ms without the kick, and a
-       16.3 mV offset at ss and tt_cold settles in 1.53 and 1.41 ms against
-       2.90 and 2.98 ms (doc/studies/start_pulldown.md, run of
+     - the startup bench of the shaper, with the pull-down, at the five
+       corners and 30 samples in CI (start_up met on the schematic, 2.05 to
+       2.51 ms, doc/shaper.md Section 7). Outside CI, VB is within 1 mV in
+       0.41 to 0.43 ms and VB, VG1, VG2 and VCM with 1 pF within their
+       bands in 0.64 to 0.71 ms at the five corners, against 0.76 to
+       1.81 ms without the kick (doc/studies/start_pulldown.md, run of
        2026-12-23). The negative swing of the kick node when PRE falls
-       (-0.39 to -0.70 V) is open, and the startup bench is not built yet
+       (-0.39 to -0.70 V before) was mended: Xcouple drives a node of its
+       own, edge, which reaches the kick node through a unit pfet (Xpass,
+       gate on VSS, well on PRE) that turns off when PRE falls, Xclamp
+       sits on edge, and a 2 x 2 um MiM (Xhold) from the kick node to VSS
+       divides the coupling that is left. The kick node now stays at
+       -0.051 to -0.082 V at the five corners and both crossings, and edge,
+       which takes the swing, holds no n+ diffusion (same study)
    * - L2
      - Built from 1/1 units the ladder raises the device count from 176 to
        420 and doubles the time of a transient, and the operating point
@@ -327,14 +346,15 @@ in the section report (doc/section.md).
        stretch row.
      - low
      - The long mirror unit, and a precharge replica that takes its levels
-       from the main ladder.
+       from the main ladder. The replica was later replaced by equalizing
+       switches (Section 6).
      - in part: signoff reports 40.869 um2 for the mirror unit against
        17.909 um2 for the unit pfet, so MB of a section takes 327 um2 of
        units where 32 unit pfets take 573 um2, and the 16 mirror units of
        the ladder take 654 um2 where 128 unit pfets would take 2292 um2.
        section1 of the sizes the sizing chose is 8305 um2 with 22 MiM
-       units (run of 2026-12-23). The precharge replica and the area row
-       are not built yet
+       units (run of 2026-12-23). The replica is not built, because the
+       equalizing switches replaced it. The area row is not built yet
    * - L4
      - At the ff 85 C crossing the study draws 26 % more than the count of
        the supply budget, because the reference diode sits at a V_SD of
@@ -358,3 +378,56 @@ in the section report (doc/section.md).
        against 5.128 nA). About 8 points of the error at tt come from the
        4-unit stack of the reference against the 2-unit strings of MB,
        which the sizing's model includes
+
+6 Findings of the fourth review
+-------------------------------
+
+The precharge replica was replaced by one nfet_01v8 switch across each C1
+and each C2 that shorts its plates while PRE is high. Shorting the plates
+gives the same differential as the replica did (none), leaves the common
+mode at the circuit's own operating point, and takes four switches instead
+of a replica and its ladder, so the cases of L3 about the replica no longer
+apply. The reading of that change raised the cases below, on how start-up
+is measured and how the precharge fault is made to fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Settling judged against the last sample of a 4 ms run passed a
+       tt -20 C case that settles in 3.06 ms, and a case still 30 mV away.
+     - high
+     - Each case takes its final value from an operating point with PRE
+       low, and a run whose differential output moves by more than 0.1 mV
+       over its last millisecond fails.
+     - the startup bench's measurement (husgen::benches::settle_lines),
+       tested on traces just past and inside each band and on a slow tail
+       refused for its drift (tests/startup.test), and re-measured from
+       the raw vectors by tools/remeasure.py (tests/remeasure.test)
+   * - P2
+     - Whether a dead precharge is caught depends on how the railed input
+       is applied and on the corner; at tt 85 C the start-up time alone
+       passes.
+     - high
+     - The power cycle rails INP and INN at VCM plus and minus 0.3 V, and
+       the own binding row precharge_residual holds the largest
+       differential across any C1 or C2 at PRE's fall to 1 mV.
+     - precharge_residual at the five corners, met on the schematic with
+       at most 4.2e-5 mV, and the fault precharge_gates_off, caught by it
+       at every corner with 60 to 213 mV (doc/shaper.md Section 7, run of
+       2026-12-23)
+   * - P3
+     - A residual applied by .ic before enable is not what a power-down
+       leaves.
+     - medium
+     - The residual case is the power cycle itself: the operating point
+       with the input railed, VDD down in 10 us, 0.1 ms off and up again,
+       with the off time in the datasheet.
+     - the cycle_early and cycle_late cases of the startup bench, and the
+       port notes of doc/shaper.md Section 1

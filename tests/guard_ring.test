@@ -59,9 +59,64 @@ test guard-nested-inner-bare "a poorly contacted unit ring inside a good ring fa
     guard [file join $cases nested_inner_bare.mag]
 } -returnCodes error -match glob -result "*FAIL nested_inner_bare: * has 0.020 um of ring farther than 0.45 um*"
 
-test guard-no-pfet "a layout with no pfet fails" -body {
+test guard-no-transistor "a layout with no pfet or nfet fails" -body {
     guard [file join $root cells mim_unit.mag]
-} -returnCodes error -match glob -result "*FAIL mim_unit: no pfet found*"
+} -returnCodes error -match glob -result "*FAIL mim_unit: no pfet or nfet found*"
+
+# ------------------------------------------------------------------------------
+# nfets in p-tap rings
+# ------------------------------------------------------------------------------
+
+test guard-nfet-unit "the unit nfet passes" -body {
+    guard [file join $root cells nfet_unit.mag]
+} -result "guard_ring: PASS nfet_unit: 1 nfet in closed, contacted p-tap rings"
+
+test guard-switch "the precharge switch passes" -body {
+    guard [file join $root cells precharge_switch.mag]
+} -result "guard_ring: PASS precharge_switch: 1 nfet in closed, contacted p-tap rings"
+
+test guard-nfet-deleted "an nfet whose p-tap ring is deleted fails" -body {
+    guard [file join $cases nfet_no_ring.mag]
+} -returnCodes error -match glob -result "*FAIL nfet_no_ring: nfet at (0.000, 0.000) um has no closed p-tap ring*"
+
+test guard-nfet-gap "a p-tap ring with a 0.2 um gap in its tap fails" -body {
+    guard [file join $cases nfet_ring_gap.mag]
+} -returnCodes error -match glob -result "*FAIL nfet_ring_gap: nfet at (0.000, 0.000) um has no closed p-tap ring*"
+
+test guard-nfet-ntap "an nfet in a ring of n-tap fails" -body {
+    guard [file join $cases nfet_ntap_ring.mag]
+} -returnCodes error -match glob -result "*FAIL nfet_ntap_ring: nfet at (0.000, 0.000) um has no closed p-tap ring*"
+
+test guard-nfet-contact-gap-over "p-tap licons 0.92 um apart fail" -body {
+    guard [file join $cases nfet_contact_gap_092.mag]
+} -returnCodes error -match glob -result "*FAIL nfet_contact_gap_092: nfet at * has 0.020 um of ring farther than 0.45 um from a tap contact*"
+
+test guard-nfet-contact-gap-under "p-tap licons 0.88 um apart pass" -body {
+    guard [file join $cases nfet_contact_gap_088.mag]
+} -match glob -result "guard_ring: PASS nfet_contact_gap_088: 1 nfet*"
+
+test guard-nfet-nested-outer-bare "a good nfet ring inside a poorly contacted p-tap ring passes" -body {
+    guard [file join $cases nfet_nested_outer_bare.mag]
+} -match glob -result "guard_ring: PASS nfet_nested_outer_bare: 1 nfet*"
+
+test guard-nfet-nested-inner-bare "a poorly contacted nfet ring inside a good p-tap ring fails" -body {
+    guard [file join $cases nfet_nested_inner_bare.mag]
+} -returnCodes error -match glob -result "*FAIL nfet_nested_inner_bare: nfet * has 0.020 um of ring farther than 0.45 um*"
+
+# One kind ringed beside the other bare, in both orders
+test guard-mixed-bare-nfet "a bare nfet beside a ringed pfet fails" -body {
+    guard [file join $cases mixed_bare_nfet.mag]
+} -returnCodes error -match glob -result "*FAIL mixed_bare_nfet: nfet at (7.000, 0.000) um has no closed p-tap ring*"
+
+test guard-mixed-bare-pfet "a bare pfet beside a ringed nfet fails" -body {
+    catch {guard [file join $cases mixed_bare_pfet.mag]} message
+    list [string match "*FAIL mixed_bare_pfet: pfet at (7.000, 0.000) um has no closed n-tap ring in its own n-well*" $message] \
+        [string match "*nfet*" $message]
+} -result {1 0}
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
 
 test guard-missing "a missing GDS fails" -body {
     husgen::cells::guard [file join $work nothere.gds]

@@ -77,9 +77,55 @@ proc row_cells {values bias} {
 # 98.6 um, so they share one. Plain MB strings of 16 units are 87.4 um each
 # beside pair rows of 24.6 um, so each takes its own.
 test layout-mb-shared-row "MB strings share a row only where that comes nearer the pair rows" -body {
-    list [lrange [row_cells [husgen::sizes::section $ladder 1] mirror_unit] 0 2] \
-        [lrange [row_cells [husgen::sizes::section $plain 1] pfet_unit] 0 5]
+    list [lrange [row_cells [husgen::sizes::section $ladder 1] mirror_unit] 1 3] \
+        [lrange [row_cells [husgen::sizes::section $plain 1] pfet_unit] 1 6]
 } -result {{{mirror_unit 8} {pfet_unit 16} {pfet_unit 16}} {{pfet_unit 16} {pfet_unit 16} {pfet_unit 16} {pfet_unit 16} {pfet_unit 4} {pfet_unit 4}}}
+
+test layout-switch-row "the bottom row holds the two precharge switches on their nets" -body {
+    set row [lindex [dict get [husgen::layout::plan [husgen::sizes::section $ladder 1] mirror_unit] rows] 0]
+    list [dict get $row kind] [dict get $row cell] [lmap unit [dict get $row units] {
+        list [dict get $unit device] [dict get $unit nets]
+    }]
+} -result {nfet precharge_switch {{pre1 {D spp G PRE S spn B VSS}} {pre2 {D OUTP G PRE S OUTN B VSS}}}}
+
+# The netlist writer's table sets the switches' nets, so a change to it
+# reaches the layout too.
+test layout-switch-table "the switch row follows the netlist writer's switch table" -setup {
+    set saved $husgen::netlist::switches
+    set husgen::netlist::switches {pre1 {spp spn VSS VSS} pre2 {OUTP OUTN VSS VSS}}
+} -body {
+    set row [lindex [dict get [husgen::layout::plan [husgen::sizes::section $plain 1] pfet_unit] rows] 0]
+    lmap unit [dict get $row units] {dict get $unit nets G}
+} -cleanup {
+    set husgen::netlist::switches $saved
+} -result {VSS VSS}
+
+test layout-unused-port "a port that no unit uses is still labelled on its bus" -setup {
+    set saved $husgen::netlist::switches
+    set husgen::netlist::switches {pre1 {spp spn VSS VSS} pre2 {OUTP OUTN VSS VSS}}
+} -body {
+    set text [husgen::layout::script $plain 1 [file join $root cells]]
+    list [regexp -line {^label PRE center metal2$} $text] [regexp -line {^port make 7$} $text]
+} -cleanup {
+    set husgen::netlist::switches $saved
+} -result {1 1}
+
+# The switch row starts at the left edge of the widest pfet row, so the
+# tracks of the plates stay short.
+test layout-switch-left "the switch row starts at the left edge of the pfet rows" -body {
+    set switch $husgen::layout::switch
+    set pfet $husgen::layout::pfet
+    set edges {}
+    foreach {sizes bias} [list $plain pfet_unit $ladder mirror_unit] {
+        set rows [dict get [husgen::layout::plan [husgen::sizes::section $sizes 1] $bias] rows]
+        set switch_edge [expr {[dict get [lindex [dict get [lindex $rows 0] units] 0] x] + [dict get $switch left]}]
+        set pfet_edge [tcl::mathfunc::min {*}[lmap row [lrange $rows 1 end] {
+            expr {[dict get $row kind] eq "pfet" ? [dict get [lindex [dict get $row units] 0] x] + [dict get $pfet left] : [continue]}
+        }]]
+        lappend edges [expr {abs($switch_edge - $pfet_edge) < 1e-6}]
+    }
+    set edges
+} -result {1 1}
 
 test layout-m2-gate "M2 units take their gate from VG" -body {
     set gates {}
@@ -145,13 +191,21 @@ test layout-written "the plain section is tiled clean of Magic DRC errors" -body
     lmap file $written {file tail $file}
 } -result {section1.tcl section1.mag section1.gds}
 
-test layout-units-placed "the tiled section uses 72 unit pfets and 22 MiM units" -body {
+test layout-units-placed "the tiled section uses 72 unit pfets, 22 MiM units and 2 switches" -body {
     set handle [open [file join $work plain section1.mag]]
     set text [read $handle]
     close $handle
     list [regexp -all -line {^use pfet_unit } $text] [regexp -all -line {^use mim_unit } $text] \
+        [regexp -all -line {^use precharge_switch } $text] \
         [string match "*string GENERATOR lib/husgen/layout.tcl*" $text]
-} -result {72 22 1}
+} -result {72 22 2 1}
+
+test layout-ports "the section's ports are labelled in the netlist's order" -body {
+    set text [read_text [file join $work plain section1.mag]]
+    lmap {- name number} [regexp -all -inline -line {^rlabel metal2 .* (\S+)\nport (\d+) } $text] {
+        list $number $name
+    }
+} -result {{1 INP} {2 INN} {3 OUTP} {4 OUTN} {5 VG} {6 VB} {7 PRE} {8 VDD} {9 VSS}}
 
 test layout-other-counts "a section of other counts is tiled clean of Magic DRC errors" -body {
     set sizes [husgen::sizes::load [file join $cases two_sections.tcl]]
@@ -163,16 +217,17 @@ test layout-ladder-written "the ladder section is tiled clean of Magic DRC error
     set written [husgen::layout::write $ladder 1 [file join $work ladder]]
     set text [read_text [file join $work ladder section1.mag]]
     list [lmap file $written {file tail $file}] [regexp -all -line {^use pfet_unit } $text] \
-        [regexp -all -line {^use mirror_unit } $text] [regexp -all -line {^use mim_unit } $text]
-} -result {{section1.tcl section1.mag section1.gds} 32 8 30}
+        [regexp -all -line {^use mirror_unit } $text] [regexp -all -line {^use mim_unit } $text] \
+        [regexp -all -line {^use precharge_switch } $text]
+} -result {{section1.tcl section1.mag section1.gds} 32 8 30 2}
 
-test layout-ladder-guard "every pfet of the ladder section sits in its ring" -body {
+test layout-ladder-guard "every transistor of the ladder section sits in its ring" -body {
     husgen::cells::guard [file join $work ladder section1.gds]
-} -result "guard_ring: PASS section1: 40 pfet in closed, contacted n-tap rings"
+} -result "guard_ring: PASS section1: 40 pfet in closed, contacted n-tap rings, 2 nfet in closed, contacted p-tap rings"
 
-test layout-guard "every pfet of the tiled section sits in its ring" -body {
+test layout-guard "every transistor of the tiled section sits in its ring" -body {
     husgen::cells::guard [file join $work plain section1.gds]
-} -result "guard_ring: PASS section1: 72 pfet in closed, contacted n-tap rings"
+} -result "guard_ring: PASS section1: 72 pfet in closed, contacted n-tap rings, 2 nfet in closed, contacted p-tap rings"
 
 test layout-bad-sizing "a garbled sizing file fails with one line and writes nothing" -body {
     set folder [file join $work garbled]

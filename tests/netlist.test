@@ -77,8 +77,13 @@ test netlist-per-section "a second section with other counts is written with its
     set one [husgen::netlist::section $sizes 1]
     set two [husgen::netlist::section $sizes 2]
     list [instances $one pfet_unit] [instances $two pfet_unit] [instances $two mim_unit] \
-        [string match "*.subckt section2 INP INN OUTP OUTN VG VB VDD VSS*" $two]
+        [string match "*.subckt section2 INP INN OUTP OUTN VG VB PRE VDD VSS*" $two]
 } -result {72 76 14 1}
+
+# Each switch shorts the plates of one capacitor, gate on PRE and bulk on VSS.
+test netlist-switches "every section has a switch across C1 and one across C2" -body {
+    regexp -all -inline -line {^\S+ .* precharge_switch$} [husgen::netlist::section $ladder 2]
+} -result {{Xpre1 spp PRE spn VSS precharge_switch} {Xpre2 OUTP PRE OUTN VSS precharge_switch}}
 
 test netlist-written "the command writes section1.spice" -body {
     lassign [netlist_run [file join $root specs section_plain.tcl] 1] code output files
@@ -172,7 +177,7 @@ test netlist-shaper-ports "the shaper's ports, title and writer line" -body {
 
 test netlist-shaper-cascade "section 1 drives section 2, each on its own level and VB on IREF" -body {
     regexp -all -inline -line {^Xsection.*$} [husgen::netlist::shaper $ladder]
-} -result {{Xsection1 INP INN out1p out1n vg1 IREF VDD VSS section1} {Xsection2 out1p out1n OUTP OUTN vg2 IREF VDD VSS section2}}
+} -result {{Xsection1 INP INN out1p out1n vg1 IREF PRE VDD VSS section1} {Xsection2 out1p out1n OUTP OUTN vg2 IREF PRE VDD VSS section2}}
 
 test netlist-shaper-ladder "one ladder sets VCM and every section's level from IREF" -body {
     regexp -all -inline -line {^X\S+ .* ladder$} [husgen::netlist::shaper $ladder]
@@ -247,7 +252,7 @@ test netlist-shaper-three "a third section takes its input from the second's inn
     set text [husgen::netlist::shaper $sizes]
     list {*}[regexp -all -inline -line {^Xsection.*$} $text] \
         {*}[regexp -all -inline -line {^Xladder .*$} $text]
-} -result {{Xsection1 INP INN out1p out1n vg1 IREF VDD VSS section1} {Xsection2 out1p out1n out2p out2n vg2 IREF VDD VSS section2} {Xsection3 out2p out2n OUTP OUTN vg3 IREF VDD VSS section3} {Xladder VCM vg1 vg2 vg3 IREF VDD VSS ladder}}
+} -result {{Xsection1 INP INN out1p out1n vg1 IREF PRE VDD VSS section1} {Xsection2 out1p out1n out2p out2n vg2 IREF PRE VDD VSS section2} {Xsection3 out2p out2n OUTP OUTN vg3 IREF PRE VDD VSS section3} {Xladder VCM vg1 vg2 vg3 IREF VDD VSS ladder}}
 
 test netlist-shaper-nets "the nets on each section's inputs and outputs" -body {
     lmap index {1 2} {husgen::netlist::shaper_nets $ladder $index}
@@ -290,7 +295,7 @@ test netlist-start-ports "the start pull-down's ports, title and writer line" -b
 
 test netlist-start-devices "every device of the start pull-down in order" -body {
     regexp -all -inline -line {^X.*$} $start
-} -result {{Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {Xpull VB kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xsense_1_01 sense_top VB VDD VDD mirror_unit} {Xenable sense_top PRE sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xdiode sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclear kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58}}
+} -result {{Xcouple PRE edge sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {Xpass kick VSS edge PRE pfet_unit} {Xhold kick VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2} {Xpull VB kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xsense_1_01 sense_top VB VDD VDD mirror_unit} {Xenable sense_top PRE sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xdiode sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclear kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42} {Xclamp VSS edge edge PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58}}
 
 # The kit's layouts put 0.29 um of diffusion beside the gate, so each kit
 # transistor's ad and as are W x 0.29 and pd and ps are 2 (W + 0.29).
@@ -312,17 +317,39 @@ test netlist-start-diffusion "the diffusion of every kit transistor follows its 
     return $result
 } -result {1 1 1 1 1}
 
-test netlist-start-clamp-well "the clamp's well is on PRE, not on a supply" -body {
-    lmap line [regexp -all -inline -line {^X\S+ .* sky130_fd_pr__pfet_01v8_lvt .*$} $start] {
+test netlist-start-clamp-well "the clamp and the pass unit have their wells on PRE, not on a supply" -body {
+    lmap line [regexp -all -inline -line {^X(?:clamp|pass) .*$} $start] {
         lrange [split $line] 0 4
     }
-} -result {{Xclamp VSS kick kick PRE}}
+} -result {{Xpass kick VSS edge PRE} {Xclamp VSS edge edge PRE}}
 
-# One 1/8 mirror unit is the sense string.
+# PRE's fall takes edge below VSS, so no n+ diffusion may sit on it: every
+# device on edge is a MiM plate or a pfet whose well is PRE.
+test netlist-start-edge "edge holds MiM plates and pfets with wells on PRE only" -body {
+    set result {}
+    foreach line [regexp -all -inline -line {^X\S+ .*\medge\M.*$} $start] {
+        set fields [split $line]
+        set cell [lindex [lsearch -all -inline -not $fields *=*] end]
+        switch -glob -- $cell {
+            *cap_mim* {lappend result [list [lindex $fields 0] mim]}
+            *pfet*    {lappend result [list [lindex $fields 0] well [lindex $fields 4]]}
+            default   {lappend result [list [lindex $fields 0] $cell]}
+        }
+    }
+    return $result
+} -result {{Xcouple mim} {Xpass well PRE} {Xclamp well PRE}}
+
+test netlist-start-one-way "the pass unit joins edge to the kick node, gate on VSS, and Xhold loads the kick node" -body {
+    list [regexp -line {^Xpass kick VSS edge PRE pfet_unit$} $start] \
+        [regexp -line {^Xhold kick VSS sky130_fd_pr__cap_mim_m3_1 } $start] \
+        [regexp -all -line {^Xcouple PRE kick } $start]
+} -result {1 1 0}
+
+# One 1/8 mirror unit is the sense string, and one unit pfet the pass.
 test netlist-start-sense "the VB sense is one mirror unit from VDD to sense_top, gate on VB" -body {
     set lines [regexp -all -inline -line {^X\S+ .* (?:pfet|mirror|nfet)_unit$} $start]
     list [llength $lines] [regexp -line {^Xsense_1_01 sense_top VB VDD VDD mirror_unit$} $start]
-} -result {1 1}
+} -result {2 1}
 
 test netlist-start-no-multiplier "no start instance carries m=" -body {
     regexp -nocase {\sm\s*=} $start
@@ -360,7 +387,7 @@ test netlist-file-closed "every cell placed in the shaper file is defined or a l
         lappend placed [lindex [lsearch -all -inline -not [split $line] *=*] end]
     }
     lsearch -all -inline -not -regexp [lsort -unique $placed] \
-        "^([join $defined |]|pfet_unit|mirror_unit|nfet_unit|mim_unit|sky130_fd_pr__\\S+)\$"
+        "^([join $defined |]|pfet_unit|mirror_unit|nfet_unit|mim_unit|precharge_switch|sky130_fd_pr__\\S+)\$"
 } -result {}
 
 test netlist-file-no-multiplier "no instance of the shaper file carries m=" -body {

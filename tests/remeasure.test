@@ -1,5 +1,5 @@
 # ==============================================================================
-# remeasure.test    Second weak-inversion fit against the model's own
+# remeasure.test    Second weak-inversion fit and start-up measurements
 # ==============================================================================
 
 package require tcltest 2.5
@@ -297,5 +297,407 @@ test remeasure-steep-high "the steep line over the shallow one is picked" -body 
     set run [figures [remeasure fit $path i(vd1) 1 27]]
     list [close_to [dict get $run n] 1.3 1e-5] [close_to [dict get $run id0] 3.16228e-11 1e-5]
 } -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Start-up helpers
+# ------------------------------------------------------------------------------
+
+set startup_cases [file join $root tests cases startup]
+set enable        [husgen::benches::enable_time]
+
+# Writes an ngspice wrdata file of columns names (time first) and rows, laid
+# out as the startup bench writes it with wr_singlescale and wr_vecnames.
+proc write_data {name names rows} {
+    set lines [list [join [lmap column $names {format %-15s $column}] " "]]
+    foreach row $rows {
+        lappend lines " [join [lmap value $row {format %.8e $value}] "  "] "
+    }
+    return [husgen::write_text [file join $::work $name.txt] [join $lines \n]\n]
+}
+
+# The figures of a remeasure run as a dict, or the run itself when it failed
+# or printed a line that is not "name = value".
+proc printed {run} {
+    if {[dict get $run exit] != 0} {
+        return $run
+    }
+    set result [dict create]
+    foreach line [split [dict get $run out] \n] {
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            return $run
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# The sizes that husgen size writes in the make flow.
+proc shaper_sizes {} {
+    return [husgen::sizes::load [file join $::root build size shaper.tcl]]
+}
+
+# Names of the figures the startup bench prints for sizes, in the order printed.
+proc startup_figures {sizes} {
+    set names {}
+    foreach {name cycle - - -} $husgen::benches::startup_cases {
+        lappend names ${name}_vd_op_v ${name}_vc_op_v settle_${name}_ms
+        if {$cycle} {
+            foreach {probe -} [husgen::benches::capacitor_probes $sizes] {
+                lappend names ${name}_${probe}_mv
+            }
+        }
+    }
+    return [list {*}$names t_settle_ms precharge_residual_mv]
+}
+
+# The plates of every C1 and C2, which the run with the switches tied off
+# writes beside the bench's own columns.
+set plates {
+    c1s1 {v(xdut.xsection1.spp) v(xdut.xsection1.spn)}
+    c2s1 {v(xdut.out1p) v(xdut.out1n)}
+    c1s2 {v(xdut.xsection2.spp) v(xdut.xsection2.spn)}
+    c2s2 {v(outp) v(outn)}
+}
+
+# The standalone startup deck of the shaper at tt, run once a variant: as
+# written (working), or with every precharge gate tied to VSS (off), which
+# also writes the plate voltages of each power-cycle case. Returns a dict of
+# the folder, the printed figures and the error lines of the run. The tests
+# share one interpreter under all.tcl, so the cache has a name of its own and
+# is cleared here.
+unset -nocomplain remeasure_startup
+proc startup_run {variant} {
+    global remeasure_startup
+    if {[info exists remeasure_startup($variant)]} {
+        return $remeasure_startup($variant)
+    }
+    set sizes [shaper_sizes]
+    set text [husgen::benches::startup_check $sizes tt 0.6]
+    if {$variant eq "off"} {
+        foreach {net} {spn OUTN} {
+            set switch " PRE $net VSS precharge_switch"
+            if {[string first $switch $text] < 0} {
+                error "the startup deck has no precharge switch '$switch'"
+            }
+            set text [string map [list $switch " VSS $net VSS precharge_switch"] $text]
+        }
+        set nodes [join [concat {*}[dict values $::plates]]]
+        if {![regsub -all -line {^( *)wrdata startup_(cycle_\w+)\.txt .*$} $text \
+                "&\n\\1wrdata plates_\\2.txt $nodes" text]} {
+            error "the startup deck writes no power-cycle case"
+        }
+    }
+    set folder [file join $::work startup_$variant]
+    set deck [husgen::write_text [file join $folder startup_$variant.sp] $text]
+    set output [husgen::run $folder {} [list ngspice -b [file tail $deck]]]
+    set remeasure_startup($variant) [dict create folder $folder \
+        figures [husgen::benches::figures $deck $output [startup_figures $sizes]] \
+        errors [regexp -all -inline -line {^.*[Ee]rror.*$} $output]]
+    return $remeasure_startup($variant)
+}
+
+# Every case of a run re-measured from its wrdata file, as a dict of case and
+# {settle_ms residual}, the residual being the dict of remeasure residual at
+# PRE's fall for a power cycle and empty otherwise.
+proc startup_remeasured {variant} {
+    set run [startup_run $variant]
+    set result [dict create]
+    foreach {name cycle release - -} $husgen::benches::startup_cases {
+        set data [file join [dict get $run folder] startup_$name.txt]
+        set finals [lmap figure [list ${name}_vd_op_v ${name}_vc_op_v] {
+            dict get $run figures $figure
+        }]
+        set settle [printed [remeasure settle $data {*}$finals $::enable]]
+        if {![dict exists $settle settle_ms]} {
+            error "remeasure settle of $name: $settle"
+        }
+        set residual {}
+        if {$cycle} {
+            set residual [printed [remeasure residual $data [husgen::benches::release_time $release]]]
+            if {![dict exists $residual residual_mv]} {
+                error "remeasure residual of $name: $residual"
+            }
+        }
+        dict set result $name [list [dict get $settle settle_ms] $residual]
+    }
+    return $result
+}
+
+proc greatest {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# The value of column at time in a wrdata file, linear between the samples on
+# either side.
+proc column_at {path column time} {
+    set lines [split [string trim [read_text $path]] \n]
+    set position [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $column]
+    if {$position < 0} {
+        error "$path has no column $column"
+    }
+    set before {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        set here [lindex $row 0]
+        set value [lindex $row $position]
+        if {$here >= $time && [llength $before]} {
+            lassign $before then earlier
+            return [expr {$earlier + ($value - $earlier) * ($time - $then) / ($here - $then)}]
+        }
+        set before [list $here $value]
+    }
+    error "$path ends before $time s"
+}
+
+# ------------------------------------------------------------------------------
+# Start-up measurement limits
+# ------------------------------------------------------------------------------
+
+# vd 5 mV off until 1 ms, off by vd_deviation (V) from 1.1 to 2 ms, then by
+# tail from 2.1 to 3.5 ms and at its final value of 2 mV at the end, 4 ms.
+# vc at 0.3 V, but off by vc_deviation from 1.1 to 2 ms. Enable at 0.1 ms.
+proc settle_data {name vd_deviation vc_deviation {tail 0}} {
+    set rows {}
+    foreach {time vd vc} [list 0 5e-3 0 1e-3 5e-3 0 1.1e-3 $vd_deviation $vc_deviation \
+            2e-3 $vd_deviation $vc_deviation 2.1e-3 $tail 0 3.5e-3 $tail 0 4e-3 0 0] {
+        lappend rows [list $time [expr {2e-3 + $vd}] [expr {0.3 + $vc}]]
+    }
+    return [write_data $name {time vd vc} $rows]
+}
+
+foreach {name vd vc settle} {
+    vd-past     -1.001e-3  0          1.9
+    vd-inside   -0.999e-3  0          0.9
+    vc-past     0          5.005e-3   1.9
+    vc-inside   0          -4.995e-3  0.9
+} {
+    test remeasure-settle-$name "settle ends at $settle ms ($name its band)" -body {
+        set run [printed [remeasure settle [settle_data $name $vd $vc] 2e-3 0.3 1e-4]]
+        format %.6f [dict get $run settle_ms]
+    } -result [format %.6f $settle]
+}
+
+test remeasure-settle-never "an output never outside its bands settles at 0" -body {
+    set path [write_data never {time vd vc} {{0 2e-3 0.3} {2e-3 2e-3 0.3} {4e-3 2e-3 0.3}}]
+    printed [remeasure settle $path 2e-3 0.3 1e-4]
+} -result {settle_ms 0 drift_mv 0}
+
+test remeasure-settle-before "an output outside only before enable settles at 0" -body {
+    set path [write_data before {time vd vc} {{0 0 0} {0.9e-4 0 0} {1e-4 2e-3 0.3} {4e-3 2e-3 0.3}}]
+    dict get [printed [remeasure settle $path 2e-3 0.3 1e-4]] settle_ms
+} -result 0
+
+# A tail of 0.101 mV until 3.5 ms falls to the final value at the end (4 ms).
+test remeasure-settle-drift-over "a drift of 0.101 mV over the last 1 ms is refused with one line" -body {
+    set path [settle_data drift_over 0 0 0.101e-3]
+    remeasure settle $path 2e-3 0.3 1e-4
+} -result [list exit 1 out "" lines 1 message "remeasure: [file join $work drift_over.txt]: vd drifts by\
+    0.101 mV over the last 1 ms of the run, more than 0.1 mV"]
+
+test remeasure-settle-drift-under "a drift of 0.099 mV over the last 1 ms passes" -body {
+    set run [printed [remeasure settle [settle_data drift_under 0 0 0.099e-3] 2e-3 0.3 1e-4]]
+    list [dict get $run settle_ms] [format %.4f [dict get $run drift_mv]]
+} -result {0.9 0.0990}
+
+# At 0.15 ms, between samples at 0.1 and 0.2 ms: c1s1 -1.8 mV (its magnitude
+# the greatest, first), c2s1 0.5, c1s2 0.3 and c2s2 0.9 mV; with c1s1 and
+# c2s2 swapped, the greatest comes last.
+foreach {name first last expected} {
+    first  {-1.6 -2.0}  {0.8 1.0}    {c1s1_mv 1.8000 c2s1_mv 0.5000 c1s2_mv 0.3000 c2s2_mv 0.9000 residual_mv 1.8000}
+    last   {0.8 1.0}    {-1.6 -2.0}  {c1s1_mv 0.9000 c2s1_mv 0.5000 c1s2_mv 0.3000 c2s2_mv 1.8000 residual_mv 1.8000}
+} {
+    test remeasure-residual-$name "the greatest capacitor at a time between samples, $name" -body {
+        set rows [list [list 0 0 0.3 {*}[lrepeat 4 0]] \
+            [list 1e-4 0 0.3 [lindex $first 0] 0.4 0.2 [lindex $last 0]] \
+            [list 2e-4 0 0.3 [lindex $first 1] 0.6 0.4 [lindex $last 1]] \
+            [list 1e-3 0 0.3 {*}[lrepeat 4 0]]]
+        set path [write_data residual_$name {time vd vc c1s1 c2s1 c1s2 c2s2} $rows]
+        dict map {key value} [printed [remeasure residual $path 1.5e-4]] {format %.4f $value}
+    } -result $expected
+}
+
+# ------------------------------------------------------------------------------
+# Refused start-up inputs
+# ------------------------------------------------------------------------------
+
+foreach {name command file message} {
+    missing   settle    none.txt           "no such file"
+    word      settle    word_data.txt      "'n/a' on line 3 is not a number"
+    short     settle    short_data.txt     "line 3 holds 2 numbers where the header names 3 columns"
+    no-vc     settle    no_vc_data.txt     "no column vc (it has time, vd)"
+    no-names  settle    no_names_data.txt  "the first column is '0.00000000e+00', not time, so it was not written with wr_singlescale and wr_vecnames"
+    missing   residual  none.txt           "no such file"
+    word      residual  word_data.txt      "'n/a' on line 3 is not a number"
+    short     residual  short_data.txt     "line 3 holds 2 numbers where the header names 3 columns"
+    no-plates residual  no_vc_data.txt     "no capacitor column (it has time, vd)"
+} {
+    test remeasure-$command-$name "a $name data file is refused by $command with one line" -body {
+        set path [file join $startup_cases $file]
+        remeasure $command $path {*}[expr {$command eq "settle" ? {2e-3 0.3 1e-4} : {1e-3}}]
+    } -result [list exit 1 out "" lines 1 message "remeasure: [file join $startup_cases $file]: $message"]
+}
+
+test remeasure-settle-short-run "a run shorter than the drift window is refused with one line" -body {
+    set path [write_data short_run {time vd vc} {{0 2e-3 0.3} {0.5e-3 2e-3 0.3} {0.9e-3 2e-3 0.3}}]
+    remeasure settle $path 2e-3 0.3 1e-4
+} -result [list exit 1 out "" lines 1 message "remeasure: [file join $work short_run.txt]: the run is\
+    shorter than the 1 ms that the drift is judged over"]
+
+test remeasure-settle-time-falls "a time that does not rise is refused with one line" -body {
+    set path [write_data time_falls {time vd vc} {{0 2e-3 0.3} {2e-3 2e-3 0.3} {1e-3 2e-3 0.3} {3e-3 2e-3 0.3}}]
+    remeasure settle $path 2e-3 0.3 1e-4
+} -result [list exit 1 out "" lines 1 message "remeasure: [file join $work time_falls.txt]: time does not\
+    rise at line 4"]
+
+test remeasure-startup-arguments "bad finals, times and counts are refused with one line" -body {
+    set path [settle_data arguments 0 0]
+    set runs [list [remeasure settle $path 2e-3 volts 1e-4] [remeasure settle $path 2e-3 0.3 -1e-4] \
+        [remeasure settle $path 2e-3 0.3 5e-3] [remeasure settle $path 2e-3 0.3] \
+        [remeasure residual $path nan] [remeasure residual $path 4.5e-3] [remeasure residual $path]]
+    lmap run $runs {list [dict get $run exit] [dict get $run lines] [dict get $run message]}
+} -result [list \
+    {1 1 {remeasure: vc_final 'volts' is not a number}} \
+    {1 1 {remeasure: enable '-1e-4' is not a time in s}} \
+    [list 1 1 "remeasure: [file join $work arguments.txt]: enable of 0.005 s lies outside the run (0 to 0.004 s)"] \
+    {1 1 {remeasure: settle takes the 4 arguments DATA VD_FINAL VC_FINAL ENABLE, got 3}} \
+    {1 1 {remeasure: time 'nan' is not a number}} \
+    [list 1 1 "remeasure: [file join $work arguments.txt]: no capacitor column (it has time, vd, vc)"] \
+    {1 1 {remeasure: residual takes the 2 arguments DATA TIME, got 1}}]
+
+# ------------------------------------------------------------------------------
+# Startup bench against the re-measurement
+# ------------------------------------------------------------------------------
+
+# Every settling time, t_settle_ms and precharge_residual_mv of the bench at
+# tt, with working switches and with the gates tied off, against remeasure.py
+# on the bench's own wrdata files within 1 %. With working switches every
+# capacitor holds about 1e-5 mV at PRE's fall, so only the run with the gates
+# tied off, where C1 of section 1 keeps over 100 mV, checks the residual for
+# a factor or a sign.
+foreach variant {working off} {
+    test remeasure-startup-settle-$variant "every case's settling time at tt ($variant switches) within 1 %" -body {
+        set figures [dict get [startup_run $variant] figures]
+        set result {}
+        dict for {name values} [startup_remeasured $variant] {
+            set bench [dict get $figures settle_${name}_ms]
+            puts "remeasure.test: settle_${name}_ms at tt, $variant switches: $bench ms in the bench,\
+                [lindex $values 0] ms re-measured"
+            lappend result $name [close_to [lindex $values 0] $bench 0.01]
+        }
+        list [dict get [startup_run $variant] errors] $result
+    } -result {{} {discharged_early 1 discharged_late 1 cycle_early 1 cycle_late 1 offset_late 1}}
+
+    test remeasure-startup-t-settle-$variant "t_settle_ms at tt ($variant switches) is the greatest re-measured within 1 %" -body {
+        set latest [greatest [lmap {name values} [startup_remeasured $variant] {lindex $values 0}]]
+        set bench [dict get [startup_run $variant] figures t_settle_ms]
+        puts "remeasure.test: t_settle_ms at tt, $variant switches: $bench ms in the bench, $latest ms re-measured"
+        close_to $latest $bench 0.01
+    } -result 1
+
+    test remeasure-startup-residual-$variant "each capacitor and precharge_residual_mv at tt ($variant switches) within 1 %" -body {
+        set figures [dict get [startup_run $variant] figures]
+        set result {}
+        set values {}
+        dict for {name measured} [startup_remeasured $variant] {
+            set residual [lindex $measured 1]
+            dict for {column value} $residual {
+                if {$column eq "residual_mv"} {
+                    lappend values $value
+                    continue
+                }
+                lappend result ${name}_$column [close_to $value [dict get $figures ${name}_$column] 0.01]
+            }
+        }
+        set bench [dict get $figures precharge_residual_mv]
+        puts "remeasure.test: precharge_residual_mv at tt, $variant switches: $bench mV in the bench,\
+            [greatest $values] mV re-measured"
+        lappend result residual [close_to [greatest $values] $bench 0.01]
+    } -result {cycle_early_c1s1_mv 1 cycle_early_c2s1_mv 1 cycle_early_c1s2_mv 1 cycle_early_c2s2_mv 1 cycle_late_c1s1_mv 1 cycle_late_c2s1_mv 1 cycle_late_c1s2_mv 1 cycle_late_c2s2_mv 1 residual 1}
+}
+
+# The bench's capacitor columns against the plate voltages themselves, at
+# PRE's fall, in mV. A probe of twice the difference, or of the sum of the
+# plates, misses by far more than 1 %.
+test remeasure-startup-plates-off "each capacitor column at tt (off switches) is the difference of its plates within 1 %" -body {
+    set run [startup_run off]
+    set result {}
+    foreach {name cycle release - -} $husgen::benches::startup_cases {
+        if {!$cycle} {
+            continue
+        }
+        set fall [husgen::benches::release_time $release]
+        set data [file join [dict get $run folder] startup_$name.txt]
+        set nodes [file join [dict get $run folder] plates_$name.txt]
+        dict for {probe pair} $plates {
+            lassign $pair plus minus
+            set hand [expr {1e3 * abs([column_at $nodes $plus $fall] - [column_at $nodes $minus $fall])}]
+            lappend result ${name}_$probe [close_to [column_at $data $probe $fall] $hand 0.01]
+        }
+    }
+    return $result
+} -result {cycle_early_c1s1 1 cycle_early_c2s1 1 cycle_early_c1s2 1 cycle_early_c2s2 1 cycle_late_c1s1 1 cycle_late_c2s1 1 cycle_late_c1s2 1 cycle_late_c2s2 1}
+
+# ------------------------------------------------------------------------------
+# Hand estimate of the offset case
+# ------------------------------------------------------------------------------
+
+# The offset case holds three sigma of the M1 pair of section 1 on INP. While
+# PRE is high the plates of every C1 are shorted, so each section passes its
+# input differential at gm1/gm2 and the output holds a = v_os (gm1/gm2) of
+# both sections. When PRE falls each section becomes a first-order high-pass
+# with the time constant of its C1 node, tau = 2 C1 / gm1, from no charge on
+# C1. The C2 pole is ten times faster and is left out, and the second section
+# is taken at the first's tau. Section 1 then gives a e^-x and section 2
+# a (1 - x) e^-x, x = t / tau, so the output leaves the 1 mV band for the last
+# time on the tail past x = 2, where (x - 1) e^-x = 1 mV / a. The final vd is
+# near 0 because the bandpass blocks dc, and the common mode settles well
+# before. The estimate is that time plus the release 0.5 ms after enable.
+# gm1 = I_B / (n U_T) with the branch current and n of M1 from the sizing
+# record at tt, and C1 of the MiM units at nominal capacitance. A factor of 2
+# in tau moves the estimate to 0.61 or 1.78 times its value.
+test remeasure-startup-hand-offset "settle_offset_late_ms at tt is within 0.7 to 1.4 times the hand estimate" -body {
+    set record [husgen::sizing::load_record [file join $root build size sizing.tcl]]
+    set sizes [shaper_sizes]
+    set sections [dict get $record schematic tt sections]
+    set first [lindex $sections 0]
+    set units [expr {[dict get $sizes section1 m1_series] * [dict get $sizes section1 m1_parallel]}]
+    set models [file join [file dirname [husgen::kit_file combined sky130.lib.spice]] continuous models_global.spice]
+    if {![regexp {sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt\s*=\s*(\S+)} [read_text $models] -> sigma]} {
+        error "$models gives no threshold mismatch of pfet_01v8_lvt"
+    }
+    set offset [expr {3 * sqrt(2) * $sigma / sqrt($units)}]
+    set gain 1.0
+    foreach section $sections {
+        set gain [expr {$gain * [dict get $section gm1] / [dict get $section gm2]}]
+    }
+    set amplitude [expr {$offset * $gain}]
+    set gm [expr {[dict get $first current] / ([dict get $first n_m1] * [husgen::equations::thermal_voltage 27])}]
+    set c1 [expr {[dict get $sizes section1 c1_units] * [husgen::sizing::unit_capacitance tt]}]
+    set tau [expr {2 * $c1 / $gm}]
+
+    # tail crossing by bisection
+    set band [expr {1e-3 / $amplitude}]
+    if {exp(-2) <= $band} {
+        error "an amplitude of $amplitude V never leaves the band on the tail"
+    }
+    set low 2.0
+    set high 40.0
+    for {set count 0} {$count < 60} {incr count} {
+        set middle [expr {($low + $high) / 2}]
+        if {($middle - 1) * exp(-$middle) > $band} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set release [expr {[husgen::benches::release_time latest] - $::enable}]
+    set estimate [expr {1e3 * ($release + $low * $tau)}]
+    set bench [dict get [startup_run working] figures settle_offset_late_ms]
+    puts [format "remeasure.test: offset case at tt by hand: v_os %.2f mV, a %.2f mV, gm %.4g S, C1 %.4g F,\
+        tau %.4f ms, x %.3f, estimate %.3f ms; bench %.3f ms (ratio %.3f)" [expr {1e3 * $offset}] \
+        [expr {1e3 * $amplitude}] $gm $c1 [expr {1e3 * $tau}] $low $estimate $bench [expr {$bench / $estimate}]]
+    set ratio [expr {$bench / $estimate}]
+    expr {$ratio >= 0.7 && $ratio <= 1.4}
+} -result 1
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ==============================================================================
-# start_pulldown.test    Trace measurements of the start pull-down study
+# start_pulldown.test    Decks and trace measurements of the start pull-down study
 # ==============================================================================
 
 package require tcltest 2.5
@@ -8,39 +8,117 @@ source [file join [file dirname [info script]] common.tcl]
 
 set work [scratch start_pulldown]
 
-# The study's measurement procedures, read from between its own section titles
-# so that the study itself runs no ngspice here.
+# The study's bench values, attempts and procedures, read from between its
+# own section titles so that the study itself runs no ngspice here.
 set study [read_text [file join $root doc studies start_pulldown.tcl]]
-set from [string first "# Traces and figures" $study]
-set to [string first "# Runs\n" $study]
-if {$from < 0 || $to < $from} {
-    error "start_pulldown.test: the study has no section of trace measurements"
+set rule "# ------------------------------------------------------------------------------\n"
+foreach {first last} {"Bench values" "Cases" "Deck" "Runs"} {
+    set from [string first "$rule# $first\n" $study]
+    set to [string first "$rule# $last\n" $study]
+    if {$from < 0 || $to < $from} {
+        error "start_pulldown.test: the study has no sections from '$first' to '$last'"
+    }
+    eval [string range $study $from $to-1]
 }
-eval [string range $study $from $to-1]
+
+set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
+set shaper [husgen::netlist::shaper_file $ladder]
 
 # ------------------------------------------------------------------------------
-# Settling, integral and extremes
+# Deck
 # ------------------------------------------------------------------------------
 
-test start-settle-inside "a trace never outside its band settles at the first sample" -body {
-    settle_time {0 1 2} {1.0 1.0 1.0} 1.0 0.1
-} -result 0.0
+set case [dict create name start_tt_1000u corner tt width 1e-3 start 1 offset 0 sense "" attempt "" \
+    stop 5e-3]
+set deck [deck_text $ladder $case]
 
-test start-settle-just-past "the last sample just past the band is interpolated to the band edge" -body {
-    format %.3f [settle_time {0 1 2 3} {2.0 1.2 1.0 1.0} 1.0 0.1]
-} -result 1.500
+test start-deck-settle-lines "each node is settled by the bench's own lines with its band" -body {
+    set result {}
+    foreach {node band} {vb 1e-3 vg1 1e-3 vg2 1e-3 vcm 5e-3 vd 1e-3} {
+        set lines [husgen::benches::settle_lines settle_$node [list [list $node ${node}_final $band]] 0]
+        lappend result [expr {[string first [join $lines \n] $deck] >= 0}]
+    }
+    list $result [regexp -all -line {^let outside_} $deck] \
+        [regexp -line -inline {^print settle_.*$} $deck]
+} -result {{1 1 1 1 1} 5 {{print settle_vb_ms settle_vg1_ms settle_vg2_ms settle_vcm_ms settle_vd_ms}}}
 
-test start-settle-below "a trace that settles from below is timed the same way" -body {
-    format %.3f [settle_time {0 1 2} {0.0 0.8 1.0} 1.0 0.1]
-} -result 1.500
+test start-deck-finals "each final value is set from the operating point before the run" -body {
+    set op [string first "\nop\n" $deck]
+    set tran [string first "\ntran " $deck]
+    set result {}
+    foreach node {vb vg1 vg2 vcm vd} {
+        set at [string first "\nset ${node}_final = \"\$&${node}_op\"\n" $deck]
+        lappend result [expr {$op < $at && $at < $tran}]
+    }
+    return $result
+} -result {1 1 1 1 1}
 
-test start-settle-never "a trace outside its band at the end has no settling time" -body {
-    settle_time {0 1 2} {0 0 0} 1.0 0.1
+test start-deck-stop "the run goes to the case's own stop time" -body {
+    list [regexp -line -inline {^tran .*$} $deck] \
+        [regexp -line -inline {^tran .*$} [deck_text $ladder [dict replace $case stop 9e-3]]]
+} -result {{{tran 0.1u 5e-3 0 0.5u uic}} {{tran 0.1u 9e-3 0 0.5u uic}}}
+
+# The header includes every leaf cell, nfet_unit among them.
+test start-deck-includes "every leaf cell is included once" -body {
+    lmap cell $husgen::cells::spice {
+        regexp -all -line "^\\.include .*/cells/$cell\\.spice\$" $deck
+    }
+} -result {1 1 1 1 1}
+
+test start-deck-edge "the written pull-down's edge node is traced, the former one has none" -body {
+    set former [deck_text $ladder [dict replace $case name former_start_tt_1000u attempt former]]
+    list [regexp -line {^let edge = v\(xdut\.xstart\.edge\)$} $deck] \
+        [regexp -line {^let edge = } $former] [regexp -line {^Xcouple PRE kick } $former]
+} -result {1 0 1}
+
+test start-with-start "an attempt's lines replace the start subcircuit's devices only" -body {
+    set text [with_start $shaper {"Xone a b c" "Xtwo d e f"}]
+    set from [string first "\n.subckt start " $text]
+    list [regexp -all -line {^X} [string range $text $from end]] \
+        [regexp -line {^\.ends start$} $text] \
+        [expr {[string range $text 0 $from] eq [string range $shaper 0 $from]}]
+} -result {2 1 1}
+
+test start-with-start-missing "a shaper file without a start subcircuit is refused" -body {
+    with_start [string map {".subckt start" ".subckt begin"} $shaper] {}
+} -returnCodes error -match glob -result {husgen: *no single start subcircuit}
+
+test start-with-start-twice "a shaper file with two start subcircuits is refused" -body {
+    with_start "$shaper$shaper" {}
+} -returnCodes error -match glob -result {husgen: *no single start subcircuit}
+
+# ------------------------------------------------------------------------------
+# Settling from the bench's lines
+# ------------------------------------------------------------------------------
+
+test start-settled-inside "a settling time short of the run's end is kept" -body {
+    settled 4.999 5e-3
+} -result 4.999
+
+test start-settled-at-end "a node outside its band at the last sample has no settling time" -body {
+    settled 5.000000e+00 5e-3
 } -result {}
 
-test start-settle-edge "values inside the band on both sides are settled" -body {
-    settle_time {0 1} {1.05 0.95} 1.0 0.1
-} -result 0.0
+test start-drifting "every drifting node is named, in the order of the log" -body {
+    husgen::write_text [file join $work drift.log] [join [list \
+        "settle_vb_ms = 4.1e-01" \
+        "Error: startup: settle_vd drifts by 2.9e-01 mV over the last 1 ms of its run" \
+        "Error: startup: settle_vb drifts by 1.1e-01 mV over the last 1 ms of its run"] \n]
+    drifting [file join $work drift.log]
+} -result {settle_vd settle_vb}
+
+test start-drifting-none "a log without error lines drifts nowhere" -body {
+    husgen::write_text [file join $work still.log] "settle_vb_ms = 4.1e-01\n"
+    drifting [file join $work still.log]
+} -result {}
+
+test start-drifting-missing "a missing log is refused" -body {
+    drifting [file join $work none.log]
+} -returnCodes error -match glob -result {husgen: *no ngspice log}
+
+# ------------------------------------------------------------------------------
+# Integral, extremes and the kick
+# ------------------------------------------------------------------------------
 
 test start-integral-part "the integral stops at its end time" -body {
     integral {0 1 2} {1.0 1.0 3.0} 1.5
@@ -61,6 +139,10 @@ test start-under-crossing "time under a level counts half of a crossing segment"
 test start-under-start "time before the start is left out" -body {
     time_under {0 1 2} {-1 -1 0} -0.5 1
 } -result 0.5
+
+test start-under-just-above "a trace just above the level is never under it" -body {
+    time_under {0 1 2} {0 -0.299 0} -0.3 0
+} -result 0.0
 
 test start-kick-end "the kick ends at the last sample over the reference before the width" -body {
     kick_end {0 1 2 3} {5 5 0 5} 1 2.5
@@ -100,6 +182,15 @@ test start-printed-nan "a figure printed as nan is no number" -body {
     husgen::write_text [file join $work nan.log] "vb_op = 0.3\nvcm_op = nan\n"
     printed [file join $work nan.log] {vb_op vcm_op}
 } -returnCodes error -match glob -result {husgen: *no number for vcm_op}
+
+test start-printed-settle-missing "a log without a settling figure is refused" -body {
+    husgen::write_text [file join $work cut.log] "settle_vb_ms = 4.1e-01\n"
+    printed [file join $work cut.log] {settle_vb_ms settle_vg1_ms}
+} -returnCodes error -match glob -result {husgen: *no number for settle_vg1_ms}
+
+test start-printed-log-missing "a missing log is refused" -body {
+    printed [file join $work none.log] vb_op
+} -returnCodes error -match glob -result {husgen: *no ngspice log}
 
 test start-printed-ok "a printed figure is read" -body {
     husgen::write_text [file join $work plain.log] "vb_op = 3.0e-01\n"

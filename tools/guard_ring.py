@@ -1,5 +1,5 @@
 # ==============================================================================
-# guard_ring.py    Every pfet in a closed, contacted n-tap ring
+# guard_ring.py    Every transistor in a closed, contacted tap ring
 # ==============================================================================
 #
 # KLayout script, run as
@@ -41,6 +41,28 @@ def read_top(path):
     return layout, tops[0]
 
 
+def ring_failures(kind, devices, rings, covered, dbu, missing):
+    failures = []
+    for polygon in devices.each():
+        device = db.Region(polygon)
+        box = polygon.bbox()
+        where = f"{kind} at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
+
+        interiors = rings(device).merged().holes()
+        enclosing = [hole for hole in interiors.each()
+                     if not device.inside(db.Region(hole)).is_empty()]
+        if not enclosing:
+            failures.append(f"{where} {missing}")
+            continue
+
+        inner_edge = db.Edges(min(enclosing, key=lambda hole: hole.area()))
+        bare = inner_edge.outside_part(covered).length() * dbu
+        if bare > 0:
+            failures.append(f"{where} has {bare:.3f} um of ring farther than "
+                            f"{MAX_CONTACT_DISTANCE_UM:.2f} um from a tap contact")
+    return failures
+
+
 def check(path):
     layout, top = read_top(path)
     dbu = layout.dbu
@@ -52,45 +74,45 @@ def check(path):
         return db.Region(top.begin_shapes_rec(index)).merged()
 
     nwell = region(NWELL)
-    pdiff = region(DIFF) & region(PSDM) & nwell
-    gates = region(POLY) & pdiff
-    devices = pdiff.interacting(gates)
-    if devices.is_empty():
-        give_up(f"{top.name}: no pfet found in {path}")
+    diff = region(DIFF)
+    tap = region(TAP)
+    poly = region(POLY)
+    licon = region(LICON)
+
+    # devices
+    pdiff = diff & region(PSDM) & nwell
+    pfets = pdiff.interacting(poly & pdiff)
+    ndiff = (diff & region(NSDM)) - nwell
+    nfets = ndiff.interacting(poly & ndiff)
+    if pfets.is_empty() and nfets.is_empty():
+        give_up(f"{top.name}: no pfet or nfet found in {path}")
 
     # The kit's own ring generator leaves its corners 0.425 um from the
     # nearest licon, which sets the distance allowed.
-    ntap = (region(TAP) & region(NSDM) & nwell).merged()
     reach = int(round(MAX_CONTACT_DISTANCE_UM / dbu))
-    covered = region(LICON).inside(ntap).sized(reach)
+    ntap = (tap & region(NSDM) & nwell).merged()
+    ptap = ((tap & region(PSDM)) - nwell).merged()
 
-    failures = []
-    for polygon in devices.each():
-        device = db.Region(polygon)
-        box = polygon.bbox()
-        where = f"pfet at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
-
-        # only a ring in the device's own well ties that well
-        well = nwell.interacting(device)
-        interiors = (ntap & well).merged().holes()
-        enclosing = [hole for hole in interiors.each()
-                     if not device.inside(db.Region(hole)).is_empty()]
-        if not enclosing:
-            failures.append(f"{where} has no closed n-tap ring in its own n-well")
-            continue
-
-        inner_edge = db.Edges(min(enclosing, key=lambda hole: hole.area()))
-        bare = inner_edge.outside_part(covered).length() * dbu
-        if bare > 0:
-            failures.append(f"{where} has {bare:.3f} um of ring farther than "
-                            f"{MAX_CONTACT_DISTANCE_UM:.2f} um from a tap contact")
+    # only a ring in the device's own well ties that well
+    failures = ring_failures(
+        "pfet", pfets, lambda device: ntap & nwell.interacting(device),
+        licon.inside(ntap).sized(reach), dbu,
+        "has no closed n-tap ring in its own n-well")
+    failures += ring_failures(
+        "nfet", nfets, lambda device: ptap,
+        licon.inside(ptap).sized(reach), dbu,
+        "has no closed p-tap ring")
 
     for line in failures:
         print(f"guard_ring: FAIL {top.name}: {line}")
     if failures:
         sys.exit(1)
-    print(f"guard_ring: PASS {top.name}: {devices.count()} pfet in closed, "
-          f"contacted n-tap rings")
+    counts = []
+    if not pfets.is_empty():
+        counts.append(f"{pfets.count()} pfet in closed, contacted n-tap rings")
+    if not nfets.is_empty():
+        counts.append(f"{nfets.count()} nfet in closed, contacted p-tap rings")
+    print(f"guard_ring: PASS {top.name}: {', '.join(counts)}")
 
 
 if "gds" not in globals():

@@ -5,6 +5,8 @@
 #
 # Run as
 #   python3 tools/remeasure.py fit RAW VECTOR RATIO TEMP
+#   python3 tools/remeasure.py settle DATA VD_FINAL VC_FINAL ENABLE
+#   python3 tools/remeasure.py residual DATA TIME
 
 import math
 import re
@@ -18,6 +20,12 @@ HALF_POINTS   = 3                # fewest points in each half of it
 STRAIGHT      = 0.05             # largest change of n across that decade
 DECADE        = math.log(10.0)
 
+SETTLE_VD     = 1e-3             # settling bands about the final values (V)
+SETTLE_VC     = 5e-3
+DRIFT_WINDOW  = 1e-3             # end of the run where vd may not drift (s)
+DRIFT_LIMIT   = 0.1e-3           # (V)
+CAPACITOR     = r"c\d+s\d+"      # capacitor columns of the startup bench (mV)
+
 
 class Refused(Exception):
     pass
@@ -27,18 +35,32 @@ class Refused(Exception):
 # Raw files
 # ------------------------------------------------------------------------------
 
-def read_raw(path):
-    """Vectors of an ngspice ascii raw file as a dict of lower-case name and
-    values, in file order."""
+def finite(word):
+    """The number that word spells, or None for anything else, nan and inf
+    included."""
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_text(path, kind):
     try:
         with open(path, "rb") as handle:
-            text = handle.read().decode("latin-1")
+            return handle.read().decode("latin-1")
     except FileNotFoundError:
         raise Refused(f"{path}: no such file")
     except IsADirectoryError:
-        raise Refused(f"{path}: is a folder, not a raw file")
+        raise Refused(f"{path}: is a folder, not a {kind}")
     except OSError as error:
         raise Refused(f"{path}: cannot be read ({error.strerror})")
+
+
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file as a dict of lower-case name and
+    values, in file order."""
+    text = read_text(path, "raw file")
 
     count = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
     points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.M)
@@ -72,14 +94,55 @@ def read_raw(path):
         if row[0] != str(point):
             raise Refused(f"{path}: point {point} is out of order (index '{row[0]}')")
         for column, word in zip(columns, row[1:]):
-            try:
-                value = float(word)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
+            value = finite(word)
+            if value is None:
                 raise Refused(f"{path}: '{word}' at point {point} is not a number")
             column.append(value)
     return {name: numpy.array(column) for name, column in zip(names, columns)}
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, as a dict of lower-case name and values in file order. The
+    first column must be time and rise strictly."""
+    text = read_text(path, "wrdata file")
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise Refused(f"{path}: is empty")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time":
+        raise Refused(f"{path}: the first column is '{lines[0][0]}', not time, so it was not "
+                      f"written with wr_singlescale and wr_vecnames")
+    if len(set(names)) != len(names):
+        raise Refused(f"{path}: names a column twice")
+    if len(lines) < 3:
+        raise Refused(f"{path}: holds {len(lines) - 1} rows, too few to measure")
+
+    rows = []
+    for position, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise Refused(f"{path}: line {position} holds {len(fields)} numbers where the header "
+                          f"names {len(names)} columns")
+        row = []
+        for word in fields:
+            value = finite(word)
+            if value is None:
+                raise Refused(f"{path}: '{word}' on line {position} is not a number")
+            row.append(value)
+        rows.append(row)
+    values = numpy.array(rows)
+    time = values[:, 0]
+    falls = numpy.nonzero(numpy.diff(time) <= 0)[0]
+    if len(falls):
+        raise Refused(f"{path}: time does not rise at line {falls[0] + 3}")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def column(columns, path, name):
+    if name not in columns:
+        raise Refused(f"{path}: no column {name} (it has {', '.join(columns)})")
+    return columns[name]
 
 
 # ------------------------------------------------------------------------------
@@ -153,6 +216,21 @@ def fit(vsg, current, ratio, temp):
 
 
 # ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def settle(time, vd, vc, vd_final, vc_final, enable):
+    """Last time, in s after enable, at which vd lies more than 1 mV from
+    vd_final or vc more than 5 mV from vc_final, 0 if never; and the largest
+    change of vd from its last value over the last millisecond of the run."""
+    outside = (numpy.abs(vd - vd_final) > SETTLE_VD) | (numpy.abs(vc - vc_final) > SETTLE_VC)
+    last = time[outside].max() - enable if outside.any() else 0.0
+    tail = time >= time[-1] - DRIFT_WINDOW
+    drift = numpy.abs(vd[tail] - vd[-1]).max()
+    return max(last, 0.0), drift
+
+
+# ------------------------------------------------------------------------------
 # Subcommands
 # ------------------------------------------------------------------------------
 
@@ -196,8 +274,70 @@ def fit_command(arguments):
     print(f"id0 = {id0:.6g}")
 
 
+def number(text, name):
+    value = finite(text)
+    if value is None:
+        raise Refused(f"{name} '{text}' is not a number")
+    return value
+
+
+def inside_run(time, path, at, name):
+    if not (time[0] <= at <= time[-1]):
+        raise Refused(f"{path}: {name} of {at:.6g} s lies outside the run "
+                      f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+
+def settle_command(arguments):
+    if len(arguments) != 4:
+        raise Refused(f"settle takes the 4 arguments DATA VD_FINAL VC_FINAL ENABLE, "
+                      f"got {len(arguments)}")
+    path, vd_final, vc_final, enable = arguments
+    vd_final = number(vd_final, "vd_final")
+    vc_final = number(vc_final, "vc_final")
+    enable = number(enable, "enable")
+    if enable < 0:
+        raise Refused(f"enable '{arguments[3]}' is not a time in s")
+
+    columns = read_columns(path)
+    time = columns["time"]
+    vd = column(columns, path, "vd")
+    vc = column(columns, path, "vc")
+    inside_run(time, path, enable, "enable")
+    if time[-1] - DRIFT_WINDOW < time[0]:
+        raise Refused(f"{path}: the run is shorter than the {1e3 * DRIFT_WINDOW:g} ms "
+                      f"that the drift is judged over")
+
+    last, drift = settle(time, vd, vc, vd_final, vc_final, enable)
+    if drift > DRIFT_LIMIT:
+        raise Refused(f"{path}: vd drifts by {1e3 * drift:.4g} mV over the last "
+                      f"{1e3 * DRIFT_WINDOW:g} ms of the run, more than {1e3 * DRIFT_LIMIT:g} mV")
+    print(f"settle_ms = {1e3 * last:.6g}")
+    print(f"drift_mv = {1e3 * drift:.6g}")
+
+
+def residual_command(arguments):
+    if len(arguments) != 2:
+        raise Refused(f"residual takes the 2 arguments DATA TIME, got {len(arguments)}")
+    path, at = arguments
+    at = number(at, "time")
+
+    columns = read_columns(path)
+    time = columns["time"]
+    names = [name for name in columns if re.fullmatch(CAPACITOR, name)]
+    if not names:
+        raise Refused(f"{path}: no capacitor column (it has {', '.join(columns)})")
+    inside_run(time, path, at, "time")
+
+    greatest = 0.0
+    for name in names:
+        value = abs(float(numpy.interp(at, time, columns[name])))
+        greatest = max(greatest, value)
+        print(f"{name}_mv = {value:.6g}")
+    print(f"residual_mv = {greatest:.6g}")
+
+
 def main(arguments):
-    commands = {"fit": fit_command}
+    commands = {"fit": fit_command, "settle": settle_command, "residual": residual_command}
     if not arguments:
         raise Refused(f"no subcommand (known: {', '.join(commands)})")
     if arguments[0] not in commands:

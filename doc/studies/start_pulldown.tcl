@@ -38,10 +38,15 @@ set widths       {0.1e-3 1e-3}
 set plain_width  1e-3
 set offset_corners {ss tt_cold ss_cold}
 
+# VD of the offset cases settles only after PRE falls and still drifts at
+# 5 ms, so they run longer
+set offset_stop  9e-3
+
 # Units of the sense string tried against the written one
 set sense_trial  2
 
-# settling bands in V
+# Settling bands in V, each node measured by its own settle_lines of the
+# startup bench, in the order of the settling table
 set bands {vb 1e-3 vg 1e-3 vcm 5e-3 vd 1e-3}
 
 # The negative swing of the kick node is timed under this level, near where
@@ -51,8 +56,9 @@ set swing_level  -0.3
 # The supply current while PRE is high is read this long before PRE falls
 set pre_sample   1e-6
 
-# PRE's edge draws a displacement current from VDD for its 10 ns, so the
-# supply peak is given again from this time on
+# Each edge of PRE draws a displacement current from VDD through the
+# pull-down's MiM and the precharge switches, so the supply peak is given
+# again without this time after either edge
 set edge_time    1e-6
 
 # The offset case holds three sigma of section 1's M1 pair at the input.
@@ -62,6 +68,58 @@ set unit_area    1.0
 
 # The kit's nfet of the pull-down, for its drain current
 set pull_current "@m.xdut.xstart.xpull.msky130_fd_pr__nfet_01v8\[id\]"
+
+# ------------------------------------------------------------------------------
+# Attempts at the kick node's swing
+# ------------------------------------------------------------------------------
+set nfet_kit   sky130_fd_pr__nfet_01v8
+set pfet_kit   sky130_fd_pr__pfet_01v8
+set mim_kit    sky130_fd_pr__cap_mim_m3_1
+set short      "w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+set long       "w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+set clamp_kit  "sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+# pull-down, sense and clearing mirror, the same in every attempt
+set shared_lines [list "Xpull VB kick VSS VSS $nfet_kit $short" \
+    "Xsense_1_01 sense_top VB VDD VDD mirror_unit" \
+    "Xenable sense_top PRE sense VSS $nfet_kit $short" \
+    "Xdiode sense sense VSS VSS $nfet_kit $long" \
+    "Xclear kick sense VSS VSS $nfet_kit $long"]
+
+# The former arrangement: a MiM of side um onto the kick node, clamped there
+# by count clamps
+proc coupled {side count} {
+    global mim_kit shared_lines clamp_kit
+    set lines [list "Xcouple PRE kick $mim_kit w=$side l=$side" {*}$shared_lines]
+    for {set clamp 1} {$clamp <= $count} {incr clamp} {
+        lappend lines "Xclamp[expr {$count > 1 ? $clamp : ""}] VSS kick kick PRE $clamp_kit"
+    }
+    return $lines
+}
+
+# A MiM of side um onto edge, the pass device from edge to the kick node and,
+# for a hold of more than 0, a MiM of hold um from the kick node to VSS
+proc passed {side pass hold} {
+    global mim_kit shared_lines clamp_kit
+    set lines [list "Xcouple PRE edge $mim_kit w=$side l=$side" "Xpass kick VSS edge PRE $pass"]
+    if {$hold > 0} {
+        lappend lines "Xhold kick VSS $mim_kit w=$hold l=$hold"
+    }
+    return [list {*}$lines {*}$shared_lines "Xclamp VSS edge edge PRE $clamp_kit"]
+}
+
+# In the order in which they were tried, each as its device lines in place
+# of the written ones. The written pull-down is the unit pass with a hold of 2.
+set attempts [dict create \
+    former       [coupled 4 1] \
+    couple_3     [coupled 3 1] \
+    couple_2     [coupled 2 1] \
+    clamp_4x     [coupled 4 4] \
+    pass_unit    [passed 4 pfet_unit 0] \
+    pass_kit     [passed 4 "$pfet_kit $short" 0] \
+    kit_hold_2   [passed 4 "$pfet_kit $short" 2] \
+    kit_hold_3   [passed 4 "$pfet_kit $short" 3] \
+    kit_couple_5 [passed 5 "$pfet_kit $short" 2]]
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -75,25 +133,30 @@ proc pair_offset {sizes} {
 }
 
 # A case of the bench. sense is the unit count of the sense string, or ""
-# for the string as written.
-proc case {corner width start offset {sense ""}} {
+# for the string as written, and attempt the name of an attempt, or "".
+proc case {corner width start offset {sense ""} {attempt ""}} {
+    global stop_time offset_stop
     set name [expr {$start ? "start" : "plain"}]_${corner}_[expr {round($width * 1e6)}]u
     if {$sense ne ""} {
         set name sense${sense}_$name
+    }
+    if {$attempt ne ""} {
+        set name ${attempt}_$name
     }
     if {$offset != 0} {
         set name offset_$name
     }
     return [dict create name $name corner $corner width $width start $start offset $offset \
-        sense $sense]
+        sense $sense attempt $attempt stop [expr {$offset != 0 ? $offset_stop : $stop_time}]]
 }
 
 set cases {}
 foreach corner [list {*}$corners {*}$crossings] {
-    foreach width $widths {
-        lappend cases [case $corner $width 1 0]
+    foreach start {1 0} {
+        foreach width $widths {
+            lappend cases [case $corner $width $start 0]
+        }
     }
-    lappend cases [case $corner $plain_width 0 0]
 }
 set offset [pair_offset $sizes]
 foreach corner $offset_corners {
@@ -104,6 +167,11 @@ foreach corner $offset_corners {
 foreach corner [list {*}$corners {*}$crossings] {
     foreach width $widths {
         lappend cases [case $corner $width 1 0 $sense_trial]
+    }
+}
+foreach attempt [dict keys $attempts] {
+    foreach corner [list {*}$corners {*}$crossings] {
+        lappend cases [case $corner $plain_width 1 0 "" $attempt]
     }
 }
 
@@ -140,8 +208,38 @@ proc with_sense {text units} {
     return [string replace $text $enable $enable "\n[join $lines \n]\n"]
 }
 
+# The shaper file with lines in place of every line between the start
+# subcircuit's .subckt and .ends
+proc with_start {text lines} {
+    set open [regexp -all -line -indices {^\.subckt start .*$} $text]
+    set close [regexp -all -line {^\.ends start$} $text]
+    if {$open != 1 || $close != 1} {
+        error "husgen: the shaper file has no single start subcircuit"
+    }
+    regexp -line -indices {^\.subckt start .*$} $text header
+    regexp -line -indices {^\.ends start$} $text ending
+    return [string cat [string range $text 0 [lindex $header 1]] \n [join $lines \n] \n \
+        [string range $text [lindex $ending 0] end]]
+}
+
+# Whether the start subcircuit of a shaper file has an edge node
+proc has_edge {text} {
+    set from [string first "\n.subckt start " $text]
+    return [expr {$from >= 0 && [regexp -line {^X\S+ .*\medge\M} [string range $text $from end]]}]
+}
+
+# Nodes that the deck settles, each with its band, as {vector band}
+proc settle_nodes {sizes} {
+    global bands
+    set nodes [list vb [dict get $bands vb]]
+    foreach index [dict get $sizes sections] {
+        lappend nodes vg$index [dict get $bands vg]
+    }
+    return [list {*}$nodes vcm [dict get $bands vcm] vd [dict get $bands vd]]
+}
+
 proc deck_text {sizes case} {
-    global vdd ramp pre_high pre_edge vcm_load stop_time max_step pull_current
+    global vdd ramp pre_high pre_edge vcm_load max_step pull_current attempts
     dict with case {}
     set label [expr {$start ? "with the start pull-down" : "without the start pull-down"}]
     if {$offset != 0} {
@@ -150,10 +248,15 @@ proc deck_text {sizes case} {
     if {$sense ne ""} {
         append label ", sense string of $sense mirror [expr {$sense == 1 ? "unit" : "units"}]"
     }
+    if {$attempt ne ""} {
+        append label ", attempt $attempt"
+    }
     set lines [husgen::benches::header \
         "$name.sp    start-up at $corner, PRE [expr {$width * 1e3}] ms, $label" $corner $vdd]
-    set lines [linsert $lines end-1 ".include [file join $husgen::root cells nfet_unit.spice]"]
     set cells [husgen::netlist::shaper_file $sizes]
+    if {$attempt ne ""} {
+        set cells [with_start $cells [dict get $attempts $attempt]]
+    }
     if {$start} {
         set cells [metered_start $cells]
     } else {
@@ -180,7 +283,7 @@ proc deck_text {sizes case} {
     lappend lines ".option method=gear" "" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames"
 
-    # operating point with PRE low
+    # operating point with PRE low, the final value of every settled node
     set probes [list vb v(iref) vcm v(vcm) vd "v(outp) - v(outn)" idd "-i(Vdd)"]
     foreach index [dict get $sizes sections] {
         lappend probes vg$index [husgen::benches::shaper_probe vg$index]
@@ -193,16 +296,28 @@ proc deck_text {sizes case} {
         lappend lines "let ${vector}_op = $expression"
     }
     lappend lines "print [join [lmap {vector -} $probes {string cat ${vector}_op}]]"
+    foreach {node -} [settle_nodes $sizes] {
+        lappend lines "set ${node}_final = \"\$&${node}_op\""
+    }
 
-    # transient from enable
+    # transient from enable, settled by the startup bench's lines
     if {$start} {
         lappend lines "save all $pull_current"
         lappend probes kick v(xdut.xstart.kick)
+        if {[has_edge $cells]} {
+            lappend probes edge v(xdut.xstart.edge)
+        }
     }
-    lappend lines "tran 0.1u $stop_time 0 $max_step uic"
+    lappend lines "tran 0.1u $stop 0 $max_step uic"
     foreach {vector expression} $probes {
         lappend lines "let $vector = $expression"
     }
+    set settled {}
+    foreach {node band} [settle_nodes $sizes] {
+        lappend lines {*}[husgen::benches::settle_lines settle_$node [list [list $node ${node}_final $band]] 0]
+        lappend settled settle_${node}_ms
+    }
+    lappend lines "print [join $settled]"
     lappend lines "wrdata $name.txt [join [dict keys $probes]]" ".endc" "" ".end"
     return [join $lines \n]\n
 }
@@ -234,8 +349,8 @@ proc read_traces {path} {
     return $traces
 }
 
-# Values that the deck printed as "name = value" after its operating point.
-# Tcl takes nan for a double, so a value must be a plain finite number.
+# Values that the deck printed as "name = value". Tcl takes nan for a
+# double, so a value must be a plain finite number.
 proc printed {log names} {
     set text [husgen::read_text $log "no ngspice log"]
     set values [dict create]
@@ -249,28 +364,24 @@ proc printed {log names} {
     return $values
 }
 
-# Time after which a trace stays within band of final, interpolated to the
-# band edge, or "" when it is still outside at its last point.
-proc settle_time {times values final band} {
-    set last -1
-    set index 0
-    foreach value $values {
-        if {abs($value - $final) > $band} {
-            set last $index
-        }
-        incr index
+# Names of the settle lines whose first term still drifted at the end of the
+# run, from their error lines in the log
+proc drifting {log} {
+    set text [husgen::read_text $log "no ngspice log"]
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^Error: startup: (\S+) drifts by .*$} $text] {
+        lappend names $name
     }
-    if {$last < 0} {
-        return 0.0
-    }
-    if {$last == [llength $values] - 1} {
+    return $names
+}
+
+# A settling time in ms from settle_lines, or "" when the node was outside
+# its band at the last sample of a run of stop seconds.
+proc settled {value stop} {
+    if {$value >= $stop * 1e3 * (1 - 1e-6)} {
         return ""
     }
-    set t0 [lindex $times $last]
-    set t1 [lindex $times $last+1]
-    set e0 [expr {abs([lindex $values $last] - $final) - $band}]
-    set e1 [expr {abs([lindex $values $last+1] - $final) - $band}]
-    return [expr {$t0 + ($t1 - $t0) * $e0 / ($e0 - $e1)}]
+    return $value
 }
 
 # Trapezoid integral of a trace from its first point to until
@@ -353,41 +464,41 @@ proc kick_end {times pull reference width} {
 }
 
 proc figures {sizes case} {
-    global decks_folder bands charge_time stop_time swing_level pre_sample edge_time
+    global decks_folder charge_time swing_level pre_sample edge_time
     dict with case {}
     set names [list vb vcm vd idd {*}[lmap index [dict get $sizes sections] {string cat vg$index}]]
     if {$start} {
         lappend names pull leak
     }
-    set finals [printed [file join $decks_folder $name.log] [lmap trace $names {string cat ${trace}_op}]]
+    set log [file join $decks_folder $name.log]
+    set finals [printed $log [lmap trace $names {string cat ${trace}_op}]]
+    set nodes [dict keys [settle_nodes $sizes]]
+    set times_ms [printed $log [lmap node $nodes {string cat settle_${node}_ms}]]
     set traces [read_traces [file join $decks_folder $name.txt]]
     set times [dict get $traces time]
 
-    # settling against the operating point
+    # settling from the bench's lines, bias the latest but VD
     set result [dict create]
     set bias 0.0
-    set off 0.0
-    foreach trace $names {
-        if {$trace in {idd pull leak}} {
-            continue
-        }
-        set band [dict get $bands [expr {[string match vg* $trace] ? "vg" : $trace}]]
-        set final [dict get $finals ${trace}_op]
-        set values [dict get $traces $trace]
-        set time [settle_time $times $values $final $band]
-        dict set result settle_$trace $time
-        if {$trace ne "vd"} {
+    foreach node $nodes {
+        set time [settled [dict get $times_ms settle_${node}_ms] $stop]
+        dict set result settle_$node $time
+        if {$node ne "vd"} {
             set bias [expr {$time eq "" || $bias eq "" ? "" : max($bias, $time)}]
         }
-        set off [expr {max($off, abs([lindex $values end] - $final))}]
     }
     dict set result settle_bias $bias
+    dict set result drifting [lmap line [drifting $log] {string map {settle_ ""} $line}]
+    set off 0.0
+    foreach node $nodes {
+        set off [expr {max($off, abs([lindex [dict get $traces $node] end] - [dict get $finals ${node}_op]))}]
+    }
     dict set result end_off $off
 
     # largest departure from the operating point once PRE has fallen
     foreach trace $names {
         if {$trace ni {idd pull leak vd vcm}} {
-            lassign [extremes $times [dict get $traces $trace] $width $stop_time] least greatest
+            lassign [extremes $times [dict get $traces $trace] $width $stop] least greatest
             set final [dict get $finals ${trace}_op]
             dict set result after_$trace [expr {max($greatest - $final, $final - $least)}]
         }
@@ -395,17 +506,18 @@ proc figures {sizes case} {
 
     # supply and VB
     set idd [dict get $traces idd]
-    dict set result idd_peak [lindex [extremes $times $idd 0 $stop_time] 1]
-    dict set result idd_late [lindex [extremes $times $idd $edge_time $stop_time] 1]
+    dict set result idd_peak [lindex [extremes $times $idd 0 $stop] 1]
+    dict set result idd_late [expr {max([lindex [extremes $times $idd $edge_time $width] 1],
+        [lindex [extremes $times $idd [expr {$width + $edge_time}] $stop] 1])}]
     dict set result charge [integral $times $idd $charge_time]
     dict set result idd_op [dict get $finals idd_op]
     dict set result idd_pre [value_at $times $idd [expr {$width - $pre_sample}]]
     dict set result vb_op [dict get $finals vb_op]
-    dict set result vb_high [lindex [extremes $times [dict get $traces vb] 0 $stop_time] 1]
-    dict set result vb_low [lindex [extremes $times [dict get $traces vb] 0 $stop_time] 0]
+    dict set result vb_high [lindex [extremes $times [dict get $traces vb] 0 $stop] 1]
+    dict set result vb_low [lindex [extremes $times [dict get $traces vb] 0 $stop] 0]
 
-    # kick node
-    foreach key {kick_high kick_low kick_end kick_under pull_op leak_op} {
+    # kick and edge nodes
+    foreach key {kick_high kick_low kick_end kick_under pull_peak edge_low edge_end pull_op leak_op} {
         dict set result $key ""
     }
     if {$start} {
@@ -413,9 +525,14 @@ proc figures {sizes case} {
         set reference [expr {$ptat * [husgen::benches::shaper_reference $sizes]}]
         set kick [dict get $traces kick]
         dict set result kick_high [lindex [extremes $times $kick 0 $width] 1]
-        dict set result kick_low [lindex [extremes $times $kick $width $stop_time] 0]
+        dict set result kick_low [lindex [extremes $times $kick $width $stop] 0]
         dict set result kick_under [time_under $times $kick $swing_level $width]
         dict set result kick_end [kick_end $times [dict get $traces pull] $reference $width]
+        dict set result pull_peak [lindex [extremes $times [dict get $traces pull] 0 $width] 1]
+        if {[dict exists $traces edge]} {
+            dict set result edge_low [lindex [extremes $times [dict get $traces edge] $width $stop] 0]
+            dict set result edge_end [lindex [dict get $traces edge] end]
+        }
         dict set result pull_op [dict get $finals pull_op]
         dict set result leak_op [dict get $finals leak_op]
     }
@@ -461,15 +578,24 @@ proc table {title columns rows} {
     }
 }
 
-# Corner and PRE width of a case, "none" without the start pull-down
+# Corner, start pull-down ("kick" or "none") and PRE width of a case
 proc variant {case} {
     dict with case {}
-    return [list $corner [expr {$start ? [format "%g ms" [expr {$width * 1e3}]] : "none"}]]
+    return [list $corner [expr {$start ? "kick" : "none"}] [format "%g ms" [expr {$width * 1e3}]]]
+}
+
+# Settling columns of a case: every node, the bias time and the nodes that
+# drifted at the end of the run
+proc settle_row {figures keys} {
+    set row [lmap key $keys {shown [dict get $figures $key] 1 %.3f}]
+    set drifting [dict get $figures drifting]
+    return [list {*}$row [expr {[llength $drifting] ? [join $drifting {, }] : "-"}]]
 }
 
 set vg_keys  [lmap index [dict get $sizes sections] {string cat settle_vg$index}]
 set vg_names [lmap index [dict get $sizes sections] {string cat "VG$index (ms)"}]
-set groups   {written offset trial}
+set bias_keys [list settle_vb {*}$vg_keys settle_vcm settle_bias]
+set groups   {written offset trial attempt}
 foreach group $groups {
     foreach part {settling supply fall kicks} {
         set rows($group,$part) {}
@@ -481,15 +607,19 @@ foreach case $cases {
         set group offset
     } elseif {[dict get $case sense] ne ""} {
         set group trial
+    } elseif {[dict get $case attempt] ne ""} {
+        set group attempt
+        lappend rows(attempt,kicks) [list [dict get $case attempt] [dict get $case corner] \
+            [shown [dict get $figures kick_high] 1 %.3f] [shown [dict get $figures kick_low] 1 %.3f] \
+            [shown [dict get $figures kick_under] 1e9 %.1f] [shown [dict get $figures kick_end] 1e6 %.1f] \
+            [shown [dict get $figures pull_peak] 1e6 %.3f] [shown [dict get $figures after_vb] 1e3 %.2f] \
+            {*}[settle_row $figures $bias_keys]]
+        continue
     } else {
         set group written
     }
-    set row [variant $case]
-    foreach key [list settle_vb {*}$vg_keys settle_vcm settle_bias settle_vd] {
-        lappend row [shown [dict get $figures $key] 1e3 %.3f]
-    }
-    lappend row [shown [dict get $figures end_off] 1e3 %.3f]
-    lappend rows($group,settling) $row
+    lappend rows($group,settling) [list {*}[variant $case] \
+        {*}[settle_row $figures [list {*}$bias_keys settle_vd]] [shown [dict get $figures end_off] 1e3 %.3f]]
     lappend rows($group,supply) [list {*}[variant $case] \
         [shown [dict get $figures idd_peak] 1e6 %.3f] [shown [dict get $figures idd_late] 1e6 %.3f] \
         [shown [dict get $figures charge] 1e12 %.2f] \
@@ -505,7 +635,9 @@ foreach case $cases {
     if {[dict get $case start]} {
         lappend rows($group,kicks) [list {*}[variant $case] \
             [shown [dict get $figures kick_high] 1 %.3f] [shown [dict get $figures kick_end] 1e6 %.1f] \
+            [shown [dict get $figures pull_peak] 1e6 %.3f] \
             [shown [dict get $figures kick_low] 1 %.3f] [shown [dict get $figures kick_under] 1e9 %.1f] \
+            [shown [dict get $figures edge_low] 1 %.3f] [shown [dict get $figures edge_end] 1e3 %.2f] \
             [shown [dict get $figures pull_op] 1e12 %.3f] [shown [dict get $figures leak_op] 1e12 %.3f]]
     }
 }
@@ -513,23 +645,29 @@ foreach case $cases {
 set titles [dict create written "the start pull-down as written" \
     offset "a [format %.1f [expr {$offset * 1e3}]] mV input offset" \
     trial "a sense string of $sense_trial mirror [expr {$sense_trial == 1 ? "unit" : "units"}]"]
-foreach group $groups {
+foreach group {written offset trial} {
     set title [dict get $titles $group]
     table "Settling from enable, $title" \
-        [list corner kick "VB (ms)" {*}$vg_names "VCM (ms)" "bias (ms)" "VD (ms)" "end off op (mV)"] \
+        [list corner start PRE "VB (ms)" {*}$vg_names "VCM (ms)" "bias (ms)" "VD (ms)" drifting "end off op (mV)"] \
         $rows($group,settling)
     if {$group eq "offset"} {
         continue
     }
-    table "Supply and VB, $title" [list corner kick "IDD peak (uA)" \
-        "IDD peak from [format %g [expr {$edge_time * 1e6}]] us (uA)" \
+    table "Supply and VB, $title" [list corner start PRE "IDD peak (uA)" \
+        "IDD peak [format %g [expr {$edge_time * 1e6}]] us clear of PRE's edges (uA)" \
         "charge to [format %g [expr {$charge_time * 1e3}]] ms (pC)" \
         "IDD before PRE falls (nA)" "IDD at op (nA)" "VB at op (mV)" "VB highest (mV)" "VB lowest (mV)"] \
         $rows($group,supply)
     table "Departure from the operating point after a [format %g [expr {$plain_width * 1e3}]] ms PRE falls, $title" \
-        [list corner kick "VB (mV)" {*}[lmap index [dict get $sizes sections] {string cat "VG$index (mV)"}]] \
+        [list corner start PRE "VB (mV)" {*}[lmap index [dict get $sizes sections] {string cat "VG$index (mV)"}]] \
         $rows($group,fall)
-    table "Kick node, $title" [list corner kick "highest (V)" "kick end (us)" \
-        "lowest after PRE falls (V)" "under $swing_level V (ns)" "pull-down at op (pA)" "drawn from VB at op (pA)"] \
+    table "Kick node, $title" [list corner start PRE "highest (V)" "kick end (us)" "pull-down peak (uA)" \
+        "lowest after PRE falls (V)" "under $swing_level V (ns)" "edge lowest (V)" "edge at the end (mV)" \
+        "pull-down at op (pA)" "drawn from VB at op (pA)"] \
         $rows($group,kicks)
 }
+table "Attempts at the kick node's swing, PRE of [format %g [expr {$plain_width * 1e3}]] ms" \
+    [list attempt corner "kick highest (V)" "kick lowest after PRE falls (V)" "under $swing_level V (ns)" \
+        "kick end (us)" "pull-down peak (uA)" "VB after PRE falls (mV)" \
+        "VB (ms)" {*}$vg_names "VCM (ms)" "bias (ms)" drifting] \
+    $rows(attempt,kicks)

@@ -8,10 +8,6 @@ namespace eval husgen::benches {
     variable sweep_stop         100k
     variable edge_db            3
 
-    # The nfet unit has no layout until the precharge switch is drawn, so a
-    # bench places the kit device of cells/nfet_unit.spice in its place.
-    variable nfet_device        {sky130_fd_pr__nfet_01v8 w=1 l=1}
-
     # Resistor and capacitor class of the corners that are not nominal
     variable rescaps {ss high ff low ss_cold high ff_hot low}
 
@@ -42,8 +38,8 @@ proc husgen::benches::section {sizes index} {
     set lines [list "* section$index.sp    ac bench of biquad section $index" \
         "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
         "" "* device under test" \
-        "Xdut inp inn outp outn vg$index vb vdd 0 section$index" \
-        "Vdd vdd 0 {vdd}"]
+        "Xdut inp inn outp outn vg$index vb pre vdd 0 section$index" \
+        "Vdd vdd 0 {vdd}" "Vpre pre 0 0"]
 
     # The bias parts run from their own supply, so Vdd carries the section alone.
     lappend lines "" "* mirror reference and levels" "Vbench vbench 0 {vdd}"
@@ -104,12 +100,11 @@ proc husgen::benches::diode_tie {sizes} {
 
 # The ladder's devices on the bench's nodes, fed from vbench.
 proc husgen::benches::ladder {sizes} {
-    variable nfet_device
     set nodes [dict create VDD vbench VSS 0 VB vb NREF nref]
     foreach port [lrange [husgen::netlist::ladder_ports $sizes] 0 end-3] {
         dict set nodes $port [string tolower $port]
     }
-    return [lmap line [husgen::netlist::ladder_devices $sizes $nfet_device] {
+    return [lmap line [husgen::netlist::ladder_devices $sizes nfet_unit] {
         if {[string match "X*" $line]} {
             set fields [split $line]
             foreach position {1 2 3 4} {
@@ -179,7 +174,7 @@ proc husgen::benches::header {title corner vdd} {
     return [list "* $title" "* Written by husgen benches, do not edit by hand." "" \
         {*}[library $process [rescap $corner]] \
         ".temp $temp" ".param vdd=$vdd ptat=$ptat" \
-        {*}[lmap cell {pfet_unit mirror_unit mim_unit} {
+        {*}[lmap cell $husgen::cells::spice {
             string cat ".include " [file join $husgen::root cells $cell.spice]
         }] ""]
 }
@@ -258,6 +253,11 @@ proc husgen::benches::simulate {folder name text names} {
 # The figures of names that deck printed in output as "name = value", as a
 # dict. A figure that isn't printed, or isn't a finite number, is an error.
 proc husgen::benches::figures {deck output names} {
+    # An error line, such as the startup bench's drift error, voids the run
+    # whatever it printed after it.
+    if {[regexp -line {^Error:.*$} $output line]} {
+        error "husgen: $deck printed '[string trim $line]'"
+    }
     set figures [dict create]
     foreach figure $names {
         if {![regexp -line "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $output -> value]} {
@@ -402,6 +402,237 @@ proc husgen::benches::write_ac {sizes folder} {
     return [husgen::write_text [file join $folder ac.sp] [ac $sizes]]
 }
 
+# ------------------------------------------------------------------------------
+# Startup bench of the shaper
+# ------------------------------------------------------------------------------
+
+namespace eval husgen::benches {
+    # Timing of a run (s). Enable is the start of the VDD ramp, which comes
+    # after the power cycle's fall and off time in every case, so that one
+    # timeline serves both starts.
+    variable ramp               10e-6
+    variable off_time           0.1e-3
+    variable pre_edge           10e-9
+    variable pre_level          1.8
+    variable rail               0.3
+    variable vcm_load           1p
+    variable max_step           2e-6
+    variable after_enable       8e-3
+
+    # PRE released after enable (s): the earliest is 0.05 ms after VDD is
+    # up, the latest was found with this bench (doc/shaper.md Section 7).
+    variable release_earliest   0.06e-3
+    variable release_latest     0.5e-3
+
+    # Settling bands and the drift that fails a run (V)
+    variable settle_vd          1e-3
+    variable settle_vc          5e-3
+    variable drift_window       1e-3
+    variable drift_limit        0.1e-3
+
+    # Cases as name, power cycle, release, offset, run under mismatch
+    variable startup_cases {
+        discharged_early  0  earliest  0  0
+        discharged_late   0  latest    0  1
+        cycle_early       1  earliest  0  0
+        cycle_late        1  latest    0  0
+        offset_late       0  latest    1  0
+    }
+}
+
+proc husgen::benches::enable_time {} {
+    variable ramp
+    variable off_time
+    return [expr {$ramp + $off_time}]
+}
+
+# Absolute time of PRE's fall for a release of earliest or latest.
+proc husgen::benches::release_time {which} {
+    variable release_earliest
+    variable release_latest
+    switch -- $which {
+        earliest {return [expr {[enable_time] + $release_earliest}]}
+        latest   {return [expr {[enable_time] + $release_latest}]}
+    }
+    error "husgen: PRE release '$which' is not earliest or latest"
+}
+
+proc husgen::benches::seconds {value} {
+    return [format %.6g $value]
+}
+
+# Three sigma of the input offset of the M1 pair of section index, from the
+# kit's threshold mismatch of pfet_01v8_lvt over every unit of one half.
+proc husgen::benches::offset_parameter {sizes index} {
+    set values [husgen::sizes::section $sizes $index]
+    set units [expr {[dict get $values m1_series] * [dict get $values m1_parallel]}]
+    return "{3 * sqrt(2) * sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt / sqrt($units)}"
+}
+
+# The greater of two values, in a form the control language evaluates.
+proc husgen::benches::greatest {one other} {
+    return "0.5 * ($one + $other + abs($one - $other))"
+}
+
+# Control lines that set name_ms to the last time, in ms after enable, at
+# which any of terms lies outside its band, and fail the run if the first
+# term still drifts by more than the limit over the last window of the run.
+# Each term is {expression final band}, final a control variable set from
+# the operating point. A run never outside gives 0.
+proc husgen::benches::settle_lines {name terms enable} {
+    variable drift_window
+    variable drift_limit
+    set outside [join [lmap term $terms {
+        lassign $term expression final band
+        string cat "(abs($expression - \$$final) gt $band)"
+    }] " or "]
+    set drifting [lindex $terms 0 0]
+    return [list \
+        "let outside_$name = $outside" \
+        "let last_$name = vecmax(outside_$name * time) - [seconds $enable]" \
+        "let ${name}_ms = 1e3 * [greatest last_$name 0]" \
+        "let end_$name = length(time) - 1" \
+        "let tail_$name = time ge (time\[end_$name\] - [seconds $drift_window])" \
+        "let drift_$name = vecmax(abs($drifting - $drifting\[end_$name\]) * tail_$name)" \
+        "if drift_$name > [seconds $drift_limit]" \
+        "  let drift_mv = 1e3 * drift_$name" \
+        "  echo \"Error: startup: $name drifts by \$&drift_mv mV over the last [seconds [expr {$drift_window * 1e3}]] ms of its run\"" \
+        "end"]
+}
+
+# Control lines that keep the greatest of name over the runs in the control
+# variable variable, which must be set before the first run.
+proc husgen::benches::keep_greatest {variable name} {
+    return [list "let greatest_$name = [greatest \$$variable $name]" \
+        "set $variable = \"\$&greatest_$name\""]
+}
+
+# Differential voltages across every C1 and C2 of the shaper, as
+# {name expression} in mV.
+proc husgen::benches::capacitor_probes {sizes} {
+    set probes {}
+    foreach index [dict get $sizes sections] {
+        lassign [lmap net [husgen::netlist::shaper_nets $sizes $index] {shaper_probe $net}] - - outp outn
+        lappend probes c1s$index "1e3 * abs(v(xdut.xsection$index.spp) - v(xdut.xsection$index.spn))"
+        lappend probes c2s$index "1e3 * abs($outp - $outn)"
+    }
+    return $probes
+}
+
+# Control lines of one case: its parameters, the operating point with PRE
+# low as the final value, the run from enable and its measurements.
+proc husgen::benches::startup_case {sizes name cycle release offset} {
+    variable settle_vd
+    variable settle_vc
+    variable after_enable
+    variable max_step
+    set enable [enable_time]
+    set fall [release_time $release]
+    set stop [expr {$enable + $after_enable}]
+
+    set lines [list "alterparam cycle=$cycle" "alterparam release=[seconds $fall]" "alterparam offset=$offset" \
+        "reset" "op" \
+        "let ${name}_vd_op_v = v(outp) - v(outn)" \
+        "let ${name}_vc_op_v = (v(outp) + v(outn)) / 2" \
+        "print ${name}_vd_op_v ${name}_vc_op_v" \
+        "set vd_final = \"\$&${name}_vd_op_v\"" \
+        "set vc_final = \"\$&${name}_vc_op_v\""]
+    # The discharged start begins from every node at 0 V, the power cycle
+    # from the operating point with the input railed.
+    set start [expr {$cycle ? "" : " uic"}]
+    lappend lines "tran [seconds $max_step] [seconds $stop] 0 [seconds $max_step]$start" \
+        "let vd = v(outp) - v(outn)" \
+        "let vc = (v(outp) + v(outn)) / 2"
+    lappend lines {*}[settle_lines settle_$name [list \
+        [list vd vd_final $settle_vd] [list vc vc_final $settle_vc]] $enable]
+    lappend lines "print settle_${name}_ms" {*}[keep_greatest latest settle_${name}_ms]
+
+    set columns {vd vc}
+    if {$cycle} {
+        foreach {probe expression} [capacitor_probes $sizes] {
+            lappend lines "let $probe = $expression" \
+                "meas tran ${name}_${probe}_mv find $probe at=[seconds $fall]" \
+                {*}[keep_greatest residual ${name}_${probe}_mv]
+            lappend columns $probe
+        }
+    }
+    lappend lines "wrdata startup_$name.txt [join $columns]"
+    return $lines
+}
+
+# The startup bench of the shaper as signoff runs it. Under mismatch, which
+# the kit's MC_MM_SWITCH tells, only the cases marked for it run.
+proc husgen::benches::startup {sizes} {
+    set lines [list "* startup.sp    startup bench of the shaper" \
+        "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
+        "" {*}[startup_bench $sizes]]
+    return [join $lines \n]\n
+}
+
+# Bench lines of the startup bench after the subcircuits, with .end.
+proc husgen::benches::startup_bench {sizes} {
+    variable ramp
+    variable pre_edge
+    variable pre_level
+    variable rail
+    variable vcm_load
+    variable startup_cases
+    husgen::sizes::ladder $sizes
+    set current [format %.6g [shaper_reference $sizes]]
+    set enable [enable_time]
+    set up [expr {$enable + $ramp}]
+    set first [lindex [dict get $sizes sections] 0]
+
+    set lines [list "* device under test" \
+        "Xdut inp inn outp outn vcm iref pre vdd 0 shaper" \
+        "Cvcm vcm 0 $vcm_load" \
+        "" "* case of the run, set by alterparam" \
+        ".param cycle=0 release=[seconds [release_time latest]] offset=0" \
+        ".param iref_nominal={ptat * $current}" \
+        ".param offset_3sigma=[offset_parameter $sizes $first]" \
+        "" "* supply and reference, down in the power cycle and up at enable" \
+        "Vdd vdd 0 dc {vdd} pwl(0 {cycle * vdd} [seconds $ramp] 0 [seconds $enable] 0 [seconds $up] {vdd})" \
+        "Iref iref 0 dc {iref_nominal} pwl(0 {cycle * iref_nominal} [seconds $ramp] 0 [seconds $enable] 0 [seconds $up] {iref_nominal})" \
+        "Vpre pre 0 dc 0 pwl(0 0 [seconds $enable] 0 [seconds [expr {$enable + $pre_edge}]] $pre_level {release} $pre_level {release + [seconds $pre_edge]} 0)" \
+        "" "* inputs railed in the power cycle and at VCM from enable, offset on INP" \
+        "Voffset inpo vcm dc {offset * offset_3sigma}" \
+        "Vip inp inpo dc 0 pwl(0 {cycle * $rail} [seconds $enable] {cycle * $rail} [seconds $up] 0)" \
+        "Vin inn vcm dc 0 pwl(0 {-cycle * $rail} [seconds $enable] {-cycle * $rail} [seconds $up] 0)" \
+        "" "* mismatch sample or not" \
+        "Bsample sample 0 V={MC_MM_SWITCH}" \
+        "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "op" "let sample_flag = v(sample)" "set sample = \"\$&sample_flag\"" \
+        "set latest = 0" "set residual = 0"]
+    foreach {name cycle release offset mismatch} $startup_cases {
+        set body [startup_case $sizes $name $cycle $release $offset]
+        lappend lines "* case $name"
+        if {$mismatch} {
+            lappend lines {*}$body
+        } else {
+            lappend lines "if \$sample < 0.5" {*}[lmap line $body {string cat "  " $line}] "end"
+        }
+    }
+    lappend lines "let t_settle_ms = \$latest" "print t_settle_ms" \
+        "if \$sample < 0.5" \
+        "  let precharge_residual_mv = \$residual" \
+        "  print precharge_residual_mv" \
+        "end" \
+        ".endc" "" ".end"
+    return $lines
+}
+
+# The startup bench at corner, standalone: the shaper on its schematic and
+# the bench.
+proc husgen::benches::startup_check {sizes corner vdd} {
+    set lines [header "startup_$corner.sp    startup bench of the shaper at $corner" $corner $vdd]
+    set cells [husgen::netlist::shaper_file $sizes]
+    return [join [list {*}$lines $cells {*}[startup_bench $sizes]] \n]\n
+}
+
+proc husgen::benches::write_startup {sizes folder} {
+    return [husgen::write_text [file join $folder startup.sp] [startup $sizes]]
+}
+
 # Bench lines of the size check after the subcircuits: the ac bench and the
 # input noise over the cascade's band.
 proc husgen::benches::shaper_bench {sizes} {
@@ -442,7 +673,6 @@ proc husgen::benches::band {gain suffix} {
 # netlists, the ladder and the shaper on the schematic, and the bench.
 proc husgen::benches::shaper_check {sizes corner vdd} {
     set lines [header "check_$corner.sp    size check of the shaper at $corner" $corner $vdd]
-    set lines [linsert $lines end-1 ".include [file join $husgen::root cells nfet_unit.spice]"]
     set cells [husgen::netlist::shaper_file $sizes]
     return [join [list {*}$lines $cells {*}[shaper_bench $sizes]] \n]\n
 }

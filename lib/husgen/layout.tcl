@@ -3,21 +3,22 @@
 # ==============================================================================
 
 namespace eval husgen::layout {
-    variable ports {INP INN OUTP OUTN VG VB VDD VSS}
+    variable ports {INP INN OUTP OUTN VG VB PRE VDD VSS}
 
     # Unit pfet, in its own coordinates (um)
     variable pfet {}
     dict set pfet width         5.46     ;# n-well, so units of one well abut
-    dict set pfet well_left     -0.65
-    dict set pfet well_low      -1.14
-    dict set pfet well_high     2.14
+    dict set pfet left          -0.65
+    dict set pfet low           -1.14
+    dict set pfet high          2.14
     dict set pfet source_x      1.435    ;# via1 centres on the metal1 of each port
     dict set pfet drain_x       2.725
-    dict set pfet well_x        -0.385
+    dict set pfet tap_x         -0.385
     dict set pfet gate_x        2.08
     dict set pfet sd_y          0.43
-    dict set pfet well_y        -0.37
+    dict set pfet tap_y         -0.37
     dict set pfet gate_y        1.325
+    dict set pfet bulk          W
 
     # Mirror unit, the unit pfet with an 8 um gate (um)
     variable mirror $pfet
@@ -25,7 +26,22 @@ namespace eval husgen::layout {
     dict set mirror drain_x     9.725
     dict set mirror gate_x      5.58
 
-    variable geometry [dict create pfet_unit $pfet mirror_unit $mirror]
+    # Precharge switch, nfet_01v8 with no dummies (um)
+    variable switch {}
+    dict set switch width       2.52     ;# p-tap ring
+    dict set switch left        -0.47
+    dict set switch low         -0.60
+    dict set switch high        1.38
+    dict set switch source_x    0.145
+    dict set switch drain_x     1.435
+    dict set switch tap_x       -0.385
+    dict set switch gate_x      0.79
+    dict set switch sd_y        0.21
+    dict set switch tap_y       0.21
+    dict set switch gate_y      0.745
+    dict set switch bulk        B
+
+    variable geometry [dict create pfet_unit $pfet mirror_unit $mirror precharge_switch $switch]
 
     # Unit MiM, in its own coordinates (um)
     variable mim {}
@@ -42,6 +58,7 @@ namespace eval husgen::layout {
     variable rules {}
     dict set rules well_gap      1.40     ;# n-wells of two nets, 1.27 minimum
     dict set rules mim_gap       1.20     ;# bottom plate to the next capacitor, capm.11
+    dict set rules ring_gap      0.40     ;# p-tap rings of two switches, 0.27 minimum
     dict set rules via1          0.26
     dict set rules via2          0.28
     dict set rules via3          0.32
@@ -51,6 +68,7 @@ namespace eval husgen::layout {
     dict set rules track_pitch   0.80
     dict set rules track_end     0.30     ;# track past its last via
     dict set rules margin_pfet   0.35     ;# channel edge to an n-well
+    dict set rules margin_nfet   0.35     ;# channel edge to a p-tap ring
     dict set rules margin_mim    1.20     ;# channel edge to a bottom plate, capm.11
     dict set rules channel_min   1.40
     dict set rules bus           0.40     ;# metal2 side bus
@@ -156,6 +174,22 @@ proc husgen::layout::pair_row {values device halves} {
     return [dict create kind pfet cell pfet_unit units $units]
 }
 
+# The precharge switches of the netlist writer's table side by side, each
+# across one floating capacitor. Magic refuses tap contacts that abut between
+# subcells, so the rings are kept apart.
+proc husgen::layout::switch_row {} {
+    variable rules
+    set units {}
+    set x 0.0
+    foreach {device nets} $husgen::netlist::switches {
+        lassign $nets drain source gate bulk
+        lappend units [dict create x $x nets [dict create D $drain G $gate S $source B $bulk] \
+            device $device half {}]
+        set x [expr {$x + [unit_width precharge_switch] + [dict get $rules ring_gap]}]
+    }
+    return [dict create kind nfet cell precharge_switch units $units]
+}
+
 # MiM units on a grid near the width of the widest pfet row, each floating capacitor's
 # halves on slots that mirror through the centre of the grid. Returns the rows
 # and the number of columns.
@@ -241,17 +275,19 @@ proc husgen::layout::shift {rows shift} {
     }]
 }
 
-# Width of a row of pfet units from the left edge of its first well.
+# Width of a row of transistor units from the left edge of its first unit.
 proc husgen::layout::row_width {row} {
     set units [dict get $row units]
     return [expr {[dict get [lindex $units end] x] - [dict get [lindex $units 0] x]
         + [unit_width [dict get $row cell]]}]
 }
 
-# Every row of section values, bottom first: MB strings of the bias cell, M2,
-# M1, capacitors, each group centred on the widest row.
+# Every row of section values, bottom first: precharge switches, MB strings
+# of the bias cell, M2, M1, capacitors. The pfet rows and the capacitor grid
+# are centred on the widest row.
 proc husgen::layout::rows {values bias} {
     variable pfet
+    variable switch
     variable mim
     variable rules
     set pairs {}
@@ -268,10 +304,17 @@ proc husgen::layout::rows {values bias} {
         lindex [shift [list $row] [expr {($width - [row_width $row]) / 2.0}]] 0
     }]
 
+    # The switches sit at the left edge, next to the buses, because their
+    # tracks then stay short. Centred, the OUTP and OUTN tracks added about
+    # 7 fF across C2 and lowered f0 by 1.5 %.
+    set switches [switch_row]
+    set offset [expr {[dict get $pfet left] - [dict get $switch left]}]
+    set centred [linsert $centred 0 [lindex [shift [list $switches] $offset] 0]]
+
     lassign [mim_rows $values $width] grid_rows columns
     set pitch [expr {[dict get $mim right] - [dict get $mim left] + [dict get $rules mim_gap]}]
     set span [expr {$columns * $pitch - [dict get $rules mim_gap]}]
-    set centre [expr {[dict get $pfet well_left] + $width / 2.0}]
+    set centre [expr {[dict get $pfet left] + $width / 2.0}]
     lappend centred {*}[shift $grid_rows [expr {$centre - $span / 2.0}]]
     return $centred
 }
@@ -300,7 +343,7 @@ proc husgen::layout::row_pins {row} {
         }
         return [list $pins $joins]
     }
-    set pfet [dict get $geometry [dict get $row cell]]
+    set shape [dict get $geometry [dict get $row cell]]
 
     # nets met once more than in a plain series join
     set uses [dict create]
@@ -316,33 +359,34 @@ proc husgen::layout::row_pins {row} {
         set nets [dict get $unit nets]
         set left [expr {$i > 0 ? [lindex $units [expr {$i - 1}]] : ""}]
         set right [expr {$i < $count - 1 ? [lindex $units [expr {$i + 1}]] : ""}]
-        set abut_left [expr {$left ne "" && abs($x - [dict get $left x] - [dict get $pfet width]) < 1e-6}]
-        set abut_right [expr {$right ne "" && abs([dict get $right x] - $x - [dict get $pfet width]) < 1e-6}]
+        set abut_left [expr {$left ne "" && abs($x - [dict get $left x] - [dict get $shape width]) < 1e-6}]
+        set abut_right [expr {$right ne "" && abs([dict get $right x] - $x - [dict get $shape width]) < 1e-6}]
 
         # drain to the next source inside the row
         set drain [dict get $nets D]
         if {$abut_right && [dict get $right nets S] eq $drain && [llength [dict get $uses $drain]] == 2} {
-            lappend joins [list [expr {$x + [dict get $pfet drain_x]}] \
-                [expr {[dict get $right x] + [dict get $pfet source_x]}] [dict get $pfet sd_y]]
+            lappend joins [list [expr {$x + [dict get $shape drain_x]}] \
+                [expr {[dict get $right x] + [dict get $shape source_x]}] [dict get $shape sd_y]]
         } else {
-            lappend pins [list $drain [expr {$x + [dict get $pfet drain_x]}] [dict get $pfet sd_y] down m2]
+            lappend pins [list $drain [expr {$x + [dict get $shape drain_x]}] [dict get $shape sd_y] down m2]
         }
         set source [dict get $nets S]
         if {!($abut_left && [dict get $left nets D] eq $source && [llength [dict get $uses $source]] == 2)} {
-            lappend pins [list $source [expr {$x + [dict get $pfet source_x]}] [dict get $pfet sd_y] down m2]
+            lappend pins [list $source [expr {$x + [dict get $shape source_x]}] [dict get $shape sd_y] down m2]
         }
 
-        # one pin per run of joined gates or abutting wells
-        foreach {port key y direction} {G gate_x gate_y up W well_x well_y down} {
+        # one pin per run of joined gates or abutting wells and rings
+        set bulk [dict get $shape bulk]
+        foreach {port key y direction} [list G gate_x gate_y up $bulk tap_x tap_y down] {
             set net [dict get $nets $port]
             if {$abut_left && [dict get $left nets $port] eq $net} {
                 if {$port eq "G"} {
-                    lappend joins [list [expr {[dict get $left x] + [dict get $pfet gate_x]}] \
-                        [expr {$x + [dict get $pfet gate_x]}] [dict get $pfet gate_y]]
+                    lappend joins [list [expr {[dict get $left x] + [dict get $shape gate_x]}] \
+                        [expr {$x + [dict get $shape gate_x]}] [dict get $shape gate_y]]
                 }
                 continue
             }
-            lappend pins [list $net [expr {$x + [dict get $pfet $key]}] [dict get $pfet $y] $direction m2]
+            lappend pins [list $net [expr {$x + [dict get $shape $key]}] [dict get $shape $y] $direction m2]
         }
     }
     return [list $pins $joins]
@@ -355,6 +399,8 @@ proc husgen::layout::row_pins {row} {
 # track get a metal2 bus left of the rows.
 proc husgen::layout::plan {values bias} {
     variable pfet
+    variable switch
+    variable geometry
     variable mim
     variable rules
     variable ports
@@ -395,9 +441,10 @@ proc husgen::layout::plan {values bias} {
     set bused [concat $ports [lmap net $bused {expr {$net in $ports ? [continue] : $net}}]]
 
     # heights
-    set extents [dict create pfet [list [dict get $pfet well_low] [dict get $pfet well_high] \
-        [dict get $rules margin_pfet]] mim [list [dict get $mim low] [dict get $mim high] \
-        [dict get $rules margin_mim]]]
+    set extents [dict create \
+        pfet [list [dict get $pfet low] [dict get $pfet high] [dict get $rules margin_pfet]] \
+        nfet [list [dict get $switch low] [dict get $switch high] [dict get $rules margin_nfet]] \
+        mim  [list [dict get $mim low] [dict get $mim high] [dict get $rules margin_mim]]]
     # Capacitor rows get one pitch, so slots that mirror through the centre
     # of the grid also mirror in place.
     set mim_tracks 0
@@ -441,7 +488,8 @@ proc husgen::layout::plan {values bias} {
     set left 0.0
     foreach row $placed {
         set first [lindex [dict get $row units] 0]
-        set edge [expr {[dict get $row kind] eq "pfet" ? [dict get $pfet well_left] : 0.0}]
+        set edge [expr {[dict get $row kind] eq "mim" ? 0.0 :
+            [dict get $geometry [dict get $row cell] left]}]
         set left [expr {min($left, [dict get $first x] + $edge)}]
     }
     set bus_x [dict create]
@@ -575,8 +623,15 @@ proc husgen::layout::script {sizes index cells} {
         set ys [lmap track [dict get $plan tracks] {
             expr {[lindex $track 0] eq $net ? [lindex $track 3] : [continue]}
         }]
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+        if {[llength $ys]} {
+            set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+            set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+        } else {
+            # A port that no unit uses still gets a labelled piece of its bus,
+            # so the layout keeps every port of the netlist.
+            set low 0.0
+            set high 0.8
+        }
         lappend lines [rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high]
         foreach y $ys {
             lappend lines [via via2 $x $y]

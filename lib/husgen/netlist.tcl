@@ -3,9 +3,16 @@
 # ==============================================================================
 
 namespace eval husgen::netlist {
-    variable ports         {INP INN OUTP OUTN VG VB VDD VSS}
+    variable ports         {INP INN OUTP OUTN VG VB PRE VDD VSS}
     variable shaper_ports  {INP INN OUTP OUTN VCM IREF PRE VDD VSS}
     variable start_ports   {PRE VB VDD VSS}
+
+    # Precharge switches of every section, which the tiler wires as well:
+    # instance, the two plates shorted, gate and bulk
+    variable switches {
+        pre1  {spp   spn   PRE  VSS}
+        pre2  {OUTP  OUTN  PRE  VSS}
+    }
 }
 
 # Strings of unit devices from source to drain, each unit's well on well.
@@ -39,6 +46,7 @@ proc husgen::netlist::capacitor {prefix units plate_a plate_b} {
 # The .subckt of section index.
 proc husgen::netlist::section {sizes index} {
     variable ports
+    variable switches
     set values [husgen::sizes::section $sizes $index]
     set m1 [list [dict get $values m1_series] [dict get $values m1_parallel]]
     set m2 [list [dict get $values m2_series] [dict get $values m2_parallel]]
@@ -57,6 +65,11 @@ proc husgen::netlist::section {sizes index} {
     lappend lines "* floating capacitors"
     lappend lines {*}[capacitor c1 [dict get $values c1_units] spp spn]
     lappend lines {*}[capacitor c2 [dict get $values c2_units] OUTP OUTN]
+    lappend lines "* precharge, plates shorted while PRE is high"
+    foreach {name nets} $switches {
+        lassign $nets drain source gate bulk
+        lappend lines "X$name $drain $gate $source $bulk precharge_switch"
+    }
     lappend lines ".ends section$index"
     return [join $lines \n]\n
 }
@@ -125,27 +138,38 @@ proc husgen::netlist::write {sizes index folder} {
 # PRE's rising edge couples onto the gate of the pull-down, which drags VB
 # from near VDD towards VSS. The sense string, gated by VB, conducts once VDD
 # has risen well above the held VB, and its nfet mirror clears the kick node,
-# so the kick ends on VB itself and VB settles from below. The sense branch runs only
-# while PRE is high. The clamp's well is on PRE, so when PRE falls and pushes
-# the kick node below VSS no junction of the clamp is forward biased.
+# so the kick ends on VB itself and VB settles from below. The sense branch
+# runs only while PRE is high.
+#
+# The MiM couples PRE onto its own node, edge, which reaches the kick node
+# through a unit pfet with its gate on VSS. The pass unit turns off once edge
+# falls below the kick node, so PRE's fall pushes only edge below VSS, and
+# edge holds nothing but p+ diffusion in wells on PRE, which stays reverse
+# biased. The clamp brings edge back towards VSS. Xhold divides down what PRE
+# couples onto the kick node through the pass unit's well, so Xclear's n+
+# drain stays far from forward bias.
 proc husgen::netlist::start {sizes} {
     variable start_ports
     set nfet sky130_fd_pr__nfet_01v8
+    set mim sky130_fd_pr__cap_mim_m3_1
     set short "w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     set long  "w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
     set lines [list "* start.spice    Start pull-down on VB from the rising edge of PRE" \
         "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \
         "" ".subckt start [join $start_ports]" \
-        "* edge coupling and pull-down" \
-        "Xcouple PRE kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4" \
+        "* edge coupling, passed one way onto the kick node" \
+        "Xcouple PRE edge $mim w=4 l=4" \
+        "Xpass kick VSS edge PRE pfet_unit" \
+        "Xhold kick VSS $mim w=2 l=2" \
+        "* pull-down" \
         "Xpull VB kick VSS VSS $nfet $short" \
         "* VB sense, enabled by PRE, and its mirror"]
     lappend lines {*}[strings sense 1 1 VB VDD sense_top VDD mirror_unit]
     lappend lines "Xenable sense_top PRE sense VSS $nfet $short" \
         "Xdiode sense sense VSS VSS $nfet $long" \
         "Xclear kick sense VSS VSS $nfet $long" \
-        "* clamp of the kick node when PRE falls" \
-        "Xclamp VSS kick kick PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
+        "* clamp of the edge node when PRE falls" \
+        "Xclamp VSS edge edge PRE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
         ".ends start"
     return [join $lines \n]\n
 }
@@ -162,7 +186,7 @@ proc husgen::netlist::shaper {sizes} {
     variable shaper_ports
     husgen::sizes::ladder $sizes
     set indices [dict get $sizes sections]
-    set nets [dict create VB IREF VDD VDD VSS VSS]
+    set nets [dict create VB IREF PRE PRE VDD VDD VSS VSS]
 
     set lines [list "* shaper.spice    Sections in cascade on the level ladder" \
         "* Written by husgen netlist from [file tail [dict get $sizes file]], do not edit by hand." \

@@ -10,35 +10,19 @@ bin/husgen.
 
 ## 1 Status
 
-The unit pfet, the 1/8 mirror unit and the unit MiM capacitor are drawn and
-pass drc, lvs and pex in sign-off, guarded by three planted layout faults and
-the project's own guard-ring check. Section 1 is written from a per-section
-sizing file by the netlist writer and tiled by husgen in Magic, with M1 and
-M2 from the unit pfet and MB from the mirror unit, and passes drc, lvs and
-pex. Its ac bench drives the extracted section from the level ladder and
-mirror reference on the bench's schematic at the five corners, and the
-project's own binding row section_operating_point holds every V_SD of the section
-over 4 U_T there (doc/section.md). A planted short of M1's source to its
-gate guards its layout. The device model step sweeps pfet_01v8_lvt and
-strings of the unit pfet and of the mirror unit at seven corners, fits n and
-I_D0, sweeps every string again at ten drain voltages for its output
-conductance and diode V_SG, and measures the operating window of the plain
-section stack and of the ladder-biased sections (doc/device_model.md,
-doc/operating_window.md). The single-branch paper's equations are in
-husgen::equations, tested on the paper's own figures and, for Eq. 11, against
-ngspice .ac of section 1 (doc/equations.md). The sizing step chooses I_B, every
-string, the ladder and the capacitors from the 1 kHz specification and the
-device model, and its predicted figures are compared with ngspice on the two
-sections with the ladder and the mirror reference (doc/sizing.md). Section 1
-signed off in CI is the one the sizing chose. The shaper top is written whole
-by the netlist writer, with both sections, the ladder, the diode mirror
-reference and the start pull-down on PRE, and its ac bench holds
-supply_current, centre_frequency, midband_gain and the project's own rows
-section_match and operating_point on its schematic at the five corners, the
-mismatch rows of the ac bench at 30 samples, and the planted faults of C1
-of section 2 and of the mirror ratio (doc/shaper.md). The shaper has no
-layout yet. signoff/pending lists every row, cell, bench, view and fault of
-the specification that is not built or not met, and CI prints it.
+The leaf cells (unit pfet, 1/8 mirror unit, unit MiM capacitor, nfet unit
+and precharge switch) and section 1 with its precharge switches are drawn
+and pass drc, lvs and pex in sign-off, with the project's own guard-ring
+check on every n-tap and p-tap ring. The device model, the paper's
+equations and the sizing from specs/shaper_1khz.tcl are built and compared
+with ngspice (doc/device_model.md, doc/equations.md, doc/sizing.md). The
+shaper top (both sections, level ladder, mirror reference, start pull-down
+and precharge switches) is written whole by the netlist writer and judged
+on its schematic by the ac bench and the startup bench at the five corners
+and at 30 mismatch samples (doc/shaper.md). The shaper has no layout yet,
+and the noise, thd and tune benches are not built. signoff/pending lists
+every row, cell, bench, view and fault of the specification that is not
+built or not met, and CI prints it.
 
 ## 2 Set-up
 
@@ -46,7 +30,7 @@ On a fresh machine with the tools below, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes the GDS of the leaf cells under build/gds, runs the device sweeps (build/model) and the sizing of specs/shaper_1khz.tcl (build/size), then writes the netlists of both sections, the level ladder and the shaper cell under build/netlist, the layout of section 1 under build/layout, and the section benches and the shaper's ac bench under build/benches |
+| `make` | writes the GDS of the leaf cells under build/gds, runs the device sweeps (build/model) and the sizing of specs/shaper_1khz.tcl (build/size), then writes the netlists of both sections, the level ladder and the shaper cell under build/netlist, the layout of section 1 under build/layout, and the section benches and the shaper's ac and startup benches under build/benches |
 | `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps, the window report, the sizing, its second simulation and report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what

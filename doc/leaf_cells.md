@@ -1,14 +1,15 @@
 # Leaf cells
 
-The shaper is tiled from three hand-placed leaf cells, a unit pfet_01v8_lvt, a
-long mirror unit of the same device and a unit cap_mim_m3_1. All three are
-drawn by the Magic script cells/draw_leaf_cells.tcl and committed as .mag
-sources, each with its SPICE schematic written apart from the layout
-(cells/pfet_unit.spice, cells/mirror_unit.spice, cells/mim_unit.spice). Every
-.mag carries the property GENERATOR naming the script, and the test suite
-redraws the cells and holds them equal to the committed files. The ladder
-sinks are strung from an nfet_01v8 unit of W/L = 1/1 (cells/nfet_unit.spice),
-which has no layout yet and is drawn with the precharge switch.
+The shaper is tiled from five hand-placed leaf cells, a unit pfet_01v8_lvt, a
+long mirror unit of the same device, a unit cap_mim_m3_1, a unit nfet_01v8
+and the nfet_01v8 precharge switch. All five are drawn by the Magic script
+cells/draw_leaf_cells.tcl and committed as .mag sources, each with its SPICE
+schematic written apart from the layout (cells/pfet_unit.spice,
+cells/mirror_unit.spice, cells/mim_unit.spice, cells/nfet_unit.spice,
+cells/precharge_switch.spice). Every .mag carries the property GENERATOR
+naming the script, and the test suite redraws the cells and holds them equal
+to the committed files. Both transistor kinds are drawn by one procedure, so
+the nfet cells share the layout of the pfet cells except for their layers.
 
 ## 1 Unit pfet
 
@@ -151,14 +152,76 @@ swapped plates, so a capacitor takes an even number of units. C2 of about
 0.3 to 0.7 pF is two units (0.41 pF, one per half), and C1 near ten times that
 is twenty units. signoff reports a layout area of 123.34 um2 for the unit.
 
-## 4 Guard-ring check
+## 4 Unit nfet
 
-`make check-guard` writes the GDS of every cell that holds pfets and runs
-tools/guard_ring.py in KLayout on it. The check fails unless every pfet
-diffusion with a gate lies inside a closed ring of n-tap in its own n-well,
-and every point of the inner edge of the nearest such ring lies within 0.45 um
-of a tap licon. The
-limit is set by the corners of the kit generator's own ring, which sit
-0.425 um from the nearest licon. A missing, unreadable or empty layout, or one
-with no pfet, also fails. The check does not look at what the ring is wired
-to. The test cases are in tests/cases/guard_ring.
+The unit is one nfet_01v8 of W/L = 1/1 um, drawn by the procedure of the unit
+pfet with n diffusion and a p-tap ring. It has a dummy finger of 1 um on each
+side, the one on the source side tied to the source and the one on the drain
+side to the drain, so each is shorted and LVS drops it. The ring is
+psubdiff with tap licons on all four sides under li, and no point of its inner
+edge is farther than 0.425 um from a licon. The cell has no n-well. Its body
+is the substrate, which the ring ties to port B. The cell measures
+5.10 x 2.92 um to the outer edge of the ring. The sink reference and the
+sinks of the level ladder are strings of four units (1/4). The layout is shown
+below (doc/nfet_unit.png, written by `make png`).
+
+![unit nfet](nfet_unit.png)
+
+The ports are labelled on metal1 and are listed in the following table.
+
+| port | net | note |
+|---|---|---|
+| D | drain | metal1 strip over the drain contact |
+| G | gate | metal1 pad above the channel |
+| S | source | metal1 strip over the source contact |
+| B | substrate | metal1 over the left side of the p-tap ring |
+
+The unit passed signoff's drc, lvs (1 device and 4 ports match) and pex
+(1.702 fF of wiring), and signoff reports a layout area of 16.959 um2 (run of
+2026-12-23, `signoff run signoff/shaper.toml --only drc,lvs,pex`).
+
+## 5 Precharge switch
+
+The precharge switch is one nfet_01v8 of W/L = 0.42/1 um, the kit's minimum
+width, with its gate contact above the channel and the p-tap ring of the unit
+nfet. Each section holds two of them, one across C1 and one across C2, with
+the gate on PRE and B on VSS. The cell measures 2.52 x 1.98 um to the outer
+edge of the ring. The layout is shown below (doc/precharge_switch.png, written
+by `make png`).
+
+![precharge switch](precharge_switch.png)
+
+The ports are those of the unit nfet and are listed in the following table.
+
+| port | net in the section | note |
+|---|---|---|
+| D | spp (across C1) or OUTP (across C2) | metal1 strip over the drain contact |
+| G | PRE | metal1 pad above the channel |
+| S | spn (across C1) or OUTN (across C2) | metal1 strip over the source contact |
+| B | VSS | metal1 over the left side of the p-tap ring |
+
+The switch has no dummy fingers. It is matched to no other device, since only
+its resistance while PRE is high and its leakage while PRE is low matter, and
+neither depends on the gate edges that dummies set. Dummies tied to the drain
+and the source would add their gate and diffusion capacitance to the plates
+that the switch shorts, and would widen the cell from 2.52 to 5.10 um.
+Without the dummy ties below them, the source and drain contacts carry li past
+both ends (li.5).
+
+The switch passed signoff's drc, lvs (1 device and 4 ports match) and pex
+(0.744 fF of wiring), and signoff reports a layout area of 6.177 um2 (run of
+2026-12-23, `signoff run signoff/shaper.toml --only drc,lvs,pex`).
+
+## 6 Guard-ring check
+
+`make check-guard` writes the GDS of every leaf cell that holds transistors
+(pfet_unit, mirror_unit, nfet_unit and precharge_switch) and runs
+tools/guard_ring.py in KLayout on each, and on the GDS of every section. The
+check fails unless every pfet diffusion with a gate lies inside a closed ring
+of n-tap in its own n-well, and every nfet diffusion with a gate (n diffusion
+outside every n-well) inside a closed ring of p-tap outside the n-well. Every
+point of the inner edge of the nearest such ring must lie within 0.45 um of a
+tap licon. The limit is set by the corners of the kit generator's own ring,
+which sit 0.425 um from the nearest licon. A missing, unreadable or empty
+layout, or one with no pfet and no nfet, also fails. The check does not look
+at what the ring is wired to. The test cases are in tests/cases/guard_ring.

@@ -5,8 +5,10 @@ string MB from VDD to the source of M1, the input device M1 from that source
 to the output, and M2 from the output to VSS with its gate on the section's
 level VG. M1 and M2 have their wells on their own string's source, and MB has
 its wells on VDD. C1 floats between the two M1 sources and C2 between the two
-outputs. M1 and M2 are built from the 1/1 unit pfet, MB from the 1/8 mirror
-unit and every capacitor from the 10 x 10 um unit MiM of the leaf cells.
+outputs. A precharge switch across C1 and one across C2 short their plates
+while PRE is high. M1 and M2 are built from the 1/1 unit pfet, MB from the
+1/8 mirror unit, every capacitor from the 10 x 10 um unit MiM and each switch
+from the precharge switch of the leaf cells.
 
 The levels come from the level ladder, a branch of diode strings under VDD
 for each level. VCM, the input common mode of section 1, sits one diode under
@@ -25,6 +27,7 @@ The ports of section1 are listed below in the order of the netlist.
 | OUTP, OUTN | output | differential output |
 | VG | input | gate of every M2 unit, VG1 or VG2 of the ladder |
 | VB | input | gate bias of every MB unit, from the bias mirror |
+| PRE | input | 1.8 V logic, shorts the plates of C1 and of C2 while high |
 | VDD | supply | 0.6 V |
 | VSS | ground | 0 V, drain of M2 |
 
@@ -73,6 +76,7 @@ The rows are stacked from the bottom in this order.
 
 | rows | contents | common centroid |
 |---|---|---|
+| 1 | 2 precharge switches, across C1 then across C2, at the left edge | not needed |
 | 1 | 8 mirror units, MB strings of the halves in the order P N N P | in x |
 | 1 | 12 M2 units in the order P N N P, three times | in x |
 | 1 | 16 M1 units in the order P N N P, four times | in x |
@@ -100,8 +104,40 @@ labelled on its bus. The MiM rows get equal channels, so that slots mirroring
 through the grid centre also mirror in place. The MiM array keeps 1.20 um
 between a capacitor and any other bottom plate or track (capm.11).
 
-The section has no substrate tap, since it holds no nfet, and extraction
-leaves the substrate untied. The tap belongs to the shaper top.
+The tiler takes the precharge switches and their nets from the netlist
+writer's switch table, so the layout follows any change to it. The switches
+are wired as every other transistor row. Each
+switch sends its drain, source and ring down to tracks in the channel below
+and its gate up to the PRE track above, and PRE is a port on a bus of its
+own. The two p-tap rings are 0.40 um apart, because Magic refuses tap
+contacts that abut between subcells. The rings tie the substrate of the
+section to VSS. The row starts at the left edge of the pfet rows, next to the
+buses, so the tracks of the plates are 8 to 13 um long, and the two tracks of
+one switch differ by 0.3 um (OUTP, OUTN) and 2.3 um (spp, spn). Placed at the
+centre of the row, the OUTP and OUTN tracks ran about 55 um side by side,
+added 6.6 fF across C2 and lowered f0 by 1.4 to 1.6 %.
+
+After extraction the switch row adds 1.9 fF across C2, 1.9 fF from each
+output to VSS and 2.3 fF across C1, where the capacitance to the untied
+substrate of the earlier layout is counted as to VSS. PRE couples 0.27 fF to
+spp and 0.04 fF to spn, because the spp track is the top track of the channel
+under the switches. The following table compares the section bench on the
+extracted section before and after the switches were added, with PRE held low
+(`signoff sim signoff/shaper.toml section`, runs of 2026-12-23).
+
+| corner | f0_hz before | f0_hz after | k_db before | k_db after | idd_na before | idd_na after | vsd_margin_mv before | vsd_margin_mv after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 958.99 | 951.96 | -1.158 | -1.166 | 1.4442 | 1.4442 | 25.561 | 25.575 |
+| ss | 862.17 | 856.26 | -1.143 | -1.150 | 1.4358 | 1.4358 | 18.244 | 18.213 |
+| ff | 1077.3 | 1068.8 | -1.271 | -1.280 | 1.4533 | 1.4533 | 30.995 | 31.058 |
+| tt_cold | 892.44 | 885.81 | -1.098 | -1.106 | 1.1957 | 1.1957 | 31.634 | 31.577 |
+| tt_hot | 1016.6 | 1007.8 | -1.499 | -1.505 | 1.7466 | 1.7466 | 15.176 | 15.157 |
+
+f0 falls by 0.7 to 0.9 % and k_db by under 0.01 dB, and the current and the
+V_SD margins are unchanged. The switch devices themselves account for 0.1 %
+of f0 at tt (952.83 Hz with the two devices taken out of the extracted
+netlist and the wiring kept). The rest comes with the wiring of the row and
+the substrate now on VSS, which these runs do not separate.
 
 The tiler needs an even count of units per half for M1 and M2 and an even
 count of MB strings per half, and refuses others with one line. An odd count
@@ -111,12 +147,14 @@ as a miss.
 
 ## 4 Sign-off
 
-The section passed signoff's drc, lvs and pex with no errors, and its 36
-pfets (28 unit pfets and 8 mirror units) passed the guard-ring check
-(`make check`, run of 2026-12-23). signoff reports a layout area of
-8305 um2. The planted fault m1_source_gate_short routes the source net of
-each P-half M1 unit that starts a string up its gate stub, and lvs fails on
-it.
+The section passed signoff's drc, lvs (60 devices and 9 ports match) and
+pex (759.1 fF of wiring) with no errors, and its 36 pfets (28 unit pfets and
+8 mirror units) and 2 precharge switches passed the guard-ring check (run of
+2026-12-23, `signoff run signoff/shaper.toml --only drc,lvs,pex` and `make
+check-guard`). signoff reports a layout area of 9226.5 um2, against 8304.9
+um2 before the switch row. The planted fault m1_source_gate_short routes the
+source net of each P-half M1 unit that starts a string up its gate stub, and
+lvs fails on it.
 
 ## 5 Bench
 
@@ -125,10 +163,9 @@ The section runs from its own VDD source, so idd_na is its current alone. The
 mirror reference and the ladder are placed on the bench's schematic from a
 supply of their own, around the extracted section. The reference takes
 IREF = I_B/4, applied as {ptat} times its nominal value with no default, and
-sets VB. The inputs sit at the ladder's VCM and the M2 gates on its VG1.
-The ladder's nfet sinks are placed as the kit's nfet_01v8 of the nfet unit,
-because the nfet unit has no layout yet, and signoff notes them as kit
-devices outside every layout.
+sets VB. The inputs sit at the ladder's VCM and the M2 gates on its VG1, and
+PRE is held low. The ladder's nfet sinks are strings of the nfet unit cell,
+which signoff takes from its own extraction.
 
 The deck prints idd_na, the levels vcm_v and vg_v, 4 U_T at the run's
 temperature (limit_mv) and the least V_SD of the MB, M1 and M2 strings of
@@ -139,24 +176,25 @@ limit_mv, and the project's own binding row section_operating_point holds it
 at 0 mV or more at every corner. The deck then prints k_db as the peak of the
 differential gain and f0_hz as the geometric mean of the two -3 dB edges.
 
-The figures below were printed on the extracted section by
-`make check` (signoff run of 2026-12-23, I_B of 0.801 nA). The rows
+The figures below were printed on the extracted section, with its precharge
+switches, by `make check` (signoff run of 2026-12-23, I_B of 0.801 nA). The rows
 section_f0, section_gain and section_current are the project's own stretch
 rows and gate nothing.
 
 | corner | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 959.0 | -1.16 | 1.444 | 0.335 | 0.077 | 129.0 | 246.0 | 225.0 | 103.5 | 25.6 |
-| ss | 862.2 | -1.14 | 1.436 | 0.247 | 0.009 | 121.7 | 226.4 | 251.9 | 103.5 | 18.2 |
-| ff | 1077.3 | -1.27 | 1.453 | 0.422 | 0.246 | 134.5 | 166.9 | 298.7 | 103.5 | 31.0 |
-| tt_cold | 892.4 | -1.10 | 1.196 | 0.237 | 0.005 | 118.9 | 221.4 | 259.7 | 87.3 | 31.6 |
-| tt_hot | 1016.6 | -1.50 | 1.747 | 0.451 | 0.304 | 140.4 | 138.6 | 320.8 | 123.5 | 15.2 |
+| tt | 952.0 | -1.17 | 1.444 | 0.335 | 0.077 | 129.0 | 245.8 | 225.2 | 103.5 | 25.6 |
+| ss | 856.3 | -1.15 | 1.436 | 0.247 | 0.009 | 121.7 | 226.5 | 251.8 | 103.5 | 18.2 |
+| ff | 1068.8 | -1.28 | 1.453 | 0.422 | 0.246 | 134.5 | 166.8 | 298.7 | 103.5 | 31.1 |
+| tt_cold | 885.8 | -1.11 | 1.196 | 0.237 | 0.005 | 118.8 | 221.5 | 259.7 | 87.3 | 31.6 |
+| tt_hot | 1007.8 | -1.51 | 1.747 | 0.451 | 0.303 | 140.6 | 138.6 | 320.6 | 123.5 | 15.2 |
 
 Every row is met at the five corners. The least V_SD margin is that of M1 at
 tt_hot (15.2 mV) and of MB at ss (18.2 mV). The sizing predicted f0 of
-section 1 after extraction 2.8 to 3.1 % over these figures (986.6 Hz against
-959.0 Hz at tt), because its prediction leaves out the capacitance of the
-devices. The section draws 10 % under 2 I_B times ptat. About 8 points of
+section 1 after extraction 2.8 to 3.1 % over the figures of the section
+without its switches, because its prediction leaves out the capacitance of
+the devices, and the switch row adds 0.7 to 0.9 % more (986.6 Hz against
+952.0 Hz at tt, 3.6 %). The section draws 10 % under 2 I_B times ptat. About 8 points of
 this come from the 4-unit stack of the reference against the 2-unit strings
 of MB and 1.3 to 1.6 points from the reference diode's V_SD of about 0.3 V
 against MB's 0.12 to 0.14 V (doc/studies/mirror_reference.md). A reference
@@ -192,17 +230,17 @@ benches-margin-hand).
 The section bench was run once outside CI at the crossings ss_cold (ss,
 -20 C, MiM capacitance high) and ff_hot (ff, 85 C, MiM capacitance low), on
 the extracted section, by `tclsh doc/studies/section_crossings.tcl` after the
-sign-off run above (run of 2026-12-23). The script copies signoff's ss and ff
+sign-off run above (run of 2026-12-23, section with its precharge switches). The script copies signoff's ss and ff
 decks and moves them to the crossing's temperature and PTAT scale.
 
 | crossing | f0_hz | k_db | idd_na | vcm_v | vg_v | vsd_mb_mv | vsd_m1_mv | vsd_m2_mv | limit_mv | vsd_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 805.9 | -1.25 | 1.189 | 0.148 | 0.001 | 108.9 | 140.5 | 350.5 | 87.3 | 21.6 |
-| ff_hot | 1302.3 | -3.24 | 1.830 | 0.533 | 0.466 | 144.7 | 67.9 | 387.3 | 123.5 | -55.5 |
+| ss_cold | 800.2 | -1.25 | 1.189 | 0.148 | 0.001 | 108.8 | 140.7 | 350.5 | 87.3 | 21.5 |
+| ff_hot | 1290.3 | -3.24 | 1.830 | 0.533 | 0.466 | 144.9 | 68.0 | 387.0 | 123.5 | -55.5 |
 
 At ss_cold every row holds. At ff_hot M1 keeps 67.9 mV of V_SD against
 123.5 mV, k_db falls to -3.24 dB under the -2 dB of section_gain and f0
-rises to 1302.3 Hz over the 1250 Hz of section_f0. A ladder diode needs
+rises to 1290.3 Hz over the 1250 Hz of section_f0. A ladder diode needs
 only about 67 mV of V_SG there, so VCM - VG1, which sets V_SD of M1, falls
 under 4 U_T, as the architecture expects of this crossing (Section 2). The
 misses are listed in signoff/pending.
