@@ -98,13 +98,8 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 319 s and 422 s for `make
-check` in two runs of 2026-12-23 on the last commits of the shaper top,
-which differ in comments, documents and the line numbers of the fault
-patches. Each run holds the shaper's ac bench at the five corners and at 30
-mismatch samples on the schematic, the seven planted faults and the tests'
-own model and runs of the shaper at tt, and ends far inside the 60 minute
-limit. Before the shaper top two such runs took 327 and 341 s. Before the
-sizing step it took 208 s, and the run of 2026-12-22, before the mirror unit
-and the ladder, 165 s.
-Before the device model step it took 89 s, and the leaf cells alone 73 s.
+empty HOME, held to 2 cores with taskset, took 831 s for `make check`
+(run of 2026-12-23 on commit 3e7a52d, the startup bench). The run holds the
+ac bench and the startup bench at the five corners and at 30 mismatch
+samples on the schematic, the eight planted faults and the tests' own runs
+of the shaper at tt, inside the 60 minute limit.
