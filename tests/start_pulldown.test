@@ -60,7 +60,7 @@ test start-deck-stop "the run goes to the case's own stop time" -body {
 
 # The header includes every leaf cell, nfet_unit among them.
 test start-deck-includes "every leaf cell is included once" -body {
-    lmap cell $husgen::cells::spice {
+    lmap cell $husgen::cells::names {
         regexp -all -line "^\\.include .*/cells/$cell\\.spice\$" $deck
     }
 } -result {1 1 1 1 1}

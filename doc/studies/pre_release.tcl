@@ -38,13 +38,7 @@ foreach release $releases {
 }
 
 # runs, one folder per deck
-set queues [lrepeat $workers {}]
-set index 0
-foreach deck $decks {
-    lset queues [expr {$index % $workers}] end+1 [lindex $deck 2]
-    incr index
-}
-husgen::model::run_decks $queues
+husgen::model::run_decks [husgen::benches::deal [lmap deck $decks {lindex $deck 2}] $workers]
 
 # table
 set cases [lmap {name - - - -} $husgen::benches::startup_cases {set name}]

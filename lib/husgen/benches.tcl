@@ -174,7 +174,7 @@ proc husgen::benches::header {title corner vdd} {
     return [list "* $title" "* Written by husgen benches, do not edit by hand." "" \
         {*}[library $process [rescap $corner]] \
         ".temp $temp" ".param vdd=$vdd ptat=$ptat" \
-        {*}[lmap cell $husgen::cells::spice {
+        {*}[lmap cell $husgen::cells::names {
             string cat ".include " [file join $husgen::root cells $cell.spice]
         }] ""]
 }

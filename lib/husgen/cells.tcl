@@ -4,9 +4,6 @@
 
 namespace eval husgen::cells {
     variable names {pfet_unit mirror_unit mim_unit nfet_unit precharge_switch}
-
-    # Leaf cells that decks include, drawn or not
-    variable spice {pfet_unit mirror_unit mim_unit nfet_unit precharge_switch}
 }
 
 # Draws every leaf cell into folder and returns the .mag paths.

@@ -310,10 +310,10 @@ are free. The slowest corner is ss.
 
 | PRE falls after enable (ms) | tt | ss | ff | tt_cold | tt_hot |
 |---|---|---|---|---|---|
-| 0.3 | 2.071 | 2.303 | 1.838 | 2.202 | 1.941 |
-| 0.5 | 2.279 | 2.511 | 2.044 | 2.410 | 2.147 |
-| 0.7 | 2.479 | 2.711 | 2.246 | 2.612 | 2.347 |
-| 1.0 | 2.781 | 3.013 | 2.546 | 2.912 | 2.647 |
+| 0.3 | 2.071 | 2.303 | 1.837 | 2.202 | 1.941 |
+| 0.5 | 2.279 | 2.509 | 2.044 | 2.410 | 2.146 |
+| 0.7 | 2.479 | 2.711 | 2.246 | 2.612 | 2.346 |
+| 1.0 | 2.781 | 3.013 | 2.546 | 2.912 | 2.646 |
 
 The release of 0.5 ms leaves 0.49 ms at ss on the schematic. Extraction
 lowers fc by about 11 % on the signed-off section, which stretches the
