@@ -16,7 +16,7 @@ GUARD_CELLS = pfet_unit mirror_unit nfet_unit precharge_switch
 
 LEAF_GDS = $(LEAF_CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells gds check-guard png test signoff check clean doc
+.PHONY: all cells gds check-guard png test signoff check clean doc mc
 .PHONY: model window size size-check report netlist benches layout views
 
 all: gds $(SIZES) netlist layout benches
@@ -121,6 +121,25 @@ test: $(SIZES)
 
 signoff:
 	$(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Mismatch at 300 samples
+# ------------------------------------------------------------------------------
+
+# The shaper has no layout yet, so the benches run on its schematic. Every
+# ngspice run of signoff sim takes one thread, JOBS runs at a time.
+MC_SAMPLES = 300
+MC_BENCHES = ac noise thd startup
+MC_SIM     = signoff sim signoff/shaper.toml $(MC_BENCHES) --schematic --corner tt \
+             --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
+
+# signoff sim exits 1 when a sample misses a row. The report is still written
+# from the complete run, and the target then fails with that status.
+mc: netlist benches
+	$(MC_SIM); status=$$?; \
+	tclsh tools/mismatch_report.tcl -run build/mc -samples $(MC_SAMPLES) -corner tt \
+	    -benches "$(MC_BENCHES)" -config signoff/shaper.toml -command "$(MC_SIM)" \
+	    doc/mismatch.md && exit $$status
 
 check: test cells gds window size report netlist layout benches check-guard signoff
 

@@ -67,7 +67,10 @@ The findings below are numbered as in the first review of the plan.
      - medium
      - The thd deck also runs .ac and .noise, and the tune bench searches IREF
        in a fixed number of steps.
-     - not built yet (thd and tune benches)
+     - the thd bench prints dr_db from its own .noise, and the tune bench
+       steps out from nominal IREF in half octaves and bisects 4 times each
+       way (doc/shaper.md Sections 9 and 11); tests/thd.test and
+       tests/tune.test hold the deck lines
    * - R6
      - At the C2 of the study, meeting the noise row draws 8.4 to 9.0 nA.
      - high
@@ -75,12 +78,12 @@ The findings below are numbered as in the first review of the plan.
        4.9 I_B, with C2 and I_B sized together at tt 85 C.
      - in part: the sizing step takes C2 from the fewest MiM units whose
        predicted noise meets the 100 uVrms target at tt_hot, with I_B from
-       the centre frequency. The chosen C2 of 2 units and I_B of 0.801 nA
-       give 92.1 uVrms and 4.72 nA at tt_hot after extraction in the
-       prediction, and 99.4 uVrms and 4.73 nA on the schematic in ngspice
-       (doc/sizing.md, run of 2026-12-23). supply_current is met on the
-       shaper's schematic at the five corners, 2.928 to 4.776 nA (signoff
-       run of 2026-12-23), and input_noise is not built yet
+       the centre frequency. The chosen C2 of 2 units and I_B of 0.833 nA
+       give 86.0 uVrms and 4.94 nA at tt_hot after extraction in the
+       prediction (doc/sizing.md, run of 2026-12-23). supply_current and
+       input_noise are met on the shaper's schematic at the five corners,
+       3.068 to 4.996 nA and 70.55 to 94.66 uVrms (signoff run of
+       2026-12-23)
    * - R7
      - With remedy 2, M1 of section 1 keeps only about 1.85 U_T of V_SD at
        tt 85 C.
@@ -107,14 +110,17 @@ The findings below are numbered as in the first review of the plan.
      - MB at 2/4 spreads fc with a sigma near 11 %, and 30 samples pass with a
        chance of about 0.4.
      - high
-     - MB and the mirror reference get at least 32 um2 of gate each. The
-       sizing step (husgen::sizing::bias_strings) builds MB at 2/16 from two
-       strings of two 1/8 mirror units and the reference at 1/32 from four,
-       32 um2 each.
-     - in part: tests/sizing.test holds the choice at 32 um2 and a larger
-       one at 33 um2, and centre_frequency_mc runs at 30 samples on the
-       shaper's schematic, met from 1031.1 to 1194.5 Hz at tt (signoff run
-       of 2026-12-23). make mc and the extracted shaper are not built yet
+     - MB and the mirror reference take their gate area from mismatch. The
+       sizing step (husgen::sizing::mb_strings) takes the fewest even count
+       of MB strings whose hand sigma of f0_ratio times 2.5 stays within
+       0.1, which gives MB 4/16 from four strings of two 1/8 mirror units
+       and the reference 2/32 from two strings of four, 64 um2 each. The
+       first fix of 32 um2 left section_match over 1.1 in some samples.
+     - in part: tests/sizing.test holds the rule just inside and past its
+       bound, centre_frequency_mc and the project's section_match_mc run at
+       30 samples on the shaper's schematic, 1016.2 to 1181.6 Hz and 0.984
+       to 1.091 at tt (signoff run of 2026-12-23), and `make mc` runs 300
+       samples (doc/mismatch.md). The extracted shaper is not built yet
    * - R10
      - Pair offsets decay through two high-pass poles and need about four time
        constants, up to 2.8 ms at C1/C2 = 15.
@@ -123,15 +129,17 @@ The findings below are numbered as in the first review of the plan.
        the start-up time.
      - in part: the sizing refuses a gain target that needs C1/C2 over 14
        (tests/sizing.test, 14 taken and 14.01 refused, and a -1 dB target
-       refused) and chose C1/C2 = 10. start_up_mc runs the startup bench at
-       30 samples at tt on the shaper's schematic, 0.639 to 2.449 ms (run of
+       refused) and chose C1/C2 = 11. start_up_mc runs the startup bench at
+       30 samples at tt on the shaper's schematic, 0.525 to 2.245 ms (run of
        2026-12-23). M1 and M2 area is not counted in the start-up time
    * - R11
      - Inside 8 nA the dynamic range comes to about 43 to 44 dB, under the
        45 dB stretch row.
      - low
      - The stretch row is measured and printed, and no attempt is spent on it.
-     - not built yet (thd.dr_db at every corner)
+     - thd.dr_db at every corner, 47.94 to 48.91 dB on the shaper's
+       schematic (signoff sim of 2026-12-23), so the stretch row is met
+       there
 
 2 Cases of the second review
 ----------------------------
@@ -364,20 +372,20 @@ in the section report (doc/section.md).
        the reference sees the V_SD of MB.
      - the sizing predicts the supply current with each MB at its own V_SD
        against the diode reference, and refuses an I_B whose supply passes
-       the limit at a crossing. At the chosen 0.801 nA it predicts 4.90 nA
-       at ff_hot, where the shaper draws 5.015 nA on its schematic with the
+       the limit at a crossing. At the chosen 0.833 nA it predicts 5.53 nA
+       at ff_hot, where the shaper draws 5.708 nA on its schematic with the
        start pull-down (doc/studies/shaper_crossings.tcl, run of
        2026-12-23), and tests/sizing.test holds both crossings under 8 nA
        and a limit just under the prediction refused. A reference held at
        the V_SD of MB by a replica of M1 was built and measured against the
        diode at the five corners and ff_hot (doc/studies/mirror_reference.md,
        run of 2026-12-23). It is not kept, because the V_SD part of the
-       mirror error is only 1.3 to 1.6 points at tt, the replica runs out of
-       V_SD at ff_hot (11.7 mV), and with ff_hot the diode spreads the leg
-       current less (10.3 against 11.2 points) and draws less (5.015
-       against 5.128 nA). About 8 points of the error at tt come from the
-       4-unit stack of the reference against the 2-unit strings of MB,
-       which the sizing's model includes
+       mirror error is only about 1.2 points at tt, the replica runs out of
+       V_SD at ff_hot (6.4 mV), and at ff_hot the held reference draws more
+       (5.875 against 5.708 nA) and sets the legs further from I_B (+10.2
+       and +11.4 % against +6.9 and +8.1 %). Most of the error at tt comes
+       from the 4-unit stack of the reference against the 2-unit strings of
+       MB, which the sizing's model includes
 
 6 Findings of the fourth review
 -------------------------------

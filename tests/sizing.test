@@ -162,18 +162,91 @@ test sizing-rank "rank orders by margin step, then units" -body {
 # Bias strings and noise factors
 # ------------------------------------------------------------------------------
 
-test sizing-bias-strings "32 um2 of gate gives MB of 2 strings of 2 mirror units and a 4-unit reference" -body {
-    husgen::sizing::bias_strings mirror_unit 32 0.25
+# The tests take n of 1.5, except the kit's own case. The bound sits where
+# A_VT / sqrt(64) / (n U_T) times 2.5 is 0.1, so a hair either side of that
+# A_VT or width puts 4 strings of 2 mirror units (64 um2) in or out.
+set kit_n 1.4619
+set edge [expr {0.1 / 2.5 * sqrt(64) * 1.5 * [husgen::equations::thermal_voltage 27]}]
+
+test sizing-mb-strings-kit "the kit's A_VT at n of the mirror 1/16 string takes 4 strings of 64 um2" -body {
+    set choice [husgen::sizing::mb_strings mirror_unit 2 $kit_n]
+    list [dict get $choice strings] [dict get $choice area] [format %.4f [dict get $choice sigma]] \
+        [lmap entry [dict get $choice tried] {format "%d %g %.4f" {*}$entry}]
+} -result {4 64 0.0360 {{2 32 0.0509} {4 64 0.0360}}}
+
+test sizing-mb-strings-avt-inside "an A_VT just inside the bound at 64 um2 takes 4 strings" -body {
+    dict get [husgen::sizing::mb_strings mirror_unit 2 1.5 [list a_vt [expr {$edge * (1 - 1e-6)}]]] strings
+} -result 4
+
+test sizing-mb-strings-avt-past "an A_VT just past the bound at 64 um2 takes 6 strings" -body {
+    dict get [husgen::sizing::mb_strings mirror_unit 2 1.5 [list a_vt [expr {$edge * (1 + 1e-6)}]]] strings
+} -result 6
+
+test sizing-mb-strings-width-inside "a half-width just over the 2.5 sigma of 64 um2 takes 4 strings" -body {
+    set sigma [husgen::sizing::leg_sigma 64 1.5 10.89e-3]
+    dict get [husgen::sizing::mb_strings mirror_unit 2 1.5 [list width [expr {2.5 * $sigma * (1 + 1e-6)}]]] strings
+} -result 4
+
+test sizing-mb-strings-width-past "a half-width just under the 2.5 sigma of 64 um2 takes 6 strings" -body {
+    set sigma [husgen::sizing::leg_sigma 64 1.5 10.89e-3]
+    dict get [husgen::sizing::mb_strings mirror_unit 2 1.5 [list width [expr {2.5 * $sigma * (1 - 1e-6)}]]] strings
+} -result 6
+
+test sizing-mb-strings-even "every count tried is even, from 2 up" -body {
+    lmap entry [dict get [husgen::sizing::mb_strings mirror_unit 2 1.5 [list a_vt [expr {$edge * 1.8}]]] tried] {
+        lindex $entry 0
+    }
+} -result {2 4 6 8 10 12 14}
+
+test sizing-mb-strings-none "no even count within the most strings is refused" -body {
+    husgen::sizing::mb_strings mirror_unit 2 1.5 {a_vt 0.1}
+} -returnCodes error -result "husgen: no even count of MB strings up to 16 keeps 2.5 sigma of f0_ratio within 0.1 (0.1611 at 256 um2)"
+
+test sizing-mb-strings-garbled-avt "an A_VT that is no number is refused" -body {
+    husgen::sizing::mb_strings mirror_unit 2 1.5 {a_vt 10.89mV}
+} -returnCodes error -result "husgen: A_VT of '10.89mV' is not a positive number"
+
+test sizing-mb-strings-garbled-width "a half-width that is no number is refused" -body {
+    husgen::sizing::mb_strings mirror_unit 2 1.5 {width {}}
+} -returnCodes error -result "husgen: section_match half-width of '' is not a positive number"
+
+test sizing-mb-strings-garbled-n "an n that is no number is refused" -body {
+    husgen::sizing::mb_strings mirror_unit 2 n/a
+} -returnCodes error -result "husgen: n of 'n/a' is not a positive number"
+
+test sizing-mb-strings-unknown "a constant the rule does not have is refused" -body {
+    husgen::sizing::mb_strings mirror_unit 2 1.5 {avt 10.89e-3}
+} -returnCodes error -result "husgen: 'avt' is not a mismatch constant (a_vt, sigmas, width, string, most)"
+
+test sizing-mismatch-no-fit "a model without the MB string at tt is refused" -body {
+    husgen::sizing::mismatch_choice {fits {tt {{mirror 1/8} {n 1.45}}}} mirror_unit
+} -returnCodes error -result "husgen: the model has no fit of mirror 1/16 at tt"
+
+test sizing-bias-strings "4 strings of 2 mirror units take a reference of 2 strings of 4" -body {
+    husgen::sizing::bias_strings mirror_unit 2 4 0.25
+} -result {mb_series 2 mb_parallel 4 ref_series 4 ref_parallel 2}
+
+test sizing-bias-strings-two "2 strings of 2 mirror units take a reference of one string of 4" -body {
+    husgen::sizing::bias_strings mirror_unit 2 2 0.25
 } -result {mb_series 2 mb_parallel 2 ref_series 4 ref_parallel 1}
 
-test sizing-bias-strings-more "33 um2 needs more units, the reference a quarter of MB's W/L and no less gate" -body {
-    set strings [husgen::sizing::bias_strings mirror_unit 33 0.25]
-    dict with strings {
-        list [expr {$mb_series * $mb_parallel * 8 >= 33}] \
-            [expr {double($ref_parallel) / $ref_series / ($mb_parallel / double($mb_series))}] \
-            [expr {$ref_series * $ref_parallel >= $mb_series * $mb_parallel}]
+test sizing-bias-strings-reference "the reference is at a quarter of MB's W/L and never has less gate than a leg" -body {
+    lmap {series strings} {2 2  2 4  2 6  2 8  4 2  1 4  3 2} {
+        set bias [husgen::sizing::bias_strings mirror_unit $series $strings 0.25]
+        dict with bias {
+            list [expr {abs(double($ref_parallel) / $ref_series / (double($mb_parallel) / $mb_series) - 0.25) < 1e-12}] \
+                [expr {$ref_series * $ref_parallel >= $mb_series * $mb_parallel}]
+        }
     }
-} -result {1 0.25 1}
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test sizing-bias-strings-odd "an odd count of MB strings is refused" -body {
+    husgen::sizing::bias_strings mirror_unit 2 3 0.25
+} -returnCodes error -result "husgen: MB of 3 strings is not an even count for a common centroid"
+
+test sizing-bias-strings-garbled "a count of strings that is no whole number is refused" -body {
+    husgen::sizing::bias_strings mirror_unit 2 four 0.25
+} -returnCodes error -result "husgen: MB strings of 'four' is not a whole count"
 
 # The sizing's MiM unit at each capacitor class against .ac of the unit at
 # tt, ss (high) and ff (low), with the passives that signoff's corners take.
@@ -351,6 +424,17 @@ test sizing-spec-written "the sizes are written in the form the netlist writer r
         [dict exists $sizes ladder] [dict get $sizes bias_unit]
 } -result {{1 2} 1 1 mirror_unit}
 
+test sizing-spec-mismatch "MB takes the strings of the mismatch rule and the reference a quarter of its W/L" -body {
+    set mismatch [dict get [record] mismatch]
+    set sizes [dict get [record] sizes]
+    set expected [husgen::sizing::mb_strings mirror_unit 2 [dict get [model] fits tt {mirror 1/16} n]]
+    list [expr {[dict get $mismatch strings] == [dict get $expected strings]}] \
+        [dict get $sizes section1 mb_parallel] [dict get $sizes section1 mb_series] \
+        [format %.2f [husgen::sizes::reference_share $sizes 1]] \
+        [expr {[dict get $sizes ref_series] * [dict get $sizes ref_parallel] >=
+            [dict get $sizes section1 mb_series] * [dict get $sizes section1 mb_parallel]}]
+} -result {1 4 2 0.25 1}
+
 test sizing-spec-crossing-current "I_B holds the supply limit at the crossings (review L4)" -body {
     lmap corner {ss_cold ff_hot} {
         expr {[dict get [record] extracted $corner idd] * 1e9 <= [dict get $spec limits idd_na]}
@@ -396,6 +480,40 @@ test sizing-closed-window "a VDD that closes the window is refused naming the co
 test sizing-gain-past-bound "a gain target that needs C1/C2 over 14 is refused" -body {
     husgen::sizing::size [husgen::spec::load [spec_with high_gain {targets {idd_na 6 fc_tolerance 0.15 gain_db -1 noise_uv 100 band_hz 3000}}]] [model]
 } -returnCodes error -match glob -result "husgen: */high_gain.tcl: targets gain_db of -1 dB needs C1/C2 of *, over the start-up bound of 14 (review R10)"
+
+# ------------------------------------------------------------------------------
+# Sizing report
+# ------------------------------------------------------------------------------
+
+# A folder of the record, less the keys of drop, and a check of no corner.
+proc report_folder {name drop} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    set lines {}
+    dict for {key value} [dict remove [record] {*}$drop] {
+        lappend lines [list $key $value]
+    }
+    husgen::write_text [file join $folder sizing.tcl] [join $lines \n]\n
+    husgen::write_text [file join $folder check.tcl] "# no corner\n"
+    return $folder
+}
+
+test sizing-report-mismatch "the report gives the chosen MB strings, their gate and sigma" -body {
+    set folder [report_folder report {}]
+    exec tclsh [file join $root tools sizing_report.tcl] $folder [file join $folder sizing.md]
+    set text [read_text [file join $folder sizing.md]]
+    set mismatch [dict get [record] mismatch]
+    string match [format "*MB has %d strings and %g um2 of gate, with a predicted sigma of f0_ratio of %.4f.*" \
+        [dict get $mismatch strings] [dict get $mismatch area] [dict get $mismatch sigma]] $text
+} -result 1
+
+test sizing-report-no-mismatch "a record without the mismatch choice fails the report with one line and writes nothing" -body {
+    set folder [report_folder report_old mismatch]
+    set status [catch {exec tclsh [file join $root tools sizing_report.tcl] $folder [file join $folder sizing.md] 2>@1} message]
+    set message [string trim [regsub {child process exited abnormally} $message {}]]
+    list $status [llength [split $message \n]] [string match "sizing_report: *sizing.tcl has no mismatch choice of MB*" $message] \
+        [file exists [file join $folder sizing.md]]
+} -result {1 1 1 0}
 
 # ------------------------------------------------------------------------------
 # Second simulation

@@ -7,6 +7,9 @@
 #   python3 tools/remeasure.py fit RAW VECTOR RATIO TEMP
 #   python3 tools/remeasure.py settle DATA VD_FINAL VC_FINAL ENABLE
 #   python3 tools/remeasure.py residual DATA TIME
+#   python3 tools/remeasure.py thd DATA FREQUENCY PERIODS
+#   python3 tools/remeasure.py band DATA
+#   python3 tools/remeasure.py noise DATA F_LOW F_HIGH PEAK_DB
 
 import math
 import re
@@ -101,18 +104,18 @@ def read_raw(path):
     return {name: numpy.array(column) for name, column in zip(names, columns)}
 
 
-def read_columns(path):
+def read_columns(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and
     wr_vecnames, as a dict of lower-case name and values in file order. The
-    first column must be time and rise strictly."""
+    first column must be scale (time or frequency) and rise strictly."""
     text = read_text(path, "wrdata file")
 
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise Refused(f"{path}: is empty")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time":
-        raise Refused(f"{path}: the first column is '{lines[0][0]}', not time, so it was not "
+    if names[0] != scale:
+        raise Refused(f"{path}: the first column is '{lines[0][0]}', not {scale}, so it was not "
                       f"written with wr_singlescale and wr_vecnames")
     if len(set(names)) != len(names):
         raise Refused(f"{path}: names a column twice")
@@ -132,10 +135,9 @@ def read_columns(path):
             row.append(value)
         rows.append(row)
     values = numpy.array(rows)
-    time = values[:, 0]
-    falls = numpy.nonzero(numpy.diff(time) <= 0)[0]
+    falls = numpy.nonzero(numpy.diff(values[:, 0]) <= 0)[0]
     if len(falls):
-        raise Refused(f"{path}: time does not rise at line {falls[0] + 3}")
+        raise Refused(f"{path}: {scale} does not rise at line {falls[0] + 3}")
     return {name: values[:, column] for column, name in enumerate(names)}
 
 
@@ -228,6 +230,135 @@ def settle(time, vd, vc, vd_final, vc_final, enable):
     tail = time >= time[-1] - DRIFT_WINDOW
     drift = numpy.abs(vd[tail] - vd[-1]).max()
     return max(last, 0.0), drift
+
+
+# ------------------------------------------------------------------------------
+# Harmonic distortion
+# ------------------------------------------------------------------------------
+
+HARMONICS     = 9                # highest harmonic in the THD
+GRID          = 1024             # points of the uniform grid per period
+
+
+def harmonics(time, values, frequency, periods):
+    """Peak amplitudes of harmonics 1 to 9 of values over the last periods
+    whole periods of the run, from values interpolated onto a uniform grid."""
+    span = periods / frequency
+    points = GRID * periods
+    grid = time[-1] - span + numpy.arange(points) * (span / points)
+    samples = numpy.interp(grid, time, values)
+    orders = numpy.arange(1, HARMONICS + 1)
+    turns = numpy.exp(-2j * numpy.pi * frequency * numpy.outer(orders, grid - grid[0]))
+    return 2 * numpy.abs(turns @ samples) / points
+
+
+def thd_command(arguments):
+    if len(arguments) != 3:
+        raise Refused(f"thd takes the 3 arguments DATA FREQUENCY PERIODS, got {len(arguments)}")
+    path, frequency, periods = arguments
+    frequency = positive(frequency, "frequency")
+    if not re.fullmatch(r"[1-9][0-9]*", periods):
+        raise Refused(f"periods '{periods}' is not a whole count of periods")
+    periods = int(periods)
+
+    columns = read_columns(path)
+    time = columns["time"]
+    vd = column(columns, path, "vd")
+    vin = column(columns, path, "vin")
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise Refused(f"{path}: the run of {time[-1] - time[0]:.6g} s is shorter than "
+                      f"{periods} periods of {frequency:.6g} Hz")
+
+    output = harmonics(time, vd, frequency, periods)
+    if not output[0] > 0:
+        raise Refused(f"{path}: vd holds no fundamental at {frequency:.6g} Hz")
+    distortion = math.sqrt((output[1:] ** 2).sum()) / output[0]
+    print(f"thd_pct = {100 * distortion:.6g}")
+    print(f"vin_mv = {1e3 * harmonics(time, vin, frequency, periods)[0]:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Band and input noise
+# ------------------------------------------------------------------------------
+
+EDGE_DB       = 3                # band edges under the peak (dB)
+BAND_SLACK    = 1e-5             # rounding of the noise sweep's ends in the deck
+
+
+def edge(frequency, gain, level, one, other):
+    """Frequency between points one and other at which gain is level, by
+    linear interpolation in log f."""
+    share = (level - gain[one]) / (gain[other] - gain[one])
+    low = math.log(frequency[one])
+    return math.exp(low + share * (math.log(frequency[other]) - low))
+
+
+def band(frequency, gain):
+    """Peak of gain in dB and the crossings 3 dB under it nearest the peak on
+    either side, as (peak, low, high), an edge outside the sweep as None."""
+    top = int(numpy.argmax(gain))
+    level = gain[top] - EDGE_DB
+    below = numpy.nonzero(gain[:top] < level)[0]
+    above = numpy.nonzero(gain[top + 1:] < level)[0]
+    low = high = None
+    if len(below):
+        low = edge(frequency, gain, level, below[-1], below[-1] + 1)
+    if len(above):
+        high = edge(frequency, gain, level, top + above[0], top + above[0] + 1)
+    return gain[top], low, high
+
+
+def band_command(arguments):
+    if len(arguments) != 1:
+        raise Refused(f"band takes the 1 argument DATA, got {len(arguments)}")
+    path = arguments[0]
+    columns = read_columns(path, "frequency")
+    frequency = columns["frequency"]
+    gain = column(columns, path, "gain_db")
+    if frequency[0] <= 0:
+        raise Refused(f"{path}: the sweep starts at {frequency[0]:.6g} Hz, not above 0")
+
+    peak, low, high = band(frequency, gain)
+    for value, side in ((low, "under"), (high, "over")):
+        if value is None:
+            raise Refused(f"{path}: gain_db stays within {EDGE_DB} dB of its peak of {peak:.4g} dB "
+                          f"{side} the peak, so that edge lies outside the sweep")
+    print(f"k_db = {peak:.6g}")
+    print(f"f_low_hz = {low:.6g}")
+    print(f"f_high_hz = {high:.6g}")
+    print(f"fc_hz = {math.sqrt(low * high):.6g}")
+
+
+# The deck's noise sweep runs from f_low to f_high as its print rounds them,
+# so ends within 1e-5 of the sweep's own are taken as the sweep's.
+def noise_command(arguments):
+    if len(arguments) != 4:
+        raise Refused(f"noise takes the 4 arguments DATA F_LOW F_HIGH PEAK_DB, got {len(arguments)}")
+    path, low, high, peak = arguments
+    low = positive(low, "f_low")
+    high = positive(high, "f_high")
+    peak = number(peak, "peak_db")
+    if low >= high:
+        raise Refused(f"f_low of {low:.6g} Hz is not under f_high of {high:.6g} Hz")
+
+    columns = read_columns(path, "frequency")
+    frequency = columns["frequency"]
+    spectrum = column(columns, path, "onoise_spectrum")
+    if spectrum.min() < 0:
+        raise Refused(f"{path}: onoise_spectrum holds {spectrum.min():.6g}, not a noise density")
+    if low < frequency[0] * (1 - BAND_SLACK) or high > frequency[-1] * (1 + BAND_SLACK):
+        raise Refused(f"{path}: the band of {low:.6g} to {high:.6g} Hz is not inside the sweep "
+                      f"({frequency[0]:.6g} to {frequency[-1]:.6g} Hz)")
+
+    # trapezoids of the density squared over the band
+    low = max(low, frequency[0])
+    high = min(high, frequency[-1])
+    inside = frequency[(frequency > low) & (frequency < high)]
+    grid = numpy.concatenate(([low], inside, [high]))
+    density = numpy.interp(grid, frequency, spectrum) ** 2
+    power = float(((density[1:] + density[:-1]) * numpy.diff(grid)).sum() / 2)
+    print(f"vin_uvrms = {1e6 * math.sqrt(power) / 10 ** (peak / 20):.6g}")
 
 
 # ------------------------------------------------------------------------------
@@ -337,7 +468,8 @@ def residual_command(arguments):
 
 
 def main(arguments):
-    commands = {"fit": fit_command, "settle": settle_command, "residual": residual_command}
+    commands = {"fit": fit_command, "settle": settle_command, "residual": residual_command,
+                "thd": thd_command, "band": band_command, "noise": noise_command}
     if not arguments:
         raise Refused(f"no subcommand (known: {', '.join(commands)})")
     if arguments[0] not in commands:

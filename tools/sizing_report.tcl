@@ -151,6 +151,16 @@ proc shortlist_table {shortlist} {
     return [join $lines \n]
 }
 
+proc mismatch_table {mismatch} {
+    set sigmas [dict get $mismatch sigmas]
+    set lines [list "| MB strings | gate of MB (um2) | sigma of f0_ratio | $sigmas sigma |" "|---|---|---|---|"]
+    foreach entry [dict get $mismatch tried] {
+        lassign $entry strings area sigma
+        lappend lines [format "| %d | %g | %.4f | %.3f |" $strings $area $sigma [expr {$sigmas * $sigma}]]
+    }
+    return [join $lines \n]
+}
+
 proc capacitors_table {attempts} {
     set lines [list "| C1 (units) | C2 (units) | I_B (nA) | least K (dB) | where | noise at tt_hot (uVrms) | most I_DD (nA) | least margin (mV) |" \
         "|---|---|---|---|---|---|---|---|"]
@@ -199,6 +209,9 @@ proc noise_range {} {
 if {[catch {
     set record [husgen::sizing::load_record [file join $folder sizing.tcl]]
     set simulated [husgen::sizes::read_dict [file join $folder check.tcl]]
+    if {![dict exists $record mismatch]} {
+        error "sizing_report: [file join $folder sizing.tcl] has no mismatch choice of MB, size it again"
+    }
 } message]} {
     puts stderr $message
     exit 1
@@ -217,6 +230,9 @@ set plain_five [dict get $record plain five]
 set plain_all [dict get $record plain all]
 set spec_name [file tail [dict get $spec file]]
 set all [concat $five $crossings]
+set mismatch [dict get $record mismatch]
+set leg_gate [expr {[dict get $section mb_series] * [dict get $section mb_parallel] * 8}]
+set ref_gate [expr {[dict get $sizes ref_series] * [dict get $sizes ref_parallel] * 8}]
 
 set text "# Sizing of the shaper
 
@@ -250,8 +266,23 @@ given in the following table, the same in both sections.
 
 [sizes_table $sizes]
 
-MB and the reference each have [expr {[dict get $section mb_series] * [dict get $section mb_parallel] * 8}] um2 of gate,\
-at least the [husgen::sizing::rule gate_area] um2 of design review R9, and the reference has a quarter of MB's W/L.
+MB and the reference take their gate from mismatch (design review R9). The current of a leg has\
+a sigma of A_VT / sqrt(W L) / (n U_T) at 27 C, with A_VT of [format %.2f [expr {1000 * [dict get $mismatch a_vt]}]] mV um for pfet_01v8_lvt in the kit's\
+model and n of [format %.3f [dict get $mismatch n]] for the [dict get $mismatch device] string at tt. The centre frequency of a section\
+follows the mean of its two legs, so the ratio of the two sections has the sigma of one leg, and the\
+reference, common to both, drops out of it. MB takes the fewest strings of [dict get $mismatch series] mirror units, in\
+an even count, whose sigma of f0_ratio times [dict get $mismatch sigmas] stays within [dict get $mismatch width], the half-width of\
+section_match. The counts tried are given in the following table.
+
+[mismatch_table $mismatch]
+
+MB has [dict get $mismatch strings] strings and [format %g [dict get $mismatch area]] um2 of gate, with a predicted sigma of f0_ratio of\
+[format %.4f [dict get $mismatch sigma]]. The hand sigma leaves out MB's own V_SD feedback, which lowers the spread.\
+Seeds 1 to 30 of the size-check deck in the kit's tt_mm section gave a sigma of f0_ratio of 0.039 with MB\
+of 32 um2, where the hand sigma is 0.051, and 0.026 with 64 um2, where it is 0.036 (run of 2026-12-23).\
+Note that f0_ratio sits at about 1.03 without mismatch, which the rule leaves out, so the greatest of\
+those 30 samples came to 1.099. The reference has a quarter of MB's W/L and $ref_gate um2 of gate, never less than\
+the $leg_gate um2 of a leg.
 
 ## 3 Method
 

@@ -388,14 +388,28 @@ proc husgen::benches::shaper_ac {sizes} {
     return $lines
 }
 
-# The ac bench of the shaper as signoff runs it, which supplies the models,
-# the corner's parameters and the cells.
-proc husgen::benches::ac {sizes} {
+# A bench of the shaper as signoff runs it, which supplies the models, the
+# corner's parameters and the cells: the title line of name.sp and the
+# bench lines.
+proc husgen::benches::shaper_deck {sizes name what lines} {
     husgen::sizes::ladder $sizes
-    set lines [list "* ac.sp    ac bench of the shaper" \
+    set lines [list "* $name.sp    $what" \
         "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
-        "" {*}[shaper_ac $sizes] ".endc" "" ".end"]
+        "" {*}$lines]
     return [join $lines \n]\n
+}
+
+# A bench of the shaper at corner that runs on its own: the header, the
+# shaper on its schematic and the bench lines.
+proc husgen::benches::shaper_standalone {sizes name what corner vdd lines} {
+    set header [header "${name}_$corner.sp    $what at $corner" $corner $vdd]
+    set cells [husgen::netlist::shaper_file $sizes]
+    return [join [list {*}$header $cells {*}$lines] \n]\n
+}
+
+proc husgen::benches::ac {sizes} {
+    return [shaper_deck $sizes ac "ac bench of the shaper" [list {*}[shaper_ac $sizes] \
+        "set wr_singlescale" "set wr_vecnames" "wrdata ac.txt gain_db gain1_db gain2_db" ".endc" "" ".end"]]
 }
 
 proc husgen::benches::write_ac {sizes folder} {
@@ -563,10 +577,7 @@ proc husgen::benches::startup_case {sizes name cycle release offset} {
 # The startup bench of the shaper as signoff runs it. Under mismatch, which
 # the kit's MC_MM_SWITCH tells, only the cases marked for it run.
 proc husgen::benches::startup {sizes} {
-    set lines [list "* startup.sp    startup bench of the shaper" \
-        "* Written by husgen benches from [file tail [dict get $sizes file]], do not edit by hand." \
-        "" {*}[startup_bench $sizes]]
-    return [join $lines \n]\n
+    return [shaper_deck $sizes startup "startup bench of the shaper" [startup_bench $sizes]]
 }
 
 # Bench lines of the startup bench after the subcircuits, with .end.
@@ -624,9 +635,7 @@ proc husgen::benches::startup_bench {sizes} {
 # The startup bench at corner, standalone: the shaper on its schematic and
 # the bench.
 proc husgen::benches::startup_check {sizes corner vdd} {
-    set lines [header "startup_$corner.sp    startup bench of the shaper at $corner" $corner $vdd]
-    set cells [husgen::netlist::shaper_file $sizes]
-    return [join [list {*}$lines $cells {*}[startup_bench $sizes]] \n]\n
+    return [shaper_standalone $sizes startup "startup bench of the shaper" $corner $vdd [startup_bench $sizes]]
 }
 
 proc husgen::benches::write_startup {sizes folder} {
@@ -636,8 +645,13 @@ proc husgen::benches::write_startup {sizes folder} {
 # Bench lines of the size check after the subcircuits: the ac bench and the
 # input noise over the cascade's band.
 proc husgen::benches::shaper_bench {sizes} {
+    return [list {*}[shaper_ac $sizes] {*}[noise_lines] ".endc" "" ".end"]
+}
+
+# Control lines of the input noise over the cascade's band, after the ac
+# figures, in the noise plot.
+proc husgen::benches::noise_lines {} {
     variable points_per_decade
-    set lines [shaper_ac $sizes]
 
     # ngspice ends a dec sweep on the first point past its stop, so the noise
     # runs on a lin sweep that ends on f_high, at the step of the lower edge's
@@ -645,7 +659,7 @@ proc husgen::benches::shaper_bench {sizes} {
     # own and comes out nan when a source's path to the output cancels, as the
     # ladder's levels do at ff, so the spectrum of the plot before, in
     # V/sqrt(Hz), is integrated here by trapezoids instead.
-    lappend lines "let noise_points = ceil((f_high - f_low) / (f_low * (10^(1 / $points_per_decade) - 1))) + 1" \
+    return [list "let noise_points = ceil((f_high - f_low) / (f_low * (10^(1 / $points_per_decade) - 1))) + 1" \
         "let peak_gain = 10^(peak_db / 20)" \
         "set peak_gain = \"\$&peak_gain\"" \
         "noise v(outp, outn) Vip lin \$&noise_points \$&f_low \$&f_high" \
@@ -654,9 +668,19 @@ proc husgen::benches::shaper_bench {sizes} {
         "let last = length(frequency) - 1" \
         "let steps = (density\[0,last-1\] + density\[1,last\]) * (frequency\[1,last\] - frequency\[0,last-1\])" \
         "let vin_uvrms = 1e6 * sqrt(mean(steps) * last / 2) / \$peak_gain" \
-        "print vin_uvrms" \
-        ".endc" "" ".end"
-    return $lines
+        "print vin_uvrms"]
+}
+
+# The noise bench of the shaper as signoff runs it: the ac bench, whose
+# band and peak gain the noise integral takes, and the input noise.
+proc husgen::benches::noise {sizes} {
+    return [shaper_deck $sizes noise "noise bench of the shaper" [list {*}[shaper_ac $sizes] \
+        "set wr_singlescale" "set wr_vecnames" {*}[noise_lines] "wrdata noise.txt onoise_spectrum" \
+        ".endc" "" ".end"]]
+}
+
+proc husgen::benches::write_noise {sizes folder} {
+    return [husgen::write_text [file join $folder noise.sp] [noise $sizes]]
 }
 
 # Measure lines of the peak of gain and its two edges, edge_db under the peak,
@@ -672,9 +696,7 @@ proc husgen::benches::band {gain suffix} {
 # The size-check deck of the shaper at corner, standalone: the section
 # netlists, the ladder and the shaper on the schematic, and the bench.
 proc husgen::benches::shaper_check {sizes corner vdd} {
-    set lines [header "check_$corner.sp    size check of the shaper at $corner" $corner $vdd]
-    set cells [husgen::netlist::shaper_file $sizes]
-    return [join [list {*}$lines $cells {*}[shaper_bench $sizes]] \n]\n
+    return [shaper_standalone $sizes check "size check of the shaper" $corner $vdd [shaper_bench $sizes]]
 }
 
 # Runs the size-check deck at every one of corners, dealt to jobs workers in

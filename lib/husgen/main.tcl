@@ -12,8 +12,8 @@ namespace eval husgen {
                                 shaper cell when every section is written
   layout SIZES FOLDER ?N...?    tile sections N in Magic, .mag and GDS
   benches SIZES FOLDER ?N...?   write the ngspice decks of sections N, and the
-                                shaper's ac and startup benches when every
-                                section is written
+                                shaper's ac, noise, thd, tune and startup
+                                benches when every section is written
   model FOLDER ?-kit K? ?-jobs N? ?-corners C? ?-lengths L? ?-ratios R? ?-series S? ?-mirror M?
                             sweep pfet_01v8_lvt, strings of the unit pfet (S units)
                             and of the mirror unit (M units), fit n and I_D0
@@ -85,6 +85,9 @@ proc husgen::main {arguments} {
                 }
                 if {$command eq "benches" && [dict exists $sizes ladder] && $whole} {
                     puts "husgen: wrote [benches::write_ac $sizes $folder]"
+                    puts "husgen: wrote [benches::write_noise $sizes $folder]"
+                    puts "husgen: wrote [benches::write_thd $sizes $folder]"
+                    puts "husgen: wrote [benches::write_tune $sizes $folder]"
                     puts "husgen: wrote [benches::write_startup $sizes $folder]"
                 }
             }

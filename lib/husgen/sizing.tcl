@@ -7,11 +7,21 @@ namespace eval husgen::sizing {
     dict set rules limit_ut        4          ;# V_SG and V_SD of at least this many U_T
     dict set rules margin_tie      0.001      ;# margins closer than this are a tie (V)
     dict set rules ratio_max       14         ;# most C1/C2, start-up bound (review R10)
-    dict set rules gate_area       32         ;# least gate of MB and the reference (um2, review R9)
     dict set rules sections        2          ;# sections in cascade
     dict set rules rounds          3          ;# rounds of window, capacitors and I_B
     dict set rules steps           4          ;# passes of the operating point
     dict set rules shortlist       24         ;# screened sizes evaluated in full
+
+    # Gate of MB and the reference from mismatch (review R9), A_VT as the
+    # kit's model gives it. The hand sigma leaves out MB's own V_SD feedback
+    # and runs high: 0.051 at 32 um2 against 0.039 from seeds 1 to 30 of the
+    # size-check deck at tt_mm, and 0.036 at 64 um2 against 0.026.
+    variable mismatch [dict create]
+    dict set mismatch a_vt         10.89e-3   ;# pfet_01v8_lvt threshold mismatch (V um, kit model)
+    dict set mismatch sigmas       2.5        ;# f0_ratio sigmas inside the row
+    dict set mismatch width        0.1        ;# half-width of section_match (0.9 to 1.1)
+    dict set mismatch string       2          ;# mirror units in series per MB string
+    dict set mismatch most         16         ;# most MB strings tried
 
     # Capacitance that extraction adds to a section (F), from the extracted
     # section1 of C1 of 20 and C2 of 2 units (signoff run of 2026-12-23)
@@ -277,37 +287,85 @@ proc husgen::sizing::size_ratio {size unit} {
 # Bias strings
 # ------------------------------------------------------------------------------
 
-# MB and the mirror reference of the fewest units of a bias unit with at
-# least area um2 of gate each, the reference at share of MB's W/L and never
-# less gate than a leg. MB has an even count of strings, which the tiler
-# places in common centroid. Returns the sizing's keys.
-proc husgen::sizing::bias_strings {unit area share} {
-    set gate [expr {[husgen::model::unit_value $unit w] * [husgen::model::unit_value $unit l]}]
-    set best {}
-    for {set parallel 1} {$parallel <= 8} {incr parallel} {
-        for {set series 1} {$series <= 8} {incr series} {
-            set units [expr {$parallel * $series}]
-            if {$units * $gate < $area || $parallel % 2} {
-                continue
-            }
+# Current sigma of one leg, relative, from the threshold mismatch of MB's
+# gate area (um2) at n and 27 C. It is also the sigma of f0_ratio, since f0
+# of a section follows the mean of its two legs and the reference is common.
+proc husgen::sizing::leg_sigma {area n a_vt} {
+    husgen::equations::positive "gate area" $area
+    husgen::equations::positive n $n
+    husgen::equations::positive A_VT $a_vt
+    return [expr {$a_vt / sqrt($area) / ($n * [husgen::equations::thermal_voltage 27])}]
+}
 
-            # reference of one string at share of MB's W/L
-            set count [expr {double($series) / ($parallel * $share)}]
-            if {abs($count - round($count)) > 1e-9 || round($count) < $units} {
-                continue
-            }
-            set count [expr {int(round($count))}]
-            set total [expr {$units + $count}]
-            if {![llength $best] || $total < [lindex $best 0]} {
-                set best [list $total [dict create mb_series $series mb_parallel $parallel \
-                    ref_series $count ref_parallel 1]]
-            }
+# The fewest MB strings of series units of unit, an even count, whose leg
+# sigma times sigmas stays within width. values can override the mismatch
+# constants. Returns the constants, the string, the count, the area and
+# sigma of the choice, and {strings area sigma} of each count tried.
+proc husgen::sizing::mb_strings {unit series n {values {}}} {
+    variable mismatch
+    foreach key [dict keys $values] {
+        if {![dict exists $mismatch $key]} {
+            error "husgen: '$key' is not a mismatch constant ([join [dict keys $mismatch] {, }])"
         }
     }
-    if {![llength $best]} {
-        error "husgen: no MB and reference of $unit have $area um2 of gate at a share of $share"
+    set constants [dict merge $mismatch $values]
+    set a_vt [husgen::equations::positive A_VT [dict get $constants a_vt]]
+    set sigmas [husgen::equations::positive "f0_ratio sigmas" [dict get $constants sigmas]]
+    set width [husgen::equations::positive "section_match half-width" [dict get $constants width]]
+    set most [whole "most MB strings" [dict get $constants most]]
+    husgen::equations::positive n $n
+    whole "MB string" $series
+    if {$most < 2} {
+        error "husgen: most MB strings of $most leaves no even count to try"
     }
-    return [lindex $best 1]
+
+    set gate [expr {$series * [husgen::model::unit_value $unit w] * [husgen::model::unit_value $unit l]}]
+    set tried {}
+    for {set strings 2} {$strings <= $most} {incr strings 2} {
+        set area [expr {$strings * $gate}]
+        set sigma [leg_sigma $area $n $a_vt]
+        lappend tried [list $strings $area $sigma]
+        if {$sigma * $sigmas <= $width} {
+            return [dict create a_vt $a_vt sigmas $sigmas width $width series $series \
+                strings $strings area $area sigma $sigma tried $tried]
+        }
+    }
+    error [format "husgen: no even count of MB strings up to %d keeps %g sigma of f0_ratio within %g (%.4f at %g um2)" \
+        $most $sigmas $width $sigma $area]
+}
+
+proc husgen::sizing::whole {name value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "husgen: $name of '$value' is not a whole count"
+    }
+    return $value
+}
+
+# MB of strings strings of series units of a bias unit and the mirror
+# reference of the fewest units at share of MB's W/L and never less gate than
+# a leg. MB has an even count of strings, which the tiler places in common
+# centroid. Returns the sizing's keys.
+proc husgen::sizing::bias_strings {unit series strings share} {
+    husgen::model::unit_value $unit w
+    whole "MB string" $series
+    whole "MB strings" $strings
+    husgen::equations::positive "reference share" $share
+    if {$strings % 2} {
+        error "husgen: MB of $strings strings is not an even count for a common centroid"
+    }
+    set units [expr {$series * $strings}]
+    set ratio [expr {$share * $strings / double($series)}]
+    for {set count 1} {$count <= 8 * $units} {incr count} {
+        set parallel [expr {$ratio * $count}]
+        if {abs($parallel - round($parallel)) > 1e-9 || round($parallel) < 1} {
+            continue
+        }
+        set parallel [expr {int(round($parallel))}]
+        if {$parallel * $count >= $units} {
+            return [dict create mb_series $series mb_parallel $strings ref_series $count ref_parallel $parallel]
+        }
+    }
+    error "husgen: no mirror reference of $unit has a share of $share of MB's W/L and the gate of a leg"
 }
 
 # ------------------------------------------------------------------------------
@@ -861,13 +919,26 @@ proc husgen::sizing::choose_capacitors {model sizes spec corners} {
 # Sizing
 # ------------------------------------------------------------------------------
 
+# MB strings from mismatch, with n of the MB string from the model's fit at
+# tt, as mb_strings returns them with n added.
+proc husgen::sizing::mismatch_choice {model unit} {
+    variable mismatch
+    set series [dict get $mismatch string]
+    set device [husgen::model::unit_device $unit $series]
+    if {![dict exists $model fits tt $device n]} {
+        error "husgen: the model has no fit of $device at tt"
+    }
+    set n [dict get $model fits tt $device n]
+    return [dict merge [mb_strings $unit $series $n] [dict create n $n device $device]]
+}
+
 # The sizes that a search starts from: the bias strings, the ladder's sinks,
 # and M1, M2, the diode and the capacitors at the middle of their ranges.
-proc husgen::sizing::start {spec} {
+proc husgen::sizing::start {spec mismatch} {
     variable sink
     set unit mirror_unit
     set share $husgen::sizes::reference_fraction
-    set bias [bias_strings $unit [rule gate_area] $share]
+    set bias [bias_strings $unit [dict get $mismatch series] [dict get $mismatch strings] $share]
     set sizes [dict create i_bias 1e-9 bias_unit $unit \
         ref_series [dict get $bias ref_series] ref_parallel [dict get $bias ref_parallel] \
         ladder [dict merge {diode_series 2 diode_parallel 1} $sink]]
@@ -947,13 +1018,14 @@ proc husgen::sizing::first_feasible {model sizes spec ranked} {
 
 # Sizes the shaper of spec from the device model. Returns the sizing record:
 # the sizes, the predicted figures per corner on the schematic and after
-# extraction, the attempts and the checks.
+# extraction, the attempts, the checks and the mismatch choice of MB.
 proc husgen::sizing::size {spec model} {
     variable five
     variable crossings
     set vdd [dict get $spec vdd]
     set fc [dict get $spec fc_hz]
-    set sizes [start $spec]
+    set mismatch [mismatch_choice $model mirror_unit]
+    set sizes [start $spec $mismatch]
     dict set sizes i_bias [bias_current $model $sizes $vdd $fc]
 
     # window, capacitors and I_B in turn
@@ -1010,7 +1082,7 @@ proc husgen::sizing::size {spec model} {
         least $least crossing_least [least_of $crossing_rows] \
         targets [misses $spec targets $five_rows] crossing_limits [misses $spec limits $crossing_rows] \
         rounds $rounds shortlist [dict get $search shortlist] \
-        capacitors [dict get $capacitors attempts] plain $plain]
+        capacitors [dict get $capacitors attempts] plain $plain mismatch $mismatch]
 }
 
 # ------------------------------------------------------------------------------

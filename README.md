@@ -18,9 +18,10 @@ equations and the sizing from specs/shaper_1khz.tcl are built and compared
 with ngspice (doc/device_model.md, doc/equations.md, doc/sizing.md). The
 shaper top (both sections, level ladder, mirror reference, start pull-down
 and precharge switches) is written whole by the netlist writer and judged
-on its schematic by the ac bench and the startup bench at the five corners
-and at 30 mismatch samples (doc/shaper.md). The shaper has no layout yet,
-and the noise, thd and tune benches are not built. signoff/pending lists
+on its schematic by the ac, noise, thd, tune and startup benches at the
+five corners and at 30 mismatch samples (doc/shaper.md), and `make mc` runs
+them at 300 samples (doc/mismatch.md). The shaper has no layout yet.
+signoff/pending lists
 every row, cell, bench, view and fault of the specification that is not
 built or not met, and CI prints it.
 
@@ -30,7 +31,7 @@ On a fresh machine with the tools below, two commands are needed.
 
 | command | what it does |
 |---|---|
-| `make` | writes the GDS of the leaf cells under build/gds, runs the device sweeps (build/model) and the sizing of specs/shaper_1khz.tcl (build/size), then writes the netlists of both sections, the level ladder and the shaper cell under build/netlist, the layout of section 1 under build/layout, and the section benches and the shaper's ac and startup benches under build/benches |
+| `make` | writes the GDS of the leaf cells under build/gds, runs the device sweeps (build/model) and the sizing of specs/shaper_1khz.tcl (build/size), then writes the netlists of both sections, the level ladder and the shaper cell under build/netlist, the layout of section 1 under build/layout, and the section benches and the shaper's ac, noise, thd, tune and startup benches under build/benches |
 | `make check` | runs the unit tests, redraws every cell and layout from source, runs the device sweeps, the window report, the sizing, its second simulation and report, writes the netlists and benches, runs the guard-ring check and `signoff run signoff/shaper.toml` |
 
 `make check` is the test command, and `.ci/run` calls it after installing what
@@ -43,7 +44,10 @@ on the schematic at the five corners, against the prediction), `make report`
 (the sizing report), `make doc` (copies the model table, the window report
 and the sizing report into doc/), `make netlist`, `make layout`, `make
 benches`, `make check-guard`, `make png` (pictures of the leaf cells and
-sections for doc/), `make test` and `make signoff`. `husgen model
+sections for doc/), `make test`, `make signoff` and `make mc` (the ac,
+noise, thd and startup benches at 300 mismatch samples at tt, JOBS ngspice
+runs at a time, with doc/mismatch.md written from them by
+tools/mismatch_report.tcl). `husgen model
 window I_B M1 M2 MB` prints the window of other sizes, given as W/L of unit
 strings (2/16 is two strings of 16 units). `husgen size SPEC
 FOLDER` sizes the shaper of another specification from build/model/model.tcl.
@@ -61,12 +65,12 @@ holds sky130A.
 
 | tool | used for |
 |---|---|
-| tclsh 8.6 with tcltest | husgen and its tests |
+| tclsh 8.6 with tcltest and tcllib | husgen, its tests and the mismatch report |
 | make | the flow steps |
 | magic | drawing the cells and writing GDS |
 | klayout | the guard-ring check |
 | ngspice | the device sweeps and the benches |
-| python3 with numpy | tools/remeasure.py, the second measurement of the sweeps |
+| python3 with numpy | tools/remeasure.py, the second measurement of the sweeps and of the benches' fc, K, noise, THD and settling times from their raw vectors |
 | netgen | LVS inside signoff |
 | openvaf | the Verilog-A model (not built yet) |
 | signoff | the project's sign-off |
@@ -88,7 +92,7 @@ The repository is laid out as follows.
 | cells/ | leaf cells (.mag), their SPICE and their drawing script |
 | signoff/ | shaper.toml, the copied limits, pending |
 | tests/ | tcltest files, tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for fault patches |
-| tools/ | GDS writer, guard-ring check, layout pictures, window report, sizing report and remeasure.py |
+| tools/ | GDS writer, guard-ring check, layout pictures, window report, sizing report, mismatch report and remeasure.py |
 | doc/ | leaf cells, section, shaper datasheet, device model and its table, operating window, sizing, design review table, study reports |
 | build/ | everything generated, ignored by git |
 

@@ -54,10 +54,12 @@ the sizes named so far.
 | MB | 2/16 | 16 | 2 | 32 |
 | mirror reference for MB at 2/16 | 1/32 | 32 | 1 | 32 |
 
-The kit's pfet_01v8_lvt has no model bin past L = 20 um, so the 1/32
-reference can only be built as a string. A unit of 1/2 would need fewer
-instances for M1 and M2 at 1/2 but could not build 5/1, which the window
-study of the architecture uses.
+The MB and reference rows are those of the plain sizes
+(specs/section_plain.tcl). The chosen sizes build MB and the reference from
+the mirror unit (Section 2). The kit's pfet_01v8_lvt has no model bin past
+L = 20 um, so a 32 um reference can only be built as a string. A unit of 1/2
+would need fewer instances for M1 and M2 at 1/2 but could not build 5/1,
+which the window study of the architecture uses.
 
 ### 1.2 Strings are not single devices
 
@@ -83,13 +85,16 @@ devices at 1 nA, tt, 27 C (`tclsh doc/studies/unit_strings.tcl`, run of
 | 5/1 as one device | 0.1636 |
 | 5/1 as 5 units in parallel | 0.1119 |
 
-The V_SG of the single 1/2 device agrees with the window table of the
-architecture (0.234 V at tt, 27 C). The strings sit 24 to 52 mV lower, which is
-a large part of the 0.14 V operating window, so the device model step must
-sweep strings of the unit as they are built and not single devices. Ratios
-between strings of the same unit hold: a 2/16 of two 16-unit strings held at
-V_SD = 0.2 V mirrors a 1/32 reference of 32 units at 0.25 nA with a ratio of
-4.000.
+The rows of 2/16 and 1/32 from mirror units are MB and the reference of the
+mirror sizes of that run, which the table keeps as run. The design now builds
+MB as 4/16 (4 strings of 2 mirror units) and the reference as 2/32 (2
+strings of 4 mirror units), which were not run here. The V_SG of the single
+1/2 device agrees with the window table of the architecture (0.234 V at tt,
+27 C). The strings sit 24 to 52 mV lower, which is a large part of the
+0.14 V operating window, so the device model step must sweep strings of the
+unit as they are built and not single devices. Ratios between strings of the
+same unit hold: a 2/16 of two 16-unit strings held at V_SD = 0.2 V mirrors a
+1/32 reference of 32 units at 0.25 nA with a ratio of 4.000.
 
 ## 2 Mirror unit
 
@@ -106,10 +111,10 @@ including the well. signoff reports a layout area of 40.869 um2 (run of
 
 The length of 8 um was chosen for the following reasons.
 
-- Every bias length of the design is a multiple of 8 um. MB of 2/16 is two
-  strings of 2 units, the 1/32 reference is 4 units, and a ladder diode of
-  1/8 to 1/48 is 1 to 6 units, so the diode density can be set in steps of
-  one unit.
+- Every bias length of the design is a multiple of 8 um. MB of 4/16 is four
+  strings of 2 units, the 2/32 reference is two strings of 4 units, and a
+  ladder diode of 1/8 to 1/48 is 1 to 6 units, so the diode density can be
+  set in steps of one unit.
 - The 16 and 32 um strings stay within the kit's pfet_01v8_lvt bins, which
   end at L = 20 um for a single device, because each unit is a device of its
   own.
@@ -122,12 +127,14 @@ The dummies keep the 1 um length of the unit pfet. They give the gate the same
 poly neighbours at the same spacing as in the unit, which is what sets the
 gate's edges, and dummies of 8 um would add 14 um to every unit for no gain
 in matching. The following table gives the sizes built from the mirror unit
-in the ladder-biased section (specs/section_ladder.tcl).
+in the chosen sizes of the shaper (build/size/shaper.tcl). The ladder study's
+sizes (specs/section_ladder.tcl) keep MB of 2/16 and a 1/32 reference of one
+string.
 
 | device | W/L (um) | mirror units in series | strings in parallel | units |
 |---|---|---|---|---|
-| MB | 2/16 | 2 | 2 | 4 per half |
-| mirror reference, ladder sink feed | 1/32 | 4 | 1 | 4 |
+| MB | 4/16 | 2 | 4 | 8 per half |
+| mirror reference, ladder sink feed | 2/32 | 4 | 2 | 8 each |
 | ladder diode | 1/16 | 2 | 1 | 2 per diode, 6 diodes |
 
 ## 3 Unit MiM capacitor
@@ -149,8 +156,9 @@ sky130_fd_pr__cap_mim_m3_1 with w=10 l=10 at 1 kHz, run of 2026-12-22). The
 generator's figures of 2.00 fF/um2 and 0.19 fF/um give 0.208 pF by hand, within
 1 % of the simulation. Each floating capacitor is split into two halves with
 swapped plates, so a capacitor takes an even number of units. C2 of about
-0.3 to 0.7 pF is two units (0.41 pF, one per half), and C1 near ten times that
-is twenty units. signoff reports a layout area of 123.34 um2 for the unit.
+0.3 to 0.7 pF is two units (0.41 pF, one per half), and C1 near eleven times
+that is 22 units (4.53 pF) in the chosen sizes. signoff reports a layout
+area of 123.34 um2 for the unit.
 
 ## 4 Unit nfet
 

@@ -1,9 +1,9 @@
 # Mirror reference study
 
 The bias mirror sets the gate VB of every MB from the reference current IREF,
-which is PTAT and a quarter of I_B. MB is 2 strings of 2 mirror units per
-half (W/L = 2/16) with its wells on VDD, and the reference is 1 string of 4
-mirror units (1/32), so each leg carries 4 IREF. Two references were
+which is PTAT and a quarter of I_B. MB is 4 strings of 2 mirror units per
+half (W/L = 4/16) with its wells on VDD, and the reference is 2 strings of 4
+mirror units (2/32), so each leg carries 4 IREF. Two references were
 compared on the shaper's schematic.
 
 | variant | reference | V_SD of the reference |
@@ -27,13 +27,16 @@ root with the default sizing file:
 
 SIZES defaults to build/size/shaper.tcl and is copied to
 build/study_mirror/sizes.tcl before the decks are written. The run below, of
-2026-12-23, used
-I_B = 0.8013 nA at 27 C, M1 of 2/4, M2 of 2/3, MB of 2/2 and the reference of
-4/1 (series/parallel) in both sections. Each ngspice run has one thread, with
-at most 2 runs at a time, and only .op was run.
+2026-12-23, used I_B = 0.8333 nA at 27 C, M1 of 2/4, M2 of 3/6, MB of 2/4
+and the reference of 4/2 (series/parallel) in both sections, the sizes that
+take the gate area of MB and of the reference from mismatch. It replaces the
+study's run of the same day on the former sizes (I_B = 0.8013 nA, M2 of 2/3,
+MB of 2/2 and the reference of 4/1), whose split of Section 4 is kept. Each
+ngspice run has one thread, with at most 2 runs at a time, and only .op was
+run.
 
-The leg current is the sum of the two MB strings of a half, averaged over the
-two halves. Every string of a section carries the same current to the printed
+The leg current is the sum of the four MB strings of a half, averaged over
+the two halves. Every string of a section carries the same current to the printed
 0.1 pA, and the script lists each one. The error is the leg current against
 I_B at the corner, which is ptat times I_B at 27 C. V_SD of MB is the lesser
 of the two halves. The replica's V_SD is v(hold) minus VB.
@@ -44,16 +47,16 @@ The held reference gave the figures below.
 
 | corner | I_B (nA) | idd (nA) | VB (mV) | V_SD ref (mV) | V_SD replica (mV) | V_SD MB1 (mV) | leg 1 (nA) | error 1 (%) | V_SD MB2 (mV) | leg 2 (nA) | error 2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 0.8013 | 3.798 | 304.9 | 123.9 | 171.2 | 129.0 | 0.7357 |  -8.19 | 237.2 | 0.7449 |  -7.04 |
-| ss      | 0.8013 | 3.596 | 215.2 | 117.5 | 267.3 | 120.3 | 0.7352 |  -8.25 | 110.6 | 0.7322 |  -8.62 |
-| ff      | 0.8013 | 3.966 | 394.4 | 125.9 |  79.7 | 135.6 | 0.7369 |  -8.04 | 261.1 | 0.7459 |  -6.92 |
-| tt_cold | 0.6758 | 2.974 | 208.3 | 116.2 | 275.5 | 119.0 | 0.6116 |  -9.51 |  95.0 | 0.6048 | -10.52 |
-| tt_hot  | 0.9562 | 4.834 | 418.5 | 124.2 |  57.4 | 140.5 | 0.8963 |  -6.26 | 270.7 | 0.9076 |  -5.08 |
-| ff_hot  | 0.9562 | 5.128 | 504.5 |  83.8 |  11.7 | 144.7 | 0.9517 |  -0.46 | 257.5 | 0.9623 |  +0.64 |
-| ss_cold | 0.6758 | 1.807 | 118.4 | 109.5 | 372.1 | 109.1 | 0.6112 |  -9.57 |   1.7 | 0.0375 | -94.45 |
+| tt      | 0.8333 | 3.963 | 335.7 | 123.0 | 141.3 | 129.2 | 0.7691 |  -7.71 | 245.4 | 0.7789 |  -6.53 |
+| ss      | 0.8333 | 3.758 | 245.8 | 117.2 | 237.0 | 120.5 | 0.7687 |  -7.75 | 116.2 | 0.7675 |  -7.90 |
+| ff      | 0.8333 | 4.144 | 425.4 | 120.2 |  54.4 | 135.9 | 0.7712 |  -7.46 | 269.8 | 0.7809 |  -6.29 |
+| tt_cold | 0.7028 | 3.116 | 236.7 | 116.1 | 247.3 | 119.1 | 0.6413 |  -8.76 |  99.2 | 0.6360 |  -9.51 |
+| tt_hot  | 0.9943 | 5.065 | 452.9 | 111.8 |  35.4 | 141.2 | 0.9399 |  -5.48 | 281.7 | 0.9518 |  -4.28 |
+| ff_hot  | 0.9943 | 5.875 | 534.2 |  59.3 |   6.4 | 147.5 | 1.0958 | +10.20 | 274.7 | 1.1080 | +11.43 |
+| ss_cold | 0.7028 | 1.900 | 146.5 | 109.4 | 344.1 | 109.2 | 0.6411 |  -8.78 |   1.8 | 0.0445 | -93.67 |
 
 The replica runs out of V_SD as VB rises, so at ff_hot it is nearly in
-triode (11.7 mV) and the reference has 61 mV less V_SD than MB of section 1.
+triode (6.4 mV) and the reference has 88 mV less V_SD than MB of section 1.
 
 ## 3 Diode reference
 
@@ -61,31 +64,43 @@ The diode reference gave the figures below.
 
 | corner | I_B (nA) | idd (nA) | VB (mV) | V_SD ref (mV) | V_SD MB1 (mV) | leg 1 (nA) | error 1 (%) | V_SD MB2 (mV) | leg 2 (nA) | error 2 (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 0.8013 | 3.749 | 305.6 | 294.4 | 128.9 | 0.7255 |  -9.46 | 237.3 | 0.7346 |  -8.33 |
-| ss      | 0.8013 | 3.537 | 216.1 | 383.9 | 120.3 | 0.7219 |  -9.91 | 111.9 | 0.7194 | -10.22 |
-| ff      | 0.8013 | 3.928 | 394.9 | 205.1 | 135.5 | 0.7294 |  -8.98 | 261.0 | 0.7383 |  -7.87 |
-| tt_cold | 0.6758 | 2.928 | 209.0 | 391.0 | 118.9 | 0.6013 | -11.03 |  96.1 | 0.5950 | -11.96 |
-| tt_hot  | 0.9562 | 4.776 | 419.2 | 180.8 | 140.4 | 0.8849 |  -7.45 | 270.6 | 0.8961 |  -6.28 |
-| ff_hot  | 0.9562 | 5.015 | 505.7 |  94.3 | 144.6 | 0.9297 |  -2.77 | 256.3 | 0.9400 |  -1.69 |
-| ss_cold | 0.6758 | 1.775 | 119.4 | 480.6 | 109.0 | 0.5982 | -11.48 |   1.7 | 0.0383 | -94.34 |
+| tt      | 0.8333 | 3.915 | 336.3 | 263.7 | 129.1 | 0.7590 |  -8.92 | 245.5 | 0.7687 |  -7.75 |
+| ss      | 0.8333 | 3.697 | 246.6 | 353.4 | 120.4 | 0.7551 |  -9.38 | 117.4 | 0.7543 |  -9.48 |
+| ff      | 0.8333 | 4.107 | 425.8 | 174.2 | 135.9 | 0.7638 |  -8.34 | 269.7 | 0.7734 |  -7.19 |
+| tt_cold | 0.7028 | 3.068 | 237.4 | 362.6 | 119.0 | 0.6305 | -10.29 | 100.2 | 0.6258 | -10.96 |
+| tt_hot  | 0.9943 | 4.996 | 453.6 | 146.4 | 141.1 | 0.9264 |  -6.83 | 281.6 | 0.9382 |  -5.64 |
+| ff_hot  | 0.9943 | 5.708 | 535.8 |  64.2 | 147.3 | 1.0634 |  +6.94 | 273.2 | 1.0752 |  +8.13 |
+| ss_cold | 0.7028 | 1.867 | 147.4 | 452.6 | 109.1 | 0.6275 | -10.72 |   1.9 | 0.0454 | -93.55 |
 
 At ss_cold section 2 stops in both variants, because its MB keeps only
-1.7 mV of V_SD. This is the listed ss_cold crossing of the shaper and not a
-mirror effect, so ss_cold is left out of the comparison below. Every other
-operating point converged, some of them after ngspice's gmin stepping.
+1.8 to 1.9 mV of V_SD. This is the listed ss_cold crossing of the shaper and
+not a mirror effect, so ss_cold is left out of the comparison below. Every
+other operating point converged.
 
-The start pull-down draws its leakage out of IREF as well, 0.07 pA at tt and
-2.87 pA at ff_hot (1.2 % of IREF there), which moves the ff_hot error of both
-variants up by about that much. Against the current that the reference
-itself carries, the ff_hot error of section 1 is -1.85 % held and -4.12 %
-diode.
+At ff_hot the diode's own V_SD falls to 64.2 mV, under 4 U_T, and both
+variants carry more than I_B. The start pull-down draws its leakage out of
+IREF as well, 0.07 pA at tt and 2.89 pA at ff_hot (1.2 % of IREF there),
+which moves the ff_hot error of both variants up by about that much.
+Against the current that the reference itself carries, the ff_hot error of
+section 1 is +8.57 % held and +5.48 % diode.
 
 ## 4 Stack and V_SD parts at tt
 
-A reference of 1 string of 2 mirror units at twice IREF is exactly one MB
-string at its own current, so it carries no stack part. It was run at tt
-only, held (with a replica of 2 strings at the doubled share) and as a diode.
-The ladder's feed kept its own strings and current.
+On the present sizes the held and the diode reference at tt differ by
+1.21 points in section 1 and 1.22 points in section 2, which is the V_SD
+part. The held reference leaves -7.71 % and -6.53 %, most of it the stack
+part of the 4-unit reference strings against the 2-unit strings of MB.
+Section 2 sits 1.2 points above section 1 in both variants at tt, because
+its MB runs at 245 mV of V_SD against 129 mV.
+
+The script also runs a reference of 1 string of 2 mirror units at twice
+IREF, which on the former sizes was exactly one MB string at its own current
+(2 IREF) and so carried no stack part. On the present sizes each MB string
+carries IREF, and the pair at twice IREF doubles every leg (leg errors of
++97 to +102 % at tt in this run), so the pair gives no split there. The
+rest of this section is the run on the former sizes, kept as run. The pair
+was run at tt only, held (with a replica of 2 strings at the doubled share)
+and as a diode. The ladder's feed kept its own strings and current.
 
 | reference at tt | error 1 (%) | error 2 (%) | V_SD ref (mV) |
 |---|---|---|---|
@@ -115,18 +130,18 @@ and the worst supply is the largest idd.
 
 | variant | corners | error (%) | spread (points) | worst idd (nA) |
 |---|---|---|---|---|
-| held  | five corners | -10.52 to -5.08 | 5.43  | 4.834 |
-| diode | five corners | -11.96 to -6.28 | 5.68  | 4.776 |
-| held  | five and ff_hot | -10.52 to +0.64 | 11.16 | 5.128 |
-| diode | five and ff_hot | -11.96 to -1.69 | 10.27 | 5.015 |
+| held  | five corners | -9.51 to -4.28 | 5.23  | 5.065 |
+| diode | five corners | -10.96 to -5.64 | 5.32  | 4.996 |
+| held  | five and ff_hot | -9.51 to +11.43 | 20.94 | 5.875 |
+| diode | five and ff_hot | -10.96 to +8.13 | 19.09 | 5.708 |
 
-The held reference is 0.25 points better in spread at the five corners, and
-the diode is 0.89 points better with ff_hot and draws 0.06 nA less at the
-five corners and 0.11 nA less with ff_hot. The held reference lifts section
-1 by 0.9 to 1.7 points at the five corners and by 2.3 points at ff_hot, so it
-moves the error more than it narrows the spread. The diode is kept, because the
-held reference gains 0.25 points of spread at the five corners only, loses
-0.89 points with ff_hot, raises the worst supply and has lost its hold at
-ff_hot, where the replica keeps 11.7 mV of V_SD. The larger term at tt is the
-stack part, and a reference with the stack of MB removed it there (+0.14 %
-held, -1.42 % diode).
+The held reference is 0.09 points better in spread at the five corners, and
+the diode is 1.85 points better with ff_hot and draws 0.07 nA less at the
+five corners and 0.17 nA less with ff_hot. The held reference lifts section
+1 by 0.9 to 1.6 points at the five corners and by 3.3 points at ff_hot, so
+it moves the error more than it narrows the spread. The diode is kept,
+because the held reference gains 0.09 points of spread at the five corners
+only, loses 1.85 points with ff_hot, raises the worst supply and has lost
+its hold at ff_hot, where the replica keeps 6.4 mV of V_SD. The larger term
+at tt is the stack part, and on the former sizes a reference with the stack
+of MB removed it there (+0.14 % held, -1.42 % diode, Section 4).
