@@ -102,8 +102,11 @@ and is never edited. `signoff run` compares it with the lock.
 ## 5 CI time
 
 CI is `bash .ci/run`. On this machine a whole run from a clean clone with an
-empty HOME, held to 2 cores with taskset, took 831 s for `make check`
-(run of 2026-12-23 on commit 3e7a52d, the startup bench). The run holds the
-ac bench and the startup bench at the five corners and at 30 mismatch
-samples on the schematic, the eight planted faults and the tests' own runs
-of the shaper at tt, inside the 60 minute limit.
+empty HOME, held to 2 cores with taskset, took 1351 s for `make check`
+(run of 2026-12-23 on commit bb0208d, the noise, thd and tune benches). The
+run holds the ac, noise, thd, tune and startup benches at the five corners,
+the ac, thd and startup benches at 30 mismatch samples on the schematic,
+the eight planted faults and the tests' own runs of the shaper at tt,
+inside the 60 minute limit. `make mc` is not part of CI. Its 300 samples
+took 26 minutes with 5 ngspice runs at a time on an 8-core machine (run of
+2026-12-23).

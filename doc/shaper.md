@@ -444,10 +444,13 @@ ratio. The figures below are from `signoff sim signoff/shaper.toml thd
 | tt_hot | 36.14 | 1.0000 | 48.63 | 0.693 |
 
 linear_input (at least 15 mV) and the stretch row dynamic_range (at least
-45 dB) are met at the five corners. The THD is odd order at every corner,
-because the schematic is symmetric. Over the 30 mismatch samples at tt of
+45 dB) are met at the five corners. The THD is odd order, because the
+schematic is symmetric (HD3 1.0 % and HD2 1e-5 % of the fundamental at tt). Over the 30 mismatch samples at tt of
 the same run the amplitude at 1 % THD is 25.82 to 30.32 mV, so mismatch
 lowers it by up to 14 % through even order, and linear_input_mc is met.
+At the worst of the 300 samples of `make mc` (sample 114, 25.20 mV) HD2 is
+0.72 % and HD3 0.70 % of the fundamental, where at tt without mismatch HD2
+is under 1e-5 %.
 
 The method was checked on stand-in decks that run exactly the bench's lines
 (tests/thd.test, run of 2026-12-23). A linear RC bandpass gives 2.5e-12 %.
