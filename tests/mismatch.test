@@ -18,9 +18,32 @@ set config [file join $root tests cases mismatch shaper.toml]
 # Runs the report on a case folder, samples and benches, with options to
 # replace any of them. Returns the exit code, the stderr lines and whether
 # the report exists.
+# A copy of a case folder under the scratch folder, with each sample's
+# run.txt named run.log as signoff writes it. The cases keep .txt because the
+# project never commits a .log file. A case that does not exist stays missing.
+proc staged {case} {
+    set folder [file join $::work cases $case]
+    if {![file exists $folder] && [file exists [file join $::cases $case]]} {
+        file mkdir [file dirname $folder]
+        file copy [file join $::cases $case] $folder
+        rename_logs $folder
+    }
+    return $folder
+}
+
+proc rename_logs {folder} {
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            rename_logs $path
+        } elseif {[file tail $path] eq "run.txt"} {
+            file rename $path [file join [file dirname $path] run.log]
+        }
+    }
+}
+
 proc report_run {name case samples benches args} {
     set report [file join $::work $name.md]
-    set options [dict create -run [file join $::cases $case] -samples $samples -corner tt \
+    set options [dict create -run [staged $case] -samples $samples -corner tt \
         -benches $benches -config $::config -command "signoff sim test"]
     foreach {option value} $args {
         dict set options $option $value
