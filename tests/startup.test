@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set work   [scratch startup]
 set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
-set deck   [husgen::benches::write_startup $ladder [file join $work bench]]
+set deck   [husgen::benches::write_bench startup $ladder [file join $work bench]]
 set text   [read_text $deck]
 
 # Final values that the stand-in's operating point gives (V)
@@ -139,7 +139,7 @@ proc deviations {steps} {
 # Deck text
 # ------------------------------------------------------------------------------
 
-test startup-written "write_startup writes startup.sp and returns its path" -body {
+test startup-written "write_bench writes startup.sp and returns its path" -body {
     list [expr {$deck eq [file join $work bench startup.sp]}] [expr {$text eq [husgen::benches::startup $ladder]}]
 } -result {1 1}
 

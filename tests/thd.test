@@ -11,7 +11,7 @@ set cases  [file join $root tests cases thd]
 set script [file join $root tools remeasure.py]
 set python [auto_execok python3]
 set ladder [husgen::sizes::load [file join $root specs section_ladder.tcl]]
-set deck   [husgen::benches::write_thd $ladder [file join $work bench]]
+set deck   [husgen::benches::write_bench thd $ladder [file join $work bench]]
 set text   [read_text $deck]
 
 # Stand-ins run at 1 kHz. The cubic is y = x + a x^3 of the differential
@@ -176,7 +176,7 @@ proc shaper_run {} {
 # Deck text
 # ------------------------------------------------------------------------------
 
-test thd-written "write_thd writes thd.sp and returns its path" -body {
+test thd-written "write_bench writes thd.sp and returns its path" -body {
     list [expr {$deck eq [file join $work bench thd.sp]}] [expr {$text eq [husgen::benches::thd $ladder]}]
 } -result {1 1}
 

@@ -318,28 +318,25 @@ proc husgen::benches::shaper_reference {sizes} {
     return [expr {[dict get $sizes i_bias] * $husgen::sizes::reference_fraction}]
 }
 
-# Bench lines of the ac bench after the subcircuits: the shaper from Vdd with
-# PRE low, the reference drawn out of IREF, the inputs at the shaper's own
-# VCM, and the control lines of the operating point and ac figures, up to
-# and without .endc.
-proc husgen::benches::shaper_ac {sizes} {
-    variable points_per_decade
-    variable sweep_start
-    variable sweep_stop
-    variable limit_line
-    set indices [dict get $sizes sections]
+# Device lines of the shaper's benches: the shaper from Vdd with PRE low,
+# the reference drawn out of IREF as reference times its nominal value, the
+# inputs at the shaper's own VCM, and the temperature for the V_SD limit.
+proc husgen::benches::shaper_devices {sizes {reference ptat}} {
     set current [format %.6g [shaper_reference $sizes]]
-
-    set lines [list "* device under test" \
+    return [list "* device under test" \
         "Xdut inp inn outp outn vcm iref pre vdd 0 shaper" \
         "Vdd vdd 0 {vdd}" "Vpre pre 0 0" \
-        "" "* reference current" "Iref iref 0 {ptat * $current}" \
+        "" "* reference current" "Iref iref 0 {$reference * $current}" \
         "" "* inputs" "Vip inp vcm dc 0 ac 0.5" "Vin inn vcm dc 0 ac 0.5 180" \
-        "" "* corner temperature for the V_SD limit" "Btemp temp 0 V={temper}" \
-        "" ".control" "set num_threads=1" "op"]
+        "" "* corner temperature for the V_SD limit" "Btemp temp 0 V={temper}"]
+}
 
-    # operating point
-    lappend lines "let idd_na = -i(Vdd) * 1e9" $limit_line "let vcm_v = v(vcm)"
+# Control lines after an op: the supply current, the levels, each string's
+# V_SD and vsd_margin_mv, the least of them over limit_mv.
+proc husgen::benches::operating_lines {sizes} {
+    variable limit_line
+    set indices [dict get $sizes sections]
+    set lines [list "let idd_na = -i(Vdd) * 1e9" $limit_line "let vcm_v = v(vcm)"]
     foreach index $indices {
         lappend lines "let vg${index}_v = v(xdut.vg$index)"
     }
@@ -362,6 +359,20 @@ proc husgen::benches::shaper_ac {sizes} {
         lappend lines "let least_mv = [least least_mv $name]"
     }
     lappend lines "let vsd_margin_mv = least_mv - limit_mv"
+    return $lines
+}
+
+# Bench lines of the ac bench after the subcircuits: the shaper from Vdd with
+# PRE low, the reference drawn out of IREF, the inputs at the shaper's own
+# VCM, and the control lines of the operating point and ac figures, up to
+# and without .endc.
+proc husgen::benches::shaper_ac {sizes} {
+    variable points_per_decade
+    variable sweep_start
+    variable sweep_stop
+    set indices [dict get $sizes sections]
+    set lines [list {*}[shaper_devices $sizes] "" ".control" "set num_threads=1" "op" \
+        {*}[operating_lines $sizes]]
     set figures [ac_figures $sizes]
     set printed [lsearch -exact $figures vsd_margin_mv]
     lappend lines "print [lrange $figures 0 $printed]"
@@ -407,13 +418,18 @@ proc husgen::benches::shaper_standalone {sizes name what corner vdd lines} {
     return [join [list {*}$header $cells {*}$lines] \n]\n
 }
 
+# Writes the shaper's bench name, one of the deck procedures of this
+# namespace, as folder/name.sp and returns its path.
+proc husgen::benches::write_bench {name sizes folder} {
+    if {$name ni {ac noise thd tune startup}} {
+        error "husgen: no shaper bench named '$name'"
+    }
+    return [husgen::write_text [file join $folder $name.sp] [$name $sizes]]
+}
+
 proc husgen::benches::ac {sizes} {
     return [shaper_deck $sizes ac "ac bench of the shaper" [list {*}[shaper_ac $sizes] \
         "set wr_singlescale" "set wr_vecnames" "wrdata ac.txt gain_db gain1_db gain2_db" ".endc" "" ".end"]]
-}
-
-proc husgen::benches::write_ac {sizes folder} {
-    return [husgen::write_text [file join $folder ac.sp] [ac $sizes]]
 }
 
 # ------------------------------------------------------------------------------
@@ -638,10 +654,6 @@ proc husgen::benches::startup_check {sizes corner vdd} {
     return [shaper_standalone $sizes startup "startup bench of the shaper" $corner $vdd [startup_bench $sizes]]
 }
 
-proc husgen::benches::write_startup {sizes folder} {
-    return [husgen::write_text [file join $folder startup.sp] [startup $sizes]]
-}
-
 # Bench lines of the size check after the subcircuits: the ac bench and the
 # input noise over the cascade's band.
 proc husgen::benches::shaper_bench {sizes} {
@@ -677,10 +689,6 @@ proc husgen::benches::noise {sizes} {
     return [shaper_deck $sizes noise "noise bench of the shaper" [list {*}[shaper_ac $sizes] \
         "set wr_singlescale" "set wr_vecnames" {*}[noise_lines] "wrdata noise.txt onoise_spectrum" \
         ".endc" "" ".end"]]
-}
-
-proc husgen::benches::write_noise {sizes folder} {
-    return [husgen::write_text [file join $folder noise.sp] [noise $sizes]]
 }
 
 # Measure lines of the peak of gain and its two edges, edge_db under the peak,

@@ -84,11 +84,9 @@ proc husgen::main {arguments} {
                     }
                 }
                 if {$command eq "benches" && [dict exists $sizes ladder] && $whole} {
-                    puts "husgen: wrote [benches::write_ac $sizes $folder]"
-                    puts "husgen: wrote [benches::write_noise $sizes $folder]"
-                    puts "husgen: wrote [benches::write_thd $sizes $folder]"
-                    puts "husgen: wrote [benches::write_tune $sizes $folder]"
-                    puts "husgen: wrote [benches::write_startup $sizes $folder]"
+                    foreach bench {ac noise thd tune startup} {
+                        puts "husgen: wrote [benches::write_bench $bench $sizes $folder]"
+                    }
                 }
             }
             model {

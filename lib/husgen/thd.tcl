@@ -159,10 +159,6 @@ proc husgen::benches::thd {sizes} {
     return [shaper_deck $sizes thd "thd bench of the shaper" [thd_bench $sizes]]
 }
 
-proc husgen::benches::write_thd {sizes folder} {
-    return [husgen::write_text [file join $folder thd.sp] [thd $sizes]]
-}
-
 # The thd bench at corner, standalone: the shaper on its schematic and the
 # bench.
 proc husgen::benches::thd_check {sizes corner vdd} {

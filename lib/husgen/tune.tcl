@@ -15,23 +15,10 @@ namespace eval husgen::benches {
 }
 
 # The ac bench's device lines with IREF scaled by the parameter scale, and
-# its control lines of the operating point up to vsd_margin_mv, without the
-# print, as {devices margin}.
+# its control lines of the operating point up to vsd_margin_mv, as
+# {devices margin}.
 proc husgen::benches::tune_parts {sizes} {
-    set bench [shaper_ac $sizes]
-    set control [lsearch -exact $bench .control]
-    set op [lsearch -exact $bench op]
-    set printed [lsearch -glob $bench "print idd_na *"]
-    set sources [lsearch -all -glob $bench "Iref iref 0 *"]
-    set margin [lrange $bench $op+1 $printed-1]
-    if {$control < 0 || $op < $control || $printed < $op || [llength $sources] != 1
-            || ![string match "let vsd_margin_mv = *" [lindex $margin end]]} {
-        error "husgen: the ac bench's lines are not in the order the tune bench takes them"
-    }
-    set current [format %.6g [shaper_reference $sizes]]
-    set devices [lreplace [lrange $bench 0 $control-1] $sources $sources \
-        ".param scale=1" "Iref iref 0 {ptat * $current * scale}"]
-    return [list $devices $margin]
+    return [list [list ".param scale=1" {*}[shaper_devices $sizes "ptat * scale"]] [operating_lines $sizes]]
 }
 
 # Control lines of one trial at $tune_trial octaves from nominal. They set
@@ -162,10 +149,6 @@ proc husgen::benches::tune_bench {sizes} {
 # The tune bench of the shaper as signoff runs it.
 proc husgen::benches::tune {sizes} {
     return [shaper_deck $sizes tune "tune bench of the shaper" [tune_bench $sizes]]
-}
-
-proc husgen::benches::write_tune {sizes folder} {
-    return [husgen::write_text [file join $folder tune.sp] [tune $sizes]]
 }
 
 # The tune bench at corner, standalone: the shaper on its schematic and the
